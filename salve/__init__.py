@@ -1,0 +1,1 @@
+"""SALVE analog layout primitives for SKY130"""

@@ -1,0 +1,123 @@
+"""SKY130 layers and rules"""
+
+# Database unit and grid
+DBU = 0.001
+GRID = 0.005
+
+# GDS layers (layer, datatype)
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "li.label": (67, 5),
+    "li.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+    "capm": (89, 44),
+    "nwell.label": (64, 5),
+}
+
+# Rules, in um, keyed by their names in the kit's Magic and KLayout decks
+RULES = {
+    # wells and implants
+    "nwell.1": 0.84,       # nwell width
+    "nwell.2a": 1.27,      # nwell spacing
+    "difftap.8": 0.18,     # nwell enclosure of p diffusion
+    "difftap.9": 0.34,     # nwell spacing to n diffusion
+    "difftap.10": 0.18,    # nwell enclosure of n tap
+    "difftap.11": 0.13,    # nwell spacing to p tap
+    "nsd.1": 0.38,         # implant width (nsdm.2 and psdm.2 in KLayout)
+    "nsd.2": 0.38,         # implant spacing
+    "nsd.5a": 0.125,       # implant enclosure of diffusion and tap
+    "nsd.10b": 0.07011,    # tap area, um2
+    # diffusion and tap
+    "difftap.1": 0.15,     # diffusion and tap width
+    "difftap.2": 0.42,     # transistor width, nfet_01v8 and pfet_01v8
+    "difftap.3": 0.27,     # diffusion and tap spacing
+    # poly
+    "poly.1a": 0.15,       # poly width, nfet_01v8 and pfet_01v8 length
+    "poly.2": 0.21,        # poly spacing
+    "poly.4": 0.075,       # poly spacing to diffusion
+    "poly.7": 0.25,        # diffusion extension past the gate
+    "poly.8": 0.13,        # poly extension past the gate
+    # local interconnect contact
+    "licon.1": 0.17,       # licon size
+    "licon.2": 0.17,       # licon spacing
+    "licon.5a": 0.04,      # diffusion enclosure of licon
+    "licon.5c": 0.06,      # diffusion enclosure of licon, one direction
+    "licon.7": 0.12,       # tap enclosure of licon, one direction
+    "licon.8": 0.05,       # poly enclosure of licon
+    "licon.8a": 0.08,      # poly enclosure of licon, one direction
+    "licon.9": 0.235,      # poly licon spacing to p diffusion (with psdm.5a)
+    "licon.11": 0.055,     # diffusion licon spacing to gate
+    "licon.13": 0.09,      # npc spacing to diffusion licon
+    "licon.14": 0.19,      # poly licon spacing to diffusion
+    "licon.15": 0.1,       # npc enclosure of poly licon
+    # local interconnect
+    "li.1": 0.17,          # li width
+    "li.3": 0.17,          # li spacing
+    "li.5": 0.08,          # li enclosure of licon, two adjacent sides
+    "li.6": 0.0561,        # li area, um2
+    # mcon and met1
+    "ct.1": 0.17,          # mcon size
+    "ct.2": 0.19,          # mcon spacing
+    "m1.1": 0.14,          # met1 width
+    "m1.2": 0.14,          # met1 spacing
+    "m1.4": 0.03,          # met1 enclosure of mcon
+    "m1.5": 0.06,          # met1 enclosure of mcon, two adjacent sides
+    "m1.6": 0.083,         # met1 area, um2
+    # via and met2
+    "via.1a": 0.15,        # via size
+    "via.2": 0.17,         # via spacing
+    "via.4a": 0.055,       # met1 enclosure of via
+    "via.5a": 0.085,       # met1 enclosure of via, two adjacent sides
+    "m2.1": 0.14,          # met2 width
+    "m2.2": 0.14,          # met2 spacing
+    "m2.4": 0.055,         # met2 enclosure of via
+    "m2.5": 0.085,         # met2 enclosure of via, two adjacent sides
+    "m2.6": 0.0676,        # met2 area, um2
+    # via2 and met3
+    "via2.1a": 0.2,        # via2 size
+    "via2.2": 0.2,         # via2 spacing
+    "via2.4": 0.04,        # met2 enclosure of via2
+    "via2.5": 0.085,       # met2 enclosure of via2, two adjacent sides
+    "m3.1": 0.3,           # met3 width
+    "m3.2": 0.3,           # met3 spacing
+    "m3.4": 0.065,         # met3 enclosure of via2
+    "m3.6": 0.24,          # met3 area, um2
+}
+
+# Device limits from the kit's model bins
+DEVICES = {
+    "nfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
+    "pfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
+}
+
+
+def snap(value):
+    """Round a length in um to the manufacturing grid."""
+    return round(round(value / GRID) * GRID, 3)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
