@@ -1,6 +1,8 @@
 # SALVE build
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
 CONFIG := signoff/salve.toml
 
@@ -10,7 +12,7 @@ GDS_CELLS = $(SPICE_CELLS)
 GDS_FILES = $(GDS_CELLS:%=build/gds/%.gds)
 
 .DEFAULT_GOAL := signoff
-.PHONY: signoff views gds test clean
+.PHONY: signoff views gds test characterize clean
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
@@ -19,11 +21,21 @@ views: gds spice
 
 gds: $(GDS_FILES)
 
-build/gds/%.gds: $(wildcard salve/*.py)
+# Set up the Python environment once, again when pyproject.toml changes
+$(STAMP): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e .
+	touch $@
+
+build/gds/%.gds: $(wildcard salve/*.py) | $(STAMP)
 	@$(PYTHON) -m salve.build build/gds $*
 
-test:
+test: | $(STAMP)
 	$(PYTHON) -m pytest -q tests
+
+characterize: views | $(STAMP)
+	$(SIGNOFF) extract $(CONFIG) $(filter tgate_%,$(GDS_CELLS))
+	$(PYTHON) -m salve.characterize.switch --out build/characterize/switch
 
 clean:
 	rm -rf build

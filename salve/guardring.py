@@ -4,7 +4,7 @@ import math
 import numbers
 
 from salve import tech
-from salve.draw import Canvas, Rect, cut_column, cut_row
+from salve.draw import Canvas, Rect, count_fit, cut_column, cut_row
 
 R = tech.RULES
 
@@ -56,8 +56,13 @@ def draw(canvas, inner, kind):
     # tap, implant and well
     for side in side_rects(inner, TAP_WIDTH):
         canvas.box("tap", side)
-    for side in side_rects(inner.grown(-R["nsd.5a"]), TAP_WIDTH + 2 * R["nsd.5a"]):
-        canvas.box(implant, side)
+    hole = inner.grown(-R["nsd.5a"])
+    if min(hole.width, hole.height) < R["nsd.2"]:
+        # a hole narrower than the implant spacing is filled instead
+        canvas.box(implant, inner.grown(TAP_WIDTH + R["nsd.5a"]))
+    else:
+        for side in side_rects(hole, TAP_WIDTH + 2 * R["nsd.5a"]):
+            canvas.box(implant, side)
     if well:
         canvas.box(well, inner.grown(TAP_WIDTH + R["difftap.10"]))
 
@@ -70,11 +75,14 @@ def draw(canvas, inner, kind):
                 R["licon.1"], R["licon.2"], margin=R["licon.7"])
         cut_row(canvas, "mcon", inner.x0 - TAP_WIDTH, inner.x1 + TAP_WIDTH, y - half,
                 R["ct.1"], R["ct.2"], margin=R["li.5"] + 0.04)
+    # short sides are contacted by the corners alone
     for x in (middle.x0, middle.x1):
-        cut_column(canvas, "licon", inner.y0 + half, inner.y1 - half, x - half,
-                   R["licon.1"], R["licon.2"], margin=R["licon.2"])
-        cut_column(canvas, "mcon", inner.y0 + half, inner.y1 - half, x - half,
-                   R["ct.1"], R["ct.2"], margin=R["ct.2"])
+        if count_fit(inner.height - R["licon.1"], R["licon.1"], R["licon.2"], R["licon.2"]):
+            cut_column(canvas, "licon", inner.y0 + half, inner.y1 - half, x - half,
+                       R["licon.1"], R["licon.2"], margin=R["licon.2"])
+        if count_fit(inner.height - R["licon.1"], R["ct.1"], R["ct.2"], R["ct.2"]):
+            cut_column(canvas, "mcon", inner.y0 + half, inner.y1 - half, x - half,
+                       R["ct.1"], R["ct.2"], margin=R["ct.2"])
     for side in side_rects(li_inner, LI_WIDTH):
         canvas.box("li", side)
     sides = side_rects(li_inner, MET1_WIDTH)
@@ -94,6 +102,9 @@ def guardring(width, height, kind="p", net="ring"):
     for name, value in (("width", width), ("height", height)):
         if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise RingError(f"guardring: {name} must be a number in um, got {value!r}")
+        if value < R["difftap.3"]:
+            raise RingError(f"guardring: inner {name} = {value} um is below the "
+                            f"{R['difftap.3']} um tap spacing")
         if not tech.on_grid(value):
             raise RingError(f"guardring: {name} = {value} um is off the {tech.GRID} um grid")
     canvas = Canvas()

@@ -1,0 +1,488 @@
+"""Switch on-resistance and gate edges"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "salve.limits.toml"
+LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+CELLS = ("tgate_n2", "tgate_n5", "tgate_n20", "tgate_np")
+PORTS = ("a", "b", "en", "vdd", "vss")
+BOTH_GATES = ("tgate_np",)
+RC_POINTS = (("tgate_n5", "tt"),)
+
+LOW_LEVEL = 0.5
+HALF_SPAN = 5e-3
+EDGE = 50e-12
+EDGE_LOAD = 100e-15
+RISE_START = 0.2e-9
+HIGH_TIME = 2e-9
+FALL_START = RISE_START + EDGE + HIGH_TIME
+STOP = 4.5e-9
+STEP = 1e-12
+RC_LOAD = 1e-12
+RC_FROM = 0.49
+RC_TO = 0.5
+RC_START = 0.2e-9
+RC_EDGE = 1e-12
+
+FIGURES = {
+    "ron_0v5": ("Ron at 0.5 V", "ohm"),
+    "ron_half_vdd": ("Ron at vdd/2", "ohm"),
+    "delay_en_gn_rise": ("en to gn delay, en rising", "ps"),
+    "delay_en_gn_fall": ("en to gn delay, en falling", "ps"),
+    "skew_gp_gn_rise": ("gp minus gn skew, en rising", "ps"),
+    "skew_gp_gn_fall": ("gp minus gn skew, en falling", "ps"),
+    "ron_rc_0v5": ("Ron at 0.5 V from the RC time constant", "ohm"),
+}
+
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|no such vector|no such command|"
+                        r"unable to open|could not find|can't find|cannot open|undefined|unknown (?:sub|model|device)",
+                        re.I)
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+
+class CharacterizeError(Exception):
+    """A figure that could not be measured."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def __str__(self):
+        return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C)"
+
+
+def read_corners(path=LIMITS):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            tables = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacterizeError(f"cannot read the corners from {path}: {error}") from None
+    if not tables:
+        raise CharacterizeError(f"{path} holds no [[corner]] table")
+    corners = []
+    for table in tables:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in table]
+        if missing:
+            raise CharacterizeError(f"{path}: corner {table.get('name', '?')} lacks {', '.join(missing)}")
+        corners.append(Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]),
+                              table.get("res", "typ"), table.get("cap", "typ")))
+    return corners
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def model_cards(process, library=None):
+    """The cards of one section of the kit's combined library, with whole paths."""
+    library = Path(library or pdk_root() / LIBRARY)
+    if not library.is_file():
+        raise CharacterizeError(f"no model library at {library}; set PDK_ROOT to the kit")
+    text = library.read_text()
+    section = re.search(rf"(?ms)^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\b", text)
+    if not section:
+        raise CharacterizeError(f"{library} has no section {process}")
+    cards = []
+    for line in section[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or line.startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".include":
+            cards.append(f".include {library.parent / words[1]}")
+        elif keyword == ".lib":
+            cards += model_cards(words[2], library.parent / words[1])
+        elif keyword == ".param":
+            cards.append(line.strip())
+        else:
+            raise CharacterizeError(f"{library}, section {process}: unexpected card {line.strip()!r}")
+    return cards
+
+
+def check_netlist(path, cell):
+    path = Path(path)
+    where = f"{cell} (every corner and figure)"
+    if not path.is_file():
+        raise CharacterizeError(f"{where}: no netlist at {path}")
+    text = re.sub(r"\n[ \t]*\+", " ", path.read_text())
+    headers = [line.split() for line in text.splitlines() if line.strip().lower().startswith(".subckt")]
+    mine = [words for words in headers if len(words) > 1 and words[1].lower() == cell.lower()]
+    if not mine:
+        found = ", ".join(words[1] for words in headers if len(words) > 1) or "none"
+        raise CharacterizeError(f"{where}: {path} has no .subckt {cell} (subcircuits found: {found})")
+    if len(mine) > 1:
+        raise CharacterizeError(f"{where}: {path} defines .subckt {cell} {len(mine)} times")
+    ports = tuple(word.lower() for word in mine[0][2:] if "=" not in word)
+    if ports != PORTS:
+        raise CharacterizeError(f"{where}: .subckt {cell} in {path} has ports '{' '.join(ports)}', "
+                                f"expected '{' '.join(PORTS)}'")
+    if not re.search(r"(?im)^\s*\.ends\b", text):
+        raise CharacterizeError(f"{where}: {path} has no .ends")
+    return path
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def write_deck(cell, corner, netlist, both_gates, with_rc):
+    vdd = corner.vdd
+    half = vdd / 2
+    probes = ["v(en)", "v(xedge.gn)", "v(xedge.gp)"] if both_gates else ["v(en)", "v(xedge.gn)"]
+    lines = [
+        f"* {cell} switch bench at {corner}",
+        "",
+        # ngspice reads the files of every section of sky130.lib.spice on a .lib card (about 9 s a run),
+        # so the one section this corner needs is written out.
+        f"* models: section {corner.process} of $PDK_ROOT/{LIBRARY.as_posix()}",
+        *model_cards(corner.process),
+        f'.include "{Path(netlist).resolve()}"',
+        f".temp {corner.temp:g}",
+        "",
+        "* supplies",
+        f"vdd vdd 0 {number(vdd)}",
+        "vss vss 0 0",
+        f"von en_on 0 {number(vdd)}",
+        "",
+        "* on at 0.5 V and at vdd/2",
+        f"va_low a_low 0 {number(LOW_LEVEL + HALF_SPAN)}",
+        f"vb_low b_low 0 {number(LOW_LEVEL - HALF_SPAN)}",
+        f"xlow a_low b_low en_on vdd vss {cell}",
+        f"va_mid a_mid 0 {number(half + HALF_SPAN)}",
+        f"vb_mid b_mid 0 {number(half - HALF_SPAN)}",
+        f"xmid a_mid b_mid en_on vdd vss {cell}",
+        "",
+        "* enable edges with b loaded",
+        f"ven en 0 pulse(0 {number(vdd)} {number(RISE_START)} {number(EDGE)} {number(EDGE)} "
+        f"{number(HIGH_TIME)} {number(2 * STOP)})",
+        f"va_edge a_edge 0 {number(LOW_LEVEL)}",
+        f"cb_edge b_edge 0 {number(EDGE_LOAD)}",
+        f"xedge a_edge b_edge en vdd vss {cell}",
+    ]
+    if with_rc:
+        target = RC_FROM + (RC_TO - RC_FROM) * (1 - math.exp(-1))
+        lines += [
+            "",
+            "* small step into 1 pF",
+            f"va_rc a_rc 0 pwl(0 {number(RC_FROM)} {number(RC_START)} {number(RC_FROM)} "
+            f"{number(RC_START + RC_EDGE)} {number(RC_TO)})",
+            f"cb_rc b_rc 0 {number(RC_LOAD)}",
+            f"xrc a_rc b_rc en_on vdd vss {cell}",
+            f".meas tran tau_rc trig v(a_rc) val={number((RC_FROM + RC_TO) / 2)} rise=1 "
+            f"targ v(b_rc) val={number(target)} rise=1",
+        ]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let i_low = -i(va_low)",
+        "let i_mid = -i(va_mid)",
+        "print i_low i_mid",
+        f"tran {number(STEP)} {number(STOP)} 0 {number(STEP)}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata edges.txt {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", probes
+
+
+def run_ngspice(folder, deck, context):
+    """Run one deck in its own folder and return what ngspice printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = shutil.which("ngspice")
+    if not program:
+        raise CharacterizeError(f"{context}: ngspice is not on the PATH")
+
+    # Clear earlier results
+    for name in ("switch.sp", "switch.log", "switch.err", "edges.txt"):
+        (folder / name).unlink(missing_ok=True)
+
+    # Run in batch mode
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "switch.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    done = subprocess.run([program, "-b", "switch.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, errors="replace", stdin=subprocess.DEVNULL)
+    (folder / "switch.log").write_text(done.stdout)
+    (folder / "switch.err").write_text(done.stderr)
+
+    # Refuse any error line
+    problems = [line.strip() for line in (done.stdout + "\n" + done.stderr).splitlines() if ERROR_LINE.search(line)]
+    if done.returncode != 0:
+        problems.insert(0, f"exit code {done.returncode}")
+    if problems:
+        shown = "; ".join(dict.fromkeys(problems[:4]))
+        raise CharacterizeError(f"{context}: ngspice failed ({shown}); see {folder / 'switch.log'}")
+    return done.stdout
+
+
+def read_values(text, labels, context):
+    """The last value that ngspice printed as 'name = number' for each name of labels."""
+    printed = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match[1].lower() in labels:
+            printed.setdefault(match[1].lower(), []).append(match[2])
+    values = {}
+    for name, label in labels.items():
+        if name not in printed:
+            raise CharacterizeError(f"{context}, {label}: ngspice printed no value for {name}")
+        for word in printed[name]:
+            try:
+                value = float(word)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise CharacterizeError(f"{context}, {label}: {name} = {word!r} is not a number")
+        values[name] = value
+    return values
+
+
+def read_waves(path, probes, context):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterizeError(f"{context}: ngspice wrote no {path.name}")
+    rows = path.read_text().splitlines()
+    header = rows[0].split() if rows else []
+    expected = ["time", *probes]
+    if [name.lower() for name in header] != expected:
+        raise CharacterizeError(f"{context}: {path} starts with {' '.join(header) or 'nothing'}, "
+                                f"expected {' '.join(expected)}")
+    columns = [[] for _ in expected]
+    for line_number, row in enumerate(rows[1:], start=2):
+        words = row.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(expected) or not all(map(math.isfinite, values)):
+            raise CharacterizeError(f"{context}: line {line_number} of {path} is not {len(expected)} numbers")
+        for column, value in zip(columns, values):
+            column.append(value)
+    times = columns[0]
+    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise CharacterizeError(f"{context}: {path} holds no increasing time axis")
+    return dict(zip(expected, columns))
+
+
+def crossing(times, wave, level, direction, after=0.0):
+    """Time at which wave first passes level in direction ("rise" or "fall") after a given time."""
+    sign = {"rise": 1, "fall": -1}[direction]
+    for index in range(1, len(times)):
+        if times[index] < after:
+            continue
+        before = sign * (wave[index - 1] - level)
+        now = sign * (wave[index] - level)
+        if before < 0 <= now:
+            share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise ValueError(f"never {direction}s through {level:g} V after {after * 1e9:g} ns")
+
+
+def gate_skew(times, gn, gp, level, edge, after=0.0):
+    """t(gp) - t(gn) at level, for en rising (gn rises, gp falls) or falling."""
+    gn_way, gp_way = ("rise", "fall") if edge == "rise" else ("fall", "rise")
+    return crossing(times, gp, level, gp_way, after) - crossing(times, gn, level, gn_way, after)
+
+
+def edge_figures(waves, vdd, both_gates, context):
+    times = waves["time"]
+    level = vdd / 2
+    figures = {}
+    for edge, start in (("rise", RISE_START), ("fall", FALL_START)):
+        name = f"delay_en_gn_{edge}"
+        try:
+            en_time = crossing(times, waves["v(en)"], level, edge, start)
+            delay = crossing(times, waves["v(xedge.gn)"], level, edge, start) - en_time
+        except ValueError as error:
+            raise CharacterizeError(f"{context}, {FIGURES[name][0]}: {error}") from None
+        if delay <= 0:
+            raise CharacterizeError(f"{context}, {FIGURES[name][0]}: gn crossed {delay * 1e12:.1f} ps after en")
+        figures[name] = delay * 1e12
+        if both_gates:
+            name = f"skew_gp_gn_{edge}"
+            try:
+                skew = gate_skew(times, waves["v(xedge.gn)"], waves["v(xedge.gp)"], level, edge, start)
+            except ValueError as error:
+                raise CharacterizeError(f"{context}, {FIGURES[name][0]}: {error}") from None
+            figures[name] = skew * 1e12
+    return figures
+
+
+def characterize(cell, corner, netlist, folder):
+    context = f"{cell} at {corner.name}"
+    both_gates = cell in BOTH_GATES
+    with_rc = (cell, corner.name) in RC_POINTS
+    deck, probes = write_deck(cell, corner, netlist, both_gates, with_rc)
+    text = run_ngspice(folder, deck, context)
+
+    # Read the DC currents
+    labels = {"i_low": FIGURES["ron_0v5"][0], "i_mid": FIGURES["ron_half_vdd"][0]}
+    if with_rc:
+        labels["tau_rc"] = FIGURES["ron_rc_0v5"][0]
+    values = read_values(text, labels, context)
+    figures = {}
+    for name, current in (("ron_0v5", values["i_low"]), ("ron_half_vdd", values["i_mid"])):
+        if current <= 0:
+            raise CharacterizeError(f"{context}, {FIGURES[name][0]}: the current from a to b is {current:g} A")
+        figures[name] = 2 * HALF_SPAN / current
+
+    # Read the edges
+    waves = read_waves(Path(folder) / "edges.txt", probes, context)
+    figures.update(edge_figures(waves, corner.vdd, both_gates, context))
+
+    # Convert the time constant
+    if with_rc:
+        if values["tau_rc"] <= 0:
+            raise CharacterizeError(f"{context}, {FIGURES['ron_rc_0v5'][0]}: tau = {values['tau_rc']:g} s")
+        figures["ron_rc_0v5"] = values["tau_rc"] / RC_LOAD
+    return figures
+
+
+def notes(corner):
+    return {
+        "ron_0v5": f"a at {LOW_LEVEL + HALF_SPAN:g} V, b at {LOW_LEVEL - HALF_SPAN:g} V, en high",
+        "ron_half_vdd": f"a at {corner.vdd / 2 + HALF_SPAN:g} V, b at {corner.vdd / 2 - HALF_SPAN:g} V, en high",
+        "delay_en_gn_rise": "50% to 50%, en a 50 ps edge, 100 fF on b",
+        "delay_en_gn_fall": "50% to 50%, en a 50 ps edge, 100 fF on b",
+        "skew_gp_gn_rise": "t(gp) - t(gn) at vdd/2",
+        "skew_gp_gn_fall": "t(gp) - t(gn) at vdd/2",
+        "ron_rc_0v5": "tau at 63% of a 0.49 V to 0.5 V step over 1 pF; the extracted capacitance on b "
+                      "adds to the 1 pF and is not subtracted",
+    }
+
+
+def write_csv(path, results):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "corner", "process", "vdd", "temp", "figure", "value", "unit", "note"])
+        for (cell, corner), figures in results.items():
+            for name, value in figures.items():
+                writer.writerow([cell, corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}",
+                                 name, f"{value:.6g}", FIGURES[name][1], notes(corner)[name]])
+
+
+def markdown(results, corners, netlist_dir):
+    def shown(figures, name):
+        if name not in figures:
+            return "n/a"
+        return f"{figures[name]:.0f}" if FIGURES[name][1] == "ohm" else f"{figures[name]:.1f}"
+
+    columns = ["ron_0v5", "ron_half_vdd", "delay_en_gn_rise", "delay_en_gn_fall", "skew_gp_gn_rise", "skew_gp_gn_fall"]
+    heads = ["Ron 0.5 V (ohm)", "Ron vdd/2 (ohm)", "en to gn, rise (ps)", "en to gn, fall (ps)",
+             "gp - gn, rise (ps)", "gp - gn, fall (ps)"]
+    lines = ["# Switch characterisation", "",
+             "| cell | corner | " + " | ".join(heads) + " |",
+             "|---|---|" + "---:|" * len(heads)]
+    for (cell, corner), figures in results.items():
+        lines.append(f"| {cell} | {corner.name} | " + " | ".join(shown(figures, name) for name in columns) + " |")
+
+    lines += ["", f"The netlists are read from {netlist_dir}. Ron is 10 mV over the DC current with en high, "
+              f"a at V + 5 mV and b at V - 5 mV. The delays run from en to gn, both at vdd/2, with en a 50 ps "
+              f"edge and 100 fF on b. The skew is t(gp) - t(gn) at vdd/2, so a positive value means that the p "
+              f"gate moves after the n gate. Only tgate_np has a p gate."]
+    passive = [corner.name for corner in corners if (corner.res, corner.cap) != ("typ", "typ")]
+    if passive:
+        lines += ["", f"The res and cap settings of {', '.join(passive)} are not applied. The switch contains "
+                  f"only MOS devices, and the kit's process sections load nominal resistors and capacitors."]
+
+    lines += ["", "| corner | process | vdd (V) | vdd/2 (V) | temp (C) |", "|---|---|---:|---:|---:|"]
+    lines += [f"| {corner.name} | {corner.process} | {corner.vdd:g} | {corner.vdd / 2:g} | {corner.temp:g} |"
+              for corner in corners]
+
+    checks = [(cell, corner, figures) for (cell, corner), figures in results.items() if "ron_rc_0v5" in figures]
+    if checks:
+        lines += ["", "## Ron cross-check", "",
+                  "| cell | corner | signal (V) | Ron DC (ohm) | Ron RC (ohm) | difference (%) |",
+                  "|---|---|---:|---:|---:|---:|"]
+        for cell, corner, figures in checks:
+            direct, timed = figures["ron_0v5"], figures["ron_rc_0v5"]
+            lines.append(f"| {cell} | {corner.name} | {LOW_LEVEL:g} | {direct:.1f} | {timed:.1f} | "
+                         f"{100 * (timed - direct) / direct:+.1f} |")
+        lines += ["", "The RC value is tau over 1 pF, with tau taken at 63% of a 0.49 V to 0.5 V step on a. "
+                  "The extracted capacitance on b adds to the 1 pF and is not subtracted."]
+    return "\n".join(lines) + "\n"
+
+
+def run(cells, corners, netlist_dir, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in ("switch.md", "switch.csv"):
+        (out / name).unlink(missing_ok=True)
+
+    # Check every netlist before any run
+    netlists = {cell: check_netlist(Path(netlist_dir) / f"{cell}.spice", cell) for cell in cells}
+
+    # Simulate one cell and corner at a time
+    results = {}
+    for cell in cells:
+        for corner in corners:
+            started = time.monotonic()
+            print(f"{cell} at {corner.name}: simulating", file=sys.stderr, flush=True)
+            results[(cell, corner)] = characterize(cell, corner, netlists[cell], out / cell / corner.name)
+            print(f"{cell} at {corner.name}: done in {time.monotonic() - started:.1f} s", file=sys.stderr, flush=True)
+
+    # Write the table and the CSV
+    table = markdown(results, corners, netlist_dir)
+    (out / "switch.md").write_text(table)
+    write_csv(out / "switch.csv", results)
+    return results, table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m salve.characterize.switch",
+                                     description="measure Ron and gate edges of the tgate cells at every corner")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), metavar="CELL")
+    parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all)")
+    parser.add_argument("--netlist-dir", default="build/extracted")
+    parser.add_argument("--out", default="build/characterize/switch")
+    parser.add_argument("--limits", default=str(LIMITS), help="file with the [[corner]] tables")
+    args = parser.parse_args(argv)
+
+    unknown = [cell for cell in args.cells if cell not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)} (choose from {', '.join(CELLS)})")
+    try:
+        corners = read_corners(args.limits)
+        if args.corners:
+            known = {corner.name: corner for corner in corners}
+            missing = [name for name in args.corners if name not in known]
+            if missing:
+                parser.error(f"unknown corner {', '.join(missing)} (choose from {', '.join(known)})")
+            corners = [known[name] for name in args.corners]
+        results, table = run(args.cells, corners, args.netlist_dir, args.out)
+    except CharacterizeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(table, end="")
+    print(f"wrote {Path(args.out) / 'switch.md'} and {Path(args.out) / 'switch.csv'}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+# SALVE
+
+SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, written in Python on klayout.db, and a charge-sampling receiver slice built from them. Each primitive has a layout generator, an xschem schematic and symbol, and signed-off variants that are DRC and LVS clean on their own and are simulated after Magic extraction.
+
+| Primitive | Module | Signed-off cells |
+|---|---|---|
+| nfet_01v8, pfet_01v8 | `salve/devices.py` | (used inside every cell) |
+| Guard ring | `salve/guardring.py` | `guardring_p`, `guardring_n` |
+| CMOS switch | `salve/tgate.py` | `tgate_n2`, `tgate_n5`, `tgate_n20`, `tgate_np` |
+
+The current mirror, the common-centroid pair, the MIM-capacitor array and the block `cs_filter` are not drawn yet. `signoff/pending` lists everything that is still open.
+
+## Using it
+
+Two commands do all the work, including the set-up of the Python environment in `.venv` on a fresh machine:
+
+```
+make            # build every layout and netlist, then run the sign-off
+make test       # run the tests
+```
+
+`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches and writes their resistance and gate timing at every sign-off corner to `build/characterize/switch/`. Everything the build writes goes under `build/`.
+
+A generator is called with sizes in micrometres and returns the shapes of one cell:
+
+```python
+from salve import devices, draw
+from salve.tgate import tgate
+
+layout = draw.new_layout()
+cell = layout.create_cell("my_switch")
+tgate((2.5, 2)).write(layout, cell)          # 5 um n-only switch
+draw.save(layout, "my_switch.gds")
+```
+
+Sizes outside the kit's range (for example an nfet_01v8 narrower than 0.42 um or shorter than 0.15 um) or off the 5 nm grid are refused with an error that names the parameter.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the build machines. `make` runs `signoff run signoff/salve.toml`, which judges DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and the specification of `signoff/salve.limits.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason.
+
+## Tools
+
+The flow was run with these versions. No package had to be replaced by another.
+
+| Tool | Version |
+|---|---|
+| Python | 3.11 (numpy, scipy, klayout 0.30.12, matplotlib, pytest) |
+| KLayout | 0.30.8 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| xschem | 3.4.7 |
+| ngspice | 45 |
+| signoff | 1.6c |
+| PDK | sky130A in `$PDK_ROOT` (`/opt/pdk`) |
+
+`.ci/run` installs the system packages it uses (`make`, `util-linux` for `flock`) with apt-get, sets up the Python environment, runs `make test` and `make`, and prints `signoff/pending`. It passes with `HOME` pointing to an empty folder.
