@@ -30,11 +30,11 @@ $(STAMP): pyproject.toml
 build/gds/%.gds: $(wildcard salve/*.py) | $(STAMP)
 	@$(PYTHON) -m salve.build build/gds $*
 
-test: | $(STAMP)
+test: views | $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 characterize: views | $(STAMP)
-	$(SIGNOFF) extract $(CONFIG) $(filter tgate_%,$(GDS_CELLS))
+	$(SIGNOFF) extract $(CONFIG) $(filter tgate_%,$(GDS_CELLS)) --out build/characterize/extract
 	$(PYTHON) -m salve.characterize.switch --out build/characterize/switch
 
 clean:

@@ -6,9 +6,12 @@ from salve.draw import Canvas, Rect
 R = tech.RULES
 
 SMALL = ((0.42, 1), (0.84, 1))
+SPLIT = ((0.42, 1), (0.84, 2))
+DELAY = ((0.42, 1), (0.42, 1))
 MARGIN = 0.3            # device outline to ring inner edge
 LANE = 0.45             # device outline to the centre of its output met3
 COLUMN_GAP = 0.65       # output met3 centre to the next column
+GATE_TIE = 0.3          # pass gate: offset of each gate tie from the centre
 VIA_PAD = R["via.1a"] + 2 * R["via.5a"]
 M2_WIDTH = R["via.1a"] + 2 * R["m2.4"]
 M3_WIDTH = R["via2.1a"] + 2 * R["m3.4"]
@@ -74,35 +77,40 @@ def _check_pair(name, pair):
 
 
 def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 1), (2.0, 1)),
-          l=0.15, small=SMALL):
+          l=0.15, small=SMALL, invert=SPLIT, delay=DELAY):
     """Draw a switch from a to b, with en buffered and both gates driven from vdd.
 
     switch_n and switch_p are (w per finger, fingers); switch_p None gives the
     n-only switch. drive_n and drive_p are the n and p halves of each gate
-    driver. Nets: en -> inv0 -> enb -> drv_n -> gn, and in the n+p form
-    enb -> inv1 -> enbb -> drv_p -> gp.
+    driver. Nets: en -> inv0 -> enb -> drv_n -> gn. In the n+p form the p
+    gate takes one more inversion, enb -> inv1 -> enbb -> drv_p -> gp, and an
+    always-on pass gate (delay) in enb -> enbd -> drv_n matches its delay so
+    that both gates move together.
     """
     _check_pair("switch_n", switch_n)
     if switch_p is not None:
         _check_pair("switch_p", switch_p)
-    for name, pair in (("drive_n", drive_n), ("drive_p", drive_p), ("small", small)):
+    for name, pair in (("drive_n", drive_n), ("drive_p", drive_p), ("small", small),
+                       ("invert", invert), ("delay", delay)):
         try:
             (_check_pair(name, pair[0]), _check_pair(name, pair[1]))
         except (TypeError, IndexError):
             raise SwitchError(f"tgate: {name} must be ((w, nf), (w, nf)), got {pair!r}") from None
 
-    # columns of the two rows: (name, nfet, pfet, input net, output net)
-    columns = [("inv0", small, "en", "enb")]
+    # columns of the two rows: (name, kind, sizes, input net, output net)
+    columns = [("inv0", "inverter", small, "en", "enb")]
     if switch_p is not None:
-        columns.append(("inv1", small, "enb", "enbb"))
-    columns.append(("drv_n", drive_n, "enb", "gn"))
-    if switch_p is not None:
-        columns.append(("drv_p", drive_p, "enbb", "gp"))
+        columns.append(("inv1", "inverter", invert, "enb", "enbb"))
+        columns.append(("tg", "pass", delay, "enb", "enbd"))
+        columns.append(("drv_n", "inverter", drive_n, "enbd", "gn"))
+        columns.append(("drv_p", "inverter", drive_p, "enbb", "gp"))
+    else:
+        columns.append(("drv_n", "inverter", drive_n, "enb", "gn"))
     built = []
-    for name, (n_size, p_size), net_in, net_out in columns:
+    for name, kind, (n_size, p_size), net_in, net_out in columns:
         nmos = devices.nfet(n_size[0], l, n_size[1], gate="top")
         pmos = devices.pfet(p_size[0], l, p_size[1], gate="bottom")
-        built.append((name, nmos, pmos, net_in, net_out))
+        built.append((name, kind, nmos, pmos, net_in, net_out))
     sw_n = devices.nfet(switch_n[0], l, switch_n[1], gate="top")
     sw_p = devices.pfet(switch_p[0], l, switch_p[1], gate="bottom") if switch_p else None
 
@@ -111,13 +119,19 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
     # nmos row, diffusion bottoms on y = 0
     x = 0.0
     placed = []
-    for name, nmos, pmos, net_in, net_out in built:
+    for name, kind, nmos, pmos, net_in, net_out in built:
         width = max(nmos.canvas.bbox().width, pmos.canvas.bbox().width)
+
+        # a pass gate takes its input on a lane of its own at the left
+        in_lane = None
+        if kind == "pass":
+            in_lane = tech.snap(x)
+            x = x + LANE + GATE_TIE
         centre = x + width / 2
         n_ports, n_box = _place(nmos, canvas, tech.snap(centre - nmos.diffusion.cx), 0)
-        placed.append({"name": name, "centre": tech.snap(centre), "n": n_ports, "n_box": n_box,
-                       "pmos": pmos, "in": net_in, "out": net_out,
-                       "lane": tech.snap(x + width + LANE)})
+        placed.append({"name": name, "kind": kind, "centre": tech.snap(centre), "n": n_ports,
+                       "n_box": n_box, "pmos": pmos, "in": net_in, "out": net_out,
+                       "in_lane": in_lane, "lane": tech.snap(x + width + LANE)})
         x = x + width + LANE + COLUMN_GAP
     sw_width = max(sw_n.canvas.bbox().width, sw_p.canvas.bbox().width if sw_p else 0)
     sw_centre = tech.snap(x + sw_width / 2)
@@ -160,6 +174,8 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
 
     # supplies: inverter sources to their rings
     for column in placed:
+        if column["kind"] != "inverter":
+            continue
         for row, ring_side in (("n", ring_p[0]), ("p", ring_n[1])):
             bus = column[row]["s"]
             _met2_vertical(canvas, bus.cx, bus.cy, ring_side.cy)
@@ -168,13 +184,34 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
     # gate inputs: one met2 wire from the nmos gate strip to the pmos gate strip
     net_x = {}
     for column in placed:
-        x_in = column["centre"]
         n_gate, p_gate = column["n"]["g"], column["p"]["g"]
+        if column["kind"] == "pass":
+            continue
+        x_in = column["centre"]
         wire = _met2_vertical(canvas, x_in, n_gate.cy, p_gate.cy)
         _via1(canvas, x_in, n_gate.cy)
         _via1(canvas, x_in, p_gate.cy)
         column["wire"] = wire
-        net_x.setdefault(column["in"], []).append(("in", x_in))
+        net_x.setdefault(column["in"], []).append(("wire", x_in))
+
+    # pass gate: gates tied to the far rings, sources joined on the input lane
+    for column in placed:
+        if column["kind"] != "pass":
+            continue
+        n_gate, p_gate = column["n"]["g"], column["p"]["g"]
+        for gate, x_tie, ring_side in ((n_gate, column["centre"] - GATE_TIE, ring_n[0]),
+                                       (p_gate, column["centre"] + GATE_TIE, ring_p[1])):
+            reach = R["via.1a"] / 2 + R["via.5a"]
+            canvas.box("met1", Rect(min(gate.x0, x_tie - reach), gate.y0, max(gate.x1, x_tie + reach), gate.y1))
+            _met2_vertical(canvas, x_tie, gate.cy, ring_side.cy)
+            _via1(canvas, x_tie, gate.cy)
+            _via1(canvas, x_tie, ring_side.cy)
+        lane = column["in_lane"]
+        n_source, p_source = column["n"]["s"], column["p"]["s"]
+        _bus_stub(canvas, n_source, lane)
+        _bus_stub(canvas, p_source, lane)
+        _met3_vertical(canvas, lane, n_source.cy, p_source.cy)
+        net_x.setdefault(column["in"], []).append(("lane", lane))
 
     # outputs: drains joined by met3 in the lane beside the column
     for column in placed:
@@ -183,19 +220,19 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
         _bus_stub(canvas, n_drain, lane)
         _bus_stub(canvas, p_drain, lane)
         _met3_vertical(canvas, lane, n_drain.cy, p_drain.cy)
-        net_x.setdefault(column["out"], []).append(("out", lane))
+        net_x.setdefault(column["out"], []).append(("lane", lane))
 
     # switch gates: met2 down from the pmos gate, up from the nmos gate
     _via1(canvas, sw_centre, sw_n_ports["g"].cy)
     _met2_vertical(canvas, sw_centre, sw_n_ports["g"].cy, track_1)
-    net_x["gn"].append(("in", sw_centre))
+    net_x["gn"].append(("wire", sw_centre))
     if sw_p:
         _via1(canvas, sw_centre, sw_p_ports["g"].cy)
         _met2_vertical(canvas, sw_centre, sw_p_ports["g"].cy, track_2)
-        net_x["gp"].append(("in", sw_centre))
+        net_x["gp"].append(("wire", sw_centre))
 
     # channel tracks
-    tracks = {"enb": track_1, "gn": track_1, "enbb": track_2, "gp": track_2}
+    tracks = {"enb": track_1, "enbd": track_1, "gn": track_1, "enbb": track_2, "gp": track_2}
     for net, taps in net_x.items():
         if net == "en":
             continue
@@ -204,7 +241,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
         reach = R["via.1a"] / 2 + R["via.5a"] + 0.1
         canvas.box("met1", Rect(min(xs) - reach, y - TRACK_HEIGHT / 2, max(xs) + reach, y + TRACK_HEIGHT / 2))
         for kind, x in taps:
-            if kind == "out":
+            if kind == "lane":
                 _stack(canvas, x, y)
             else:
                 _via1(canvas, x, y)

@@ -13,8 +13,8 @@ EXPECTED = {
     "tgate_n2": [(N, 1.0, 2), (N, 0.42, 1), (P, 0.84, 1), (N, 0.5, 1), (P, 1.0, 1)],
     "tgate_n5": [(N, 2.5, 2), (N, 0.42, 1), (P, 0.84, 1), (N, 1.0, 1), (P, 2.0, 1)],
     "tgate_n20": [(N, 2.5, 8), (N, 0.42, 1), (P, 0.84, 1), (N, 1.0, 2), (P, 2.0, 2)],
-    "tgate_np": [(N, 2.5, 2), (P, 2.5, 4), (N, 0.42, 1), (P, 0.84, 1), (N, 0.42, 1), (P, 0.84, 1),
-                 (N, 1.0, 1), (P, 2.0, 1), (N, 1.0, 2), (P, 2.0, 2)],
+    "tgate_np": [(N, 2.5, 2), (P, 2.5, 4), (N, 0.84, 1), (P, 1.68, 1), (N, 0.65, 1), (P, 0.84, 2),
+                 (N, 0.42, 1), (P, 0.84, 1), (N, 1.0, 1), (P, 2.0, 1), (N, 1.0, 2), (P, 2.0, 2)],
 }
 
 
@@ -34,7 +34,7 @@ def test_rings_enclose_their_devices(probe):
     diff = probe.region(layout, cell, "diff")
     pdiff = diff & well
     ndiff = diff - well
-    assert pdiff.count() == 5 and ndiff.count() == 5
+    assert pdiff.count() == 6 and ndiff.count() == 6
     taps = probe.region(layout, cell, "tap").merged()
     assert taps.count() == 2
     holes = sorted(((polygon.bbox(), polygon.holes()) for polygon in taps.each()), key=lambda p: p[0].bottom)

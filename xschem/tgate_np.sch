@@ -11,6 +11,7 @@ T {sw_n} 420 -110 0 0 0.3 0.3 {}
 T {inv1} -60 230 0 0 0.3 0.3 {}
 T {drv_p} 180 230 0 0 0.3 0.3 {}
 T {sw_p} 420 290 0 0 0.3 0.3 {}
+T {tg} 560 -330 0 0 0.3 0.3 {}
 N -60 0 -20 0 {lab=en}
 N -20 -60 -20 0 {lab=en}
 N -20 0 -20 60 {lab=en}
@@ -25,9 +26,9 @@ N 20 90 20 110 {lab=vss}
 N 20 110 100 110 {lab=vss}
 N 100 60 100 110 {lab=vss}
 N 20 60 100 60 {lab=vss}
-N 180 0 220 0 {lab=enb}
-N 220 -60 220 0 {lab=enb}
-N 220 0 220 60 {lab=enb}
+N 180 0 220 0 {lab=enbd}
+N 220 -60 220 0 {lab=enbd}
+N 220 0 220 60 {lab=enbd}
 N 260 -30 260 0 {lab=gn}
 N 260 0 260 30 {lab=gn}
 N 260 0 300 0 {lab=gn}
@@ -85,7 +86,7 @@ C {devices/ipin.sym} -300 -80 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} -360 -40 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -360 0 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M_inv0_p
-W=0.84
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -93,7 +94,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M_inv0_n
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -120,7 +121,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=enb}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=enbd}
 C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 340 -60 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 340 60 0 1 {name=l8 lab=vss}
@@ -140,12 +141,12 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=M_inv1_p
 W=0.84
 L=0.15
 nf=1
-mult=1
+mult=2
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=M_inv1_n
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -188,3 +189,27 @@ C {devices/lab_pin.sym} 420 400 0 0 {name=l21 lab=gp}
 C {devices/lab_pin.sym} 540 340 0 1 {name=l22 lab=a}
 C {devices/lab_pin.sym} 540 460 0 1 {name=l23 lab=b}
 C {devices/lab_pin.sym} 580 400 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=M_tg_n
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -290 0 1 {name=l25 lab=enb}
+C {devices/lab_pin.sym} 580 -260 0 0 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l27 lab=enbd}
+C {devices/lab_pin.sym} 620 -260 0 1 {name=l28 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -160 0 0 {name=M_tg_p
+W=0.84
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -190 0 1 {name=l29 lab=enb}
+C {devices/lab_pin.sym} 580 -160 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l31 lab=enbd}
+C {devices/lab_pin.sym} 620 -160 0 1 {name=l32 lab=vdd}

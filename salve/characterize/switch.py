@@ -26,9 +26,9 @@ LOW_LEVEL = 0.5
 HALF_SPAN = 5e-3
 EDGE = 50e-12
 EDGE_LOAD = 100e-15
-RISE_START = 0.2e-9
-HIGH_TIME = 2e-9
-FALL_START = RISE_START + EDGE + HIGH_TIME
+FALL_START = 0.2e-9
+LOW_TIME = 2e-9
+RISE_START = FALL_START + EDGE + LOW_TIME
 STOP = 4.5e-9
 STEP = 1e-12
 RC_LOAD = 1e-12
@@ -47,7 +47,7 @@ FIGURES = {
     "ron_rc_0v5": ("Ron at 0.5 V from the RC time constant", "ohm"),
 }
 
-ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|no such vector|no such command|"
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|no such vector|not available|no such command|"
                         r"unable to open|could not find|can't find|cannot open|undefined|unknown (?:sub|model|device)",
                         re.I)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
@@ -110,7 +110,7 @@ def model_cards(process, library=None):
         keyword = words[0].lower()
         if keyword == ".include":
             cards.append(f".include {library.parent / words[1]}")
-        elif keyword == ".lib":
+        elif keyword == ".lib" and len(words) == 3:
             cards += model_cards(words[2], library.parent / words[1])
         elif keyword == ".param":
             cards.append(line.strip())
@@ -164,7 +164,7 @@ def write_deck(cell, corner, netlist, both_gates, with_rc):
         "vss vss 0 0",
         f"von en_on 0 {number(vdd)}",
         "",
-        "* on at 0.5 V and at vdd/2",
+        "* switch on, signal at 0.5 V and at vdd/2",
         f"va_low a_low 0 {number(LOW_LEVEL + HALF_SPAN)}",
         f"vb_low b_low 0 {number(LOW_LEVEL - HALF_SPAN)}",
         f"xlow a_low b_low en_on vdd vss {cell}",
@@ -172,9 +172,10 @@ def write_deck(cell, corner, netlist, both_gates, with_rc):
         f"vb_mid b_mid 0 {number(half - HALF_SPAN)}",
         f"xmid a_mid b_mid en_on vdd vss {cell}",
         "",
-        "* enable edges with b loaded",
-        f"ven en 0 pulse(0 {number(vdd)} {number(RISE_START)} {number(EDGE)} {number(EDGE)} "
-        f"{number(HIGH_TIME)} {number(2 * STOP)})",
+        # Start with en high so that the operating point charges b to 0.5 V through the switch.
+        "* enable edges with b loaded, falling first",
+        f"ven en 0 pulse({number(vdd)} 0 {number(FALL_START)} {number(EDGE)} {number(EDGE)} "
+        f"{number(LOW_TIME)} {number(2 * STOP)})",
         f"va_edge a_edge 0 {number(LOW_LEVEL)}",
         f"cb_edge b_edge 0 {number(EDGE_LOAD)}",
         f"xedge a_edge b_edge en vdd vss {cell}",
@@ -231,13 +232,14 @@ def run_ngspice(folder, deck, context):
     (folder / "switch.log").write_text(done.stdout)
     (folder / "switch.err").write_text(done.stderr)
 
-    # Refuse any error line
-    problems = [line.strip() for line in (done.stdout + "\n" + done.stderr).splitlines() if ERROR_LINE.search(line)]
+    # Refuse any error line, leaving out the echoed title
+    lines = (done.stdout + "\n" + done.stderr).splitlines()
+    problems = [line.strip() for line in lines if ERROR_LINE.search(line) and not line.startswith("Circuit:")]
     if done.returncode != 0:
         problems.insert(0, f"exit code {done.returncode}")
     if problems:
         shown = "; ".join(dict.fromkeys(problems[:4]))
-        raise CharacterizeError(f"{context}: ngspice failed ({shown}); see {folder / 'switch.log'}")
+        raise CharacterizeError(f"{context}, every figure: ngspice failed ({shown}); see {folder / 'switch.log'}")
     return done.stdout
 
 
@@ -266,12 +268,12 @@ def read_values(text, labels, context):
 def read_waves(path, probes, context):
     path = Path(path)
     if not path.is_file():
-        raise CharacterizeError(f"{context}: ngspice wrote no {path.name}")
+        raise CharacterizeError(f"{context}, gate edges: ngspice wrote no {path.name}")
     rows = path.read_text().splitlines()
     header = rows[0].split() if rows else []
     expected = ["time", *probes]
     if [name.lower() for name in header] != expected:
-        raise CharacterizeError(f"{context}: {path} starts with {' '.join(header) or 'nothing'}, "
+        raise CharacterizeError(f"{context}, gate edges: {path} starts with {' '.join(header) or 'nothing'}, "
                                 f"expected {' '.join(expected)}")
     columns = [[] for _ in expected]
     for line_number, row in enumerate(rows[1:], start=2):
@@ -281,12 +283,13 @@ def read_waves(path, probes, context):
         except ValueError:
             values = []
         if len(values) != len(expected) or not all(map(math.isfinite, values)):
-            raise CharacterizeError(f"{context}: line {line_number} of {path} is not {len(expected)} numbers")
+            raise CharacterizeError(f"{context}, gate edges: line {line_number} of {path} "
+                                    f"is not {len(expected)} numbers")
         for column, value in zip(columns, values):
             column.append(value)
     times = columns[0]
     if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise CharacterizeError(f"{context}: {path} holds no increasing time axis")
+        raise CharacterizeError(f"{context}, gate edges: {path} holds no increasing time axis")
     return dict(zip(expected, columns))
 
 
@@ -314,7 +317,7 @@ def edge_figures(waves, vdd, both_gates, context):
     times = waves["time"]
     level = vdd / 2
     figures = {}
-    for edge, start in (("rise", RISE_START), ("fall", FALL_START)):
+    for edge, start in (("fall", FALL_START), ("rise", RISE_START)):
         name = f"delay_en_gn_{edge}"
         try:
             en_time = crossing(times, waves["v(en)"], level, edge, start)
@@ -338,7 +341,10 @@ def characterize(cell, corner, netlist, folder):
     context = f"{cell} at {corner.name}"
     both_gates = cell in BOTH_GATES
     with_rc = (cell, corner.name) in RC_POINTS
-    deck, probes = write_deck(cell, corner, netlist, both_gates, with_rc)
+    try:
+        deck, probes = write_deck(cell, corner, netlist, both_gates, with_rc)
+    except CharacterizeError as error:
+        raise CharacterizeError(f"{context}, every figure: {error}") from None
     text = run_ngspice(folder, deck, context)
 
     # Read the DC currents
@@ -382,9 +388,9 @@ def write_csv(path, results):
         writer = csv.writer(handle)
         writer.writerow(["cell", "corner", "process", "vdd", "temp", "figure", "value", "unit", "note"])
         for (cell, corner), figures in results.items():
-            for name, value in figures.items():
+            for name in [name for name in FIGURES if name in figures]:
                 writer.writerow([cell, corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}",
-                                 name, f"{value:.6g}", FIGURES[name][1], notes(corner)[name]])
+                                 name, f"{figures[name]:.6g}", FIGURES[name][1], notes(corner)[name]])
 
 
 def markdown(results, corners, netlist_dir):

@@ -1,0 +1,168 @@
+"""Switch characterisation tests"""
+
+import csv
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from salve.characterize import switch
+from salve.characterize.switch import CharacterizeError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LOG = (CASES / "switch_tgate_n5_tt.out").read_text()
+LABELS = {"i_low": "Ron at 0.5 V", "i_mid": "Ron at vdd/2", "tau_rc": "Ron at 0.5 V from the RC time constant"}
+PLAN_RON = 1470 / 5
+
+
+def test_parser_reads_a_real_log():
+    values = switch.read_values(LOG, LABELS, "tgate_n5 at tt")
+    print(f"parsed {values}")
+    assert values["i_low"] == pytest.approx(3.729419e-05)
+    assert values["tau_rc"] == pytest.approx(2.676279e-10)
+
+
+@pytest.mark.parametrize("printed", ["3.72#9419e-05", "nan", "failed", "", "3.7e-05x"])
+def test_parser_refuses_a_garbled_value(printed):
+    text = LOG.replace("i_low = 3.729419e-05", f"i_low = {printed}")
+    assert text != LOG
+    with pytest.raises(CharacterizeError, match="tgate_n5 at tt, Ron at 0.5 V: .*not a number"):
+        switch.read_values(text, LABELS, "tgate_n5 at tt")
+
+
+def test_parser_refuses_a_cut_log():
+    text = LOG[: LOG.index("i_low")] + "\x00\x1b[?\x7f garbage"
+    with pytest.raises(CharacterizeError, match="tgate_n5 at tt, Ron at 0.5 V: ngspice printed no value for i_low"):
+        switch.read_values(text, LABELS, "tgate_n5 at tt")
+
+
+def test_parser_refuses_a_missing_measurement():
+    text = "\n".join(line for line in LOG.splitlines() if not line.startswith("tau_rc"))
+    with pytest.raises(CharacterizeError, match="from the RC time constant: ngspice printed no value for tau_rc"):
+        switch.read_values(text, LABELS, "tgate_n5 at tt")
+
+
+def test_waves_refuse_a_garbled_row(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text(" time v(en) v(xedge.gn)\n 0 0 0\n 1e-12 0.1 0\n 2e-12 0.2 #\n")
+    with pytest.raises(CharacterizeError, match="line 4 .* is not 3 numbers"):
+        switch.read_waves(path, ["v(en)", "v(xedge.gn)"], "tgate_n5 at tt")
+    path.write_text(" time v(en)\n 0 0\n 1e-12 0.1\n")
+    with pytest.raises(CharacterizeError, match="expected time v\\(en\\) v\\(xedge.gn\\)"):
+        switch.read_waves(path, ["v(en)", "v(xedge.gn)"], "tgate_n5 at tt")
+
+
+@pytest.mark.parametrize("deck", [
+    "* unknown subcircuit\nx1 a 0 nosuchcell\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n",
+    "* measure that never triggers\nv1 a 0 pulse(0 1 1n 1n 1n 1n 10n)\nr1 a 0 1k\n"
+    ".meas tran late when v(a)=2 rise=1\n.control\ntran 0.1n 5n\nquit\n.endc\n.end\n",
+    "* probe of a missing net\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\n"
+    "wrdata edges.txt v(a) v(x1.gp)\nquit\n.endc\n.end\n",
+], ids=["unknown_subckt", "failed_measure", "missing_net"])
+def test_ngspice_error_is_refused(tmp_path, deck):
+    with pytest.raises(CharacterizeError, match="tgate_n5 at tt, every figure: ngspice failed") as caught:
+        switch.run_ngspice(tmp_path / "run", deck, "tgate_n5 at tt")
+    print(caught.value)
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(CharacterizeError, match="tgate_n5 .*no netlist at"):
+        switch.check_netlist(tmp_path / "tgate_n5.spice", "tgate_n5")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("switch_other_cell.spice", r"has no \.subckt tgate_n5 \(subcircuits found: tgate_n2\)"),
+    ("switch_swapped_ports.spice", "has ports 'a b en vss vdd', expected 'a b en vdd vss'"),
+])
+def test_netlist_without_the_subckt_is_refused(case, message):
+    with pytest.raises(CharacterizeError, match=message):
+        switch.check_netlist(CASES / case, "tgate_n5")
+
+
+def test_netlist_with_continued_ports_is_accepted():
+    assert switch.check_netlist(CASES / "switch_continued_ports.spice", "tgate_n5")
+
+
+def test_command_fails_on_a_missing_netlist(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "salve.characterize.switch", "--cells", "tgate_n5", "--corners", "tt",
+                           "--netlist-dir", str(tmp_path / "none"), "--out", str(tmp_path / "out")],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr)
+    assert done.returncode != 0
+    assert "tgate_n5" in done.stderr and "no netlist" in done.stderr
+    assert not (tmp_path / "out" / "switch.md").exists()
+
+
+def edge(times, centre, rising, vdd=1.8, width=10e-12):
+    ramp = [1 / (1 + math.exp(-(time - centre) / width)) for time in times]
+    return [vdd * (value if rising else 1 - value) for value in ramp]
+
+
+@pytest.mark.parametrize("en_edge", ["rise", "fall"])
+@pytest.mark.parametrize("gp_late, expected", [(30e-12, 30.0), (-30e-12, -30.0)])
+def test_skew_sign(en_edge, gp_late, expected):
+    times = [index * 1e-12 for index in range(2001)]
+    gn = edge(times, 1e-9, en_edge == "rise")
+    gp = edge(times, 1e-9 + gp_late, en_edge != "rise")
+    skew = switch.gate_skew(times, gn, gp, 0.9, en_edge, after=0.5e-9) * 1e12
+    print(f"en {en_edge}, gp {gp_late * 1e12:+.0f} ps: skew {skew:+.3f} ps")
+    assert skew == pytest.approx(expected, abs=0.05)
+
+
+def test_crossing_that_never_happens_is_refused():
+    times = [index * 1e-12 for index in range(100)]
+    with pytest.raises(ValueError, match="never rises"):
+        switch.crossing(times, [0.0] * 100, 0.9, "rise")
+
+
+def netlist_dir(tmp_path):
+    """The extracted tgate_n5, from build/extracted when it is newer than its views, else extracted here."""
+    built = ROOT / "build" / "extracted" / "tgate_n5.spice"
+    layout = ROOT / "build" / "gds" / "tgate_n5.gds"
+    schematic = ROOT / "build" / "spice" / "tgate_n5.spice"
+    views = [path.stat().st_mtime for path in (layout, schematic) if path.is_file()]
+    if built.is_file() and built.stat().st_mtime >= max(views, default=0):
+        print(f"netlist: {built.relative_to(ROOT)}")
+        return built.parent
+
+    # Extract in a copy so that build/ and build/signoff/ are left alone
+    assert layout.is_file() and schematic.is_file(), \
+        "no extracted tgate_n5 and no layout and schematic to extract it from: build the views first (make views)"
+    assert shutil.which("signoff"), "signoff is not on the PATH"
+    copy = tmp_path / "project"
+    for source in (ROOT / "signoff" / "salve.toml", ROOT / "signoff" / "salve.limits.toml", layout, schematic):
+        target = copy / source.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, target)
+    done = subprocess.run(["signoff", "extract", "signoff/salve.toml", "tgate_n5", "--to", str(copy / "extracted"),
+                           "--out", str(copy / "signoff-log")], cwd=copy, capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0, "signoff extract failed"
+    print(f"netlist: extracted from {layout.relative_to(ROOT)} into {copy / 'extracted'}")
+    return copy / "extracted"
+
+
+def test_tgate_n5_ron_at_tt(tmp_path):
+    out = tmp_path / "out"
+    done = subprocess.run([sys.executable, "-m", "salve.characterize.switch", "--cells", "tgate_n5", "--corners", "tt",
+                           "--netlist-dir", str(netlist_dir(tmp_path)), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr)
+    print(done.stdout)
+    assert done.returncode == 0
+
+    # Compare the two Ron figures
+    with open(out / "switch.csv", newline="") as handle:
+        rows = {row["figure"]: row for row in csv.DictReader(handle)}
+    direct = float(rows["ron_0v5"]["value"])
+    timed = float(rows["ron_rc_0v5"]["value"])
+    print(f"Ron at 0.5 V: {direct:.1f} ohm from DC, {timed:.1f} ohm from RC, plan {PLAN_RON:.0f} ohm")
+    assert "not subtracted" in rows["ron_rc_0v5"]["note"]
+    assert timed == pytest.approx(direct, rel=0.10)
+    assert direct == pytest.approx(PLAN_RON, rel=0.35)
+    assert timed == pytest.approx(PLAN_RON, rel=0.35)
+    assert (out / "switch.md").read_text() == done.stdout
