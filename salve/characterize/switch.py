@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "salve.limits.toml"
 LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
-CELLS = ("tgate_n2", "tgate_n5", "tgate_n20", "tgate_np")
+CELLS = ("tgate_n2", "tgate_n5", "tgate_n25", "tgate_np")
 PORTS = ("a", "b", "en", "vdd", "vss")
 BOTH_GATES = ("tgate_np",)
 RC_POINTS = (("tgate_n5", "tt"),)

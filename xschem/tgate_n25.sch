@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tgate_n20} -380 -280 0 0 0.6 0.6 {}
+T {tgate_n25} -380 -280 0 0 0.6 0.6 {}
 T {inv0} -60 -170 0 0 0.3 0.3 {}
 T {drv_n} 180 -170 0 0 0.3 0.3 {}
 T {sw_n} 420 -110 0 0 0.3 0.3 {}
@@ -71,7 +71,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=M_drv_n_p
 W=2
 L=0.15
 nf=1
-mult=2
+mult=3
 model=pfet_01v8
 spiceprefix=X
 }
@@ -79,7 +79,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=M_drv_n_n
 W=1
 L=0.15
 nf=1
-mult=2
+mult=3
 model=nfet_01v8
 spiceprefix=X
 }
@@ -91,7 +91,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_sw_n
 W=2.5
 L=0.15
 nf=1
-mult=8
+mult=10
 model=nfet_01v8
 spiceprefix=X
 }

@@ -6,7 +6,7 @@ SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, wri
 |---|---|---|
 | nfet_01v8, pfet_01v8 | `salve/devices.py` | (used inside every cell) |
 | Guard ring | `salve/guardring.py` | `guardring_p`, `guardring_n` |
-| CMOS switch | `salve/tgate.py` | `tgate_n2`, `tgate_n5`, `tgate_n20`, `tgate_np` |
+| CMOS switch | `salve/tgate.py` | `tgate_n2`, `tgate_n5`, `tgate_n25`, `tgate_np` |
 
 The current mirror, the common-centroid pair, the MIM-capacitor array and the block `cs_filter` are not drawn yet. `signoff/pending` lists everything that is still open.
 
