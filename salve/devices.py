@@ -136,7 +136,7 @@ def mos(kind, w, l, nf=1, gate="top", source_first=True):
     implant = "nsdm" if kind == "nfet_01v8" else "psdm"
     canvas.box(implant, dev.diffusion.grown(R["nsd.5a"]))
     if kind == "pfet_01v8":
-        canvas.box("nwell", dev.diffusion.grown(R["difftap.8"]))
+        canvas.box("nwell", dev.diffusion.grown(R["diff/tap.8"]))
 
     # S/D contacts
     half = R["licon.1"] / 2

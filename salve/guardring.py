@@ -57,14 +57,14 @@ def draw(canvas, inner, kind):
     for side in side_rects(inner, TAP_WIDTH):
         canvas.box("tap", side)
     hole = inner.grown(-R["nsd.5a"])
-    if min(hole.width, hole.height) < R["nsd.2"]:
+    if min(hole.width, hole.height) < R["nsdm.1"]:
         # a hole narrower than the implant spacing is filled instead
         canvas.box(implant, inner.grown(TAP_WIDTH + R["nsd.5a"]))
     else:
         for side in side_rects(hole, TAP_WIDTH + 2 * R["nsd.5a"]):
             canvas.box(implant, side)
     if well:
-        canvas.box(well, inner.grown(TAP_WIDTH + R["difftap.10"]))
+        canvas.box(well, inner.grown(TAP_WIDTH + R["diff/tap.10"]))
 
     # licons down the middle of each side, li and met1 over them
     middle = inner.grown(TAP_WIDTH / 2)
@@ -93,7 +93,7 @@ def draw(canvas, inner, kind):
 
 def outer_rect(inner, kind):
     """The ring's outline including implant and well."""
-    grow = TAP_WIDTH + (R["difftap.10"] if kind == "n" else R["nsd.5a"])
+    grow = TAP_WIDTH + (R["diff/tap.10"] if kind == "n" else R["nsd.5a"])
     return inner.grown(grow)
 
 

@@ -37,22 +37,24 @@ LAYERS = {
     "nwell.label": (64, 5),
 }
 
-# Rules, in um, keyed by their names in the kit's Magic and KLayout decks
+# Rules, in um, under their names in the kit's KLayout deck (sky130A_mr.drc)
+# or, where that deck lacks the rule, in Magic's deck (sky130A.tech)
 RULES = {
     # wells and implants
     "nwell.1": 0.84,       # nwell width
     "nwell.2a": 1.27,      # nwell spacing
-    "difftap.8": 0.18,     # nwell enclosure of p diffusion
-    "difftap.9": 0.34,     # nwell spacing to n diffusion
-    "difftap.10": 0.18,    # nwell enclosure of n tap
-    "difftap.11": 0.13,    # nwell spacing to p tap
-    "nsd.1": 0.38,         # implant width (nsdm.2 and psdm.2 in KLayout)
-    "nsd.2": 0.38,         # implant spacing
-    "nsd.5a": 0.125,       # implant enclosure of diffusion and tap
+    "diff/tap.8": 0.18,    # nwell enclosure of p diffusion
+    "diff/tap.9": 0.34,    # nwell spacing to n diffusion
+    "diff/tap.10": 0.18,   # nwell enclosure of n tap
+    "diff/tap.11": 0.13,   # nwell spacing to p tap
+    "nsdm.2": 0.38,        # implant width (psdm.2 likewise)
+    "nsdm.1": 0.38,        # implant spacing (psdm.1 likewise)
+    "nsd.5a": 0.125,       # implant enclosure of diffusion and tap (psd.5a likewise)
     "nsd.10b": 0.07011,    # tap area, um2
     # diffusion and tap
-    "difftap.1": 0.15,     # diffusion and tap width
-    "difftap.2": 0.42,     # transistor width, nfet_01v8 and pfet_01v8
+    "difftap.1_a": 0.15,   # diffusion width
+    "difftap.1_c": 0.15,   # tap width
+    "diff/tap.2": 0.42,    # transistor width, nfet_01v8 and pfet_01v8
     "difftap.3": 0.27,     # diffusion and tap spacing
     # poly
     "poly.1a": 0.15,       # poly width, nfet_01v8 and pfet_01v8 length
@@ -70,9 +72,9 @@ RULES = {
     "licon.8a": 0.08,      # poly enclosure of licon, one direction
     "licon.9": 0.235,      # poly licon spacing to p diffusion (with psdm.5a)
     "licon.11": 0.055,     # diffusion licon spacing to gate
-    "licon.13": 0.09,      # npc spacing to diffusion licon
+    "licon.4": 0.09,       # npc spacing to diffusion licon
     "licon.14": 0.19,      # poly licon spacing to diffusion
-    "licon.15": 0.1,       # npc enclosure of poly licon
+    "licon.15": 0.1,       # npc enclosure of poly licon, from the rule manual (Magic draws npc itself)
     # local interconnect
     "li.1": 0.17,          # li width
     "li.3": 0.17,          # li spacing
@@ -107,7 +109,7 @@ RULES = {
     "m3.6": 0.24,          # met3 area, um2
 }
 
-# Device limits from the kit's model bins
+# Device limits: the width of diff/tap.2, the length of poly.1a and the range of the kit's model bins
 DEVICES = {
     "nfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
     "pfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},

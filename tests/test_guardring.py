@@ -104,6 +104,14 @@ def test_check_sees_a_wrong_label(probe):
     assert ring_faults(layout, cell, "ring") == ["ring net is labelled ['vdd'], not ring"]
 
 
+def test_ring_size_limit():
+    guardring.guardring(0.27, 0.27, "p")
+    with pytest.raises(guardring.RingError, match="width"):
+        guardring.guardring(0.265, 0.27, "p")
+    with pytest.raises(guardring.RingError, match="height"):
+        guardring.guardring(0.27, 0.265, "n")
+
+
 @pytest.mark.parametrize("args, word", [
     ((10.0, 5.0, "x"), "kind"),
     ((10.0, 0.2, "p"), "height"),
