@@ -119,11 +119,11 @@ def test_crossing_that_never_happens_is_refused():
         switch.crossing(times, [0.0] * 100, 0.9, "rise")
 
 
-def netlist_dir(tmp_path):
-    """The extracted tgate_n5, from build/extracted when it is newer than its views, else extracted here."""
-    built = ROOT / "build" / "extracted" / "tgate_n5.spice"
-    layout = ROOT / "build" / "gds" / "tgate_n5.gds"
-    schematic = ROOT / "build" / "spice" / "tgate_n5.spice"
+def netlist_dir(tmp_path, cell="tgate_n5"):
+    """The extracted cell, from build/extracted when it is newer than its views, else extracted here."""
+    built = ROOT / "build" / "extracted" / f"{cell}.spice"
+    layout = ROOT / "build" / "gds" / f"{cell}.gds"
+    schematic = ROOT / "build" / "spice" / f"{cell}.spice"
     views = [path.stat().st_mtime for path in (layout, schematic) if path.is_file()]
     if built.is_file() and built.stat().st_mtime >= max(views, default=0):
         print(f"netlist: {built.relative_to(ROOT)}")
@@ -131,14 +131,14 @@ def netlist_dir(tmp_path):
 
     # Extract in a copy so that build/ and build/signoff/ are left alone
     assert layout.is_file() and schematic.is_file(), \
-        "no extracted tgate_n5 and no layout and schematic to extract it from: build the views first (make views)"
+        f"no extracted {cell} and no layout and schematic to extract it from: build the views first (make views)"
     assert shutil.which("signoff"), "signoff is not on the PATH"
     copy = tmp_path / "project"
     for source in (ROOT / "signoff" / "salve.toml", ROOT / "signoff" / "salve.limits.toml", layout, schematic):
         target = copy / source.relative_to(ROOT)
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(source, target)
-    done = subprocess.run(["signoff", "extract", "signoff/salve.toml", "tgate_n5", "--to", str(copy / "extracted"),
+    done = subprocess.run(["signoff", "extract", "signoff/salve.toml", cell, "--to", str(copy / "extracted"),
                            "--out", str(copy / "signoff-log")], cwd=copy, capture_output=True, text=True)
     print(done.stdout + done.stderr)
     assert done.returncode == 0, "signoff extract failed"
@@ -166,3 +166,36 @@ def test_tgate_n5_ron_at_tt(tmp_path):
     assert direct == pytest.approx(PLAN_RON, rel=0.35)
     assert timed == pytest.approx(PLAN_RON, rel=0.35)
     assert (out / "switch.md").read_text() == done.stdout
+
+
+@pytest.mark.parametrize("own, meas, ok", [
+    (100.0, 100.99, True),
+    (100.99, 100.0, True),
+    (100.0, 101.01, False),
+    (101.01, 100.0, False),
+])
+def test_edge_agreement_limit(own, meas, ok):
+    if ok:
+        switch.check_agreement(own, meas, "tgate_np at tt, skew")
+    else:
+        with pytest.raises(CharacterizeError, match="tgate_np at tt, skew: .* from .meas"):
+            switch.check_agreement(own, meas, "tgate_np at tt, skew")
+
+
+def test_tgate_np_edges_at_tt(tmp_path):
+    out = tmp_path / "out"
+    done = subprocess.run([sys.executable, "-m", "salve.characterize.switch", "--cells", "tgate_np", "--corners", "tt",
+                           "--netlist-dir", str(netlist_dir(tmp_path, "tgate_np")), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr)
+    print(done.stdout)
+    assert done.returncode == 0
+
+    # Compare the edge code with .meas on the same run
+    with open(out / "switch.csv", newline="") as handle:
+        rows = {row["figure"]: float(row["value"]) for row in csv.DictReader(handle)}
+    for name in switch.MEASURED:
+        print(f"{name}: {rows[name]:.2f} ps, .meas {rows[name + '_meas']:.2f} ps")
+        assert rows[name] == pytest.approx(rows[name + "_meas"], abs=1.0)
+    assert 50 < rows["delay_en_gn_rise"] < 500
+    assert 50 < rows["delay_en_gn_fall"] < 500

@@ -21,6 +21,8 @@ CELLS = ("tgate_n2", "tgate_n5", "tgate_n25", "tgate_np")
 PORTS = ("a", "b", "en", "vdd", "vss")
 BOTH_GATES = ("tgate_np",)
 RC_POINTS = (("tgate_n5", "tt"),)
+MEAS_POINTS = (("tgate_np", "tt"),)
+MEAS_AGREE = 1e-12
 
 LOW_LEVEL = 0.5
 HALF_SPAN = 5e-3
@@ -45,6 +47,18 @@ FIGURES = {
     "skew_gp_gn_rise": ("gp minus gn skew, en rising", "ps"),
     "skew_gp_gn_fall": ("gp minus gn skew, en falling", "ps"),
     "ron_rc_0v5": ("Ron at 0.5 V from the RC time constant", "ohm"),
+    "delay_en_gn_rise_meas": ("en to gn delay, en rising, by .meas", "ps"),
+    "delay_en_gn_fall_meas": ("en to gn delay, en falling, by .meas", "ps"),
+    "skew_gp_gn_rise_meas": ("gp minus gn skew, en rising, by .meas", "ps"),
+    "skew_gp_gn_fall_meas": ("gp minus gn skew, en falling, by .meas", "ps"),
+}
+
+# the same edges measured by ngspice itself, against the edge code here
+MEASURED = {
+    "delay_en_gn_rise": ("d_rise", "v(en)", "rise", "v(xedge.gn)", "rise"),
+    "delay_en_gn_fall": ("d_fall", "v(en)", "fall", "v(xedge.gn)", "fall"),
+    "skew_gp_gn_rise": ("s_rise", "v(xedge.gn)", "rise", "v(xedge.gp)", "fall"),
+    "skew_gp_gn_fall": ("s_fall", "v(xedge.gn)", "fall", "v(xedge.gp)", "rise"),
 }
 
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|no such vector|not available|no such command|"
@@ -145,7 +159,7 @@ def number(value):
     return f"{value:.9g}"
 
 
-def write_deck(cell, corner, netlist, both_gates, with_rc):
+def write_deck(cell, corner, netlist, both_gates, with_rc, with_meas=False):
     vdd = corner.vdd
     half = vdd / 2
     probes = ["v(en)", "v(xedge.gn)", "v(xedge.gp)"] if both_gates else ["v(en)", "v(xedge.gn)"]
@@ -192,6 +206,13 @@ def write_deck(cell, corner, netlist, both_gates, with_rc):
             f".meas tran tau_rc trig v(a_rc) val={number((RC_FROM + RC_TO) / 2)} rise=1 "
             f"targ v(b_rc) val={number(target)} rise=1",
         ]
+    if with_meas:
+        lines += ["", "* edges measured by ngspice, to check the edge code"]
+        for name, (label, trig, trig_way, targ, targ_way) in MEASURED.items():
+            if name.startswith("skew") and not both_gates:
+                continue
+            lines.append(f".meas tran {label} trig {trig} val={number(half)} {trig_way}=1 "
+                         f"targ {targ} val={number(half)} {targ_way}=1")
     lines += [
         "",
         ".control",
@@ -341,8 +362,9 @@ def characterize(cell, corner, netlist, folder):
     context = f"{cell} at {corner.name}"
     both_gates = cell in BOTH_GATES
     with_rc = (cell, corner.name) in RC_POINTS
+    with_meas = (cell, corner.name) in MEAS_POINTS
     try:
-        deck, probes = write_deck(cell, corner, netlist, both_gates, with_rc)
+        deck, probes = write_deck(cell, corner, netlist, both_gates, with_rc, with_meas)
     except CharacterizeError as error:
         raise CharacterizeError(f"{context}, every figure: {error}") from None
     text = run_ngspice(folder, deck, context)
@@ -351,6 +373,10 @@ def characterize(cell, corner, netlist, folder):
     labels = {"i_low": FIGURES["ron_0v5"][0], "i_mid": FIGURES["ron_half_vdd"][0]}
     if with_rc:
         labels["tau_rc"] = FIGURES["ron_rc_0v5"][0]
+    if with_meas:
+        for name, (label, *_) in MEASURED.items():
+            if name.startswith("delay") or both_gates:
+                labels[label] = FIGURES[name][0] + " by .meas"
     values = read_values(text, labels, context)
     figures = {}
     for name, current in (("ron_0v5", values["i_low"]), ("ron_half_vdd", values["i_mid"])):
@@ -362,12 +388,26 @@ def characterize(cell, corner, netlist, folder):
     waves = read_waves(Path(folder) / "edges.txt", probes, context)
     figures.update(edge_figures(waves, corner.vdd, both_gates, context))
 
+    # Hold the edge code against ngspice's own measure
+    if with_meas:
+        for name, (label, *_) in MEASURED.items():
+            if label not in values:
+                continue
+            figures[name + "_meas"] = values[label] * 1e12
+            check_agreement(figures[name], figures[name + "_meas"], f"{context}, {FIGURES[name][0]}")
+
     # Convert the time constant
     if with_rc:
         if values["tau_rc"] <= 0:
             raise CharacterizeError(f"{context}, {FIGURES['ron_rc_0v5'][0]}: tau = {values['tau_rc']:g} s")
         figures["ron_rc_0v5"] = values["tau_rc"] / RC_LOAD
     return figures
+
+
+def check_agreement(own_ps, meas_ps, where):
+    """Refuse an edge figure that ngspice's .meas of the same run does not confirm."""
+    if abs(own_ps - meas_ps) > MEAS_AGREE * 1e12:
+        raise CharacterizeError(f"{where}: {own_ps:.2f} ps from the waveform but {meas_ps:.2f} ps from .meas")
 
 
 def notes(corner):
@@ -380,6 +420,7 @@ def notes(corner):
         "skew_gp_gn_fall": "t(gp) - t(gn) at vdd/2",
         "ron_rc_0v5": "tau at 63% of a 0.49 V to 0.5 V step over 1 pF; the extracted capacitance on b "
                       "adds to the 1 pF and is not subtracted",
+        **{name + "_meas": "ngspice .meas trig/targ on the same run" for name in MEASURED},
     }
 
 
@@ -432,6 +473,19 @@ def markdown(results, corners, netlist_dir):
                          f"{100 * (timed - direct) / direct:+.1f} |")
         lines += ["", "The RC value is tau over 1 pF, with tau taken at 63% of a 0.49 V to 0.5 V step on a. "
                   "The extracted capacitance on b adds to the 1 pF and is not subtracted."]
+
+    edges = [(cell, corner, figures) for (cell, corner), figures in results.items()
+             if any(name + "_meas" in figures for name in MEASURED)]
+    if edges:
+        lines += ["", "## Edge cross-check", "",
+                  "| cell | corner | figure | edge code (ps) | .meas (ps) |", "|---|---|---|---:|---:|"]
+        for cell, corner, figures in edges:
+            for name in MEASURED:
+                if name + "_meas" in figures:
+                    lines.append(f"| {cell} | {corner.name} | {name} | {figures[name]:.2f} | "
+                                 f"{figures[name + '_meas']:.2f} |")
+        lines += ["", "The same transient is measured twice, by the edge code of this script and by ngspice's "
+                  f".meas, and the run fails if they differ by more than {MEAS_AGREE * 1e12:g} ps."]
     return "\n".join(lines) + "\n"
 
 
