@@ -19,6 +19,8 @@ make            # build every layout and netlist, then run the sign-off
 make test       # run the tests
 ```
 
+The design notes are in `docs/`: `docs/switch.md` describes the switch and gives its measured resistance and gate timing, and `docs/review.md` follows each finding of the design review to the test or run that shows it fixed.
+
 `make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches and writes their resistance and gate timing at every sign-off corner to `build/characterize/switch/`. Everything the build writes goes under `build/`.
 
 A generator is called with sizes in micrometres and returns the shapes of one cell:

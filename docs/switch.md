@@ -87,3 +87,5 @@ Before the pass gate was added, `tgate_np` had its p gate one inverter later tha
 ### Cross-checks
 
 Ron of `tgate_n5` at tt and 0.5 V was measured a second way, from the time constant of a 10 mV step charging 1 pF on `b` through the switch: 328.1 Ω against 328.4 Ω from the DC point. The extracted capacitance on `b` adds to the 1 pF and is not subtracted. The plan's ngspice figure for a lone 1 µm nfet at 0.5 V and tt, 1.47 kΩ, gives 294 Ω for 5 µm. The extracted switch reads 268 Ω without wire resistance (`parasitics = "c"`, the same command at commit fb59b56, where `tgate_n5` was drawn as now) and 328 Ω with it, so about 60 Ω of `tgate_n5` comes from the contacts and wires of its terminals.
+
+The delays and skews of `tgate_np` at tt are measured twice from the same transient, by the edge code of `salve/characterize/switch.py` and by ngspice's own `.meas`, and the command fails if the two differ by more than 1 ps. They agreed to 0.01 ps in a run of `python -m salve.characterize.switch --cells tgate_np` on 2026-12-19 at commit eb6ef1c (189.52 ps and 235.05 ps of delay, 19.73 ps and 10.31 ps of skew).
