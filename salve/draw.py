@@ -122,30 +122,30 @@ def count_fit(span, size, space, margin):
     return int(math.floor((room - size) / (size + space) + 1e-9)) + 1
 
 
+def cut_positions(low, high, size, space, margin, layer):
+    """Start coordinates of a centred line of cuts between low and high."""
+    count = count_fit(high - low, size, space, margin)
+    if count == 0:
+        raise ValueError(f"no room for {layer} between {low} and {high}")
+    used = count * size + (count - 1) * space
+    first = tech.snap((low + high - used) / 2)
+    return [first + index * (size + space) for index in range(count)]
+
+
 def cut_row(canvas, layer, x0, x1, y0, size, space, margin=0.0):
     """Place a centred row of square cuts along x between x0 and x1."""
-    count = count_fit(x1 - x0, size, space, margin)
-    if count == 0:
-        raise ValueError(f"no room for {layer} between {x0} and {x1}")
-    used = count * size + (count - 1) * space
-    start = tech.snap((x0 + x1 - used) / 2)
-    for index in range(count):
-        x = start + index * (size + space)
+    starts = cut_positions(x0, x1, size, space, margin, layer)
+    for x in starts:
         canvas.box(layer, Rect(x, y0, x + size, y0 + size))
-    return count
+    return len(starts)
 
 
 def cut_column(canvas, layer, y0, y1, x0, size, space, margin=0.0):
     """Place a centred column of square cuts along y between y0 and y1."""
-    count = count_fit(y1 - y0, size, space, margin)
-    if count == 0:
-        raise ValueError(f"no room for {layer} between {y0} and {y1}")
-    used = count * size + (count - 1) * space
-    start = tech.snap((y0 + y1 - used) / 2)
-    for index in range(count):
-        y = start + index * (size + space)
+    starts = cut_positions(y0, y1, size, space, margin, layer)
+    for y in starts:
         canvas.box(layer, Rect(x0, y, x0 + size, y + size))
-    return count
+    return len(starts)
 
 
 def new_layout():

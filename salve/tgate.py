@@ -63,6 +63,13 @@ def _bus_stub(canvas, bus, x):
     _via2(canvas, x, bus.cy)
 
 
+def _join_on_lane(canvas, n_bus, p_bus, x):
+    """Join an nmos bus and a pmos bus by a met3 wire at x."""
+    _bus_stub(canvas, n_bus, x)
+    _bus_stub(canvas, p_bus, x)
+    _met3_vertical(canvas, x, n_bus.cy, p_bus.cy)
+
+
 def _place(dev, canvas, dx, dy):
     canvas.extend(dev.canvas, dx, dy)
     return {name: rect.moved(dx, dy) for name, rect in dev.ports.items()}, dev.canvas.bbox().moved(dx, dy)
@@ -206,21 +213,13 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
             _met2_vertical(canvas, x_tie, gate.cy, ring_side.cy)
             _via1(canvas, x_tie, gate.cy)
             _via1(canvas, x_tie, ring_side.cy)
-        lane = column["in_lane"]
-        n_source, p_source = column["n"]["s"], column["p"]["s"]
-        _bus_stub(canvas, n_source, lane)
-        _bus_stub(canvas, p_source, lane)
-        _met3_vertical(canvas, lane, n_source.cy, p_source.cy)
-        net_x.setdefault(column["in"], []).append(("lane", lane))
+        _join_on_lane(canvas, column["n"]["s"], column["p"]["s"], column["in_lane"])
+        net_x.setdefault(column["in"], []).append(("lane", column["in_lane"]))
 
     # outputs: drains joined by met3 in the lane beside the column
     for column in placed:
-        lane = column["lane"]
-        n_drain, p_drain = column["n"]["d"], column["p"]["d"]
-        _bus_stub(canvas, n_drain, lane)
-        _bus_stub(canvas, p_drain, lane)
-        _met3_vertical(canvas, lane, n_drain.cy, p_drain.cy)
-        net_x.setdefault(column["out"], []).append(("lane", lane))
+        _join_on_lane(canvas, column["n"]["d"], column["p"]["d"], column["lane"])
+        net_x.setdefault(column["out"], []).append(("lane", column["lane"]))
 
     # switch gates: met2 down from the pmos gate, up from the nmos gate
     _via1(canvas, sw_centre, sw_n_ports["g"].cy)
