@@ -80,7 +80,7 @@ def _gate_row(canvas, x0, x1, y_diff_edge, sign):
     canvas.box("poly", Rect(x0, bar_lo, x1, bar_hi))
     licon_lo, licon_hi = span(BAR_GAP + R["licon.8"], BAR_GAP + R["licon.8"] + R["licon.1"])
 
-    # poly contacts, their npc and li
+    # Contact the poly bar through npc and li
     cuts = Canvas()
     cut_row(cuts, "licon", x0, x1, licon_lo, R["licon.1"], R["licon.2"], margin=R["licon.8a"])
     canvas.extend(cuts)
@@ -91,7 +91,7 @@ def _gate_row(canvas, x0, x1, y_diff_edge, sign):
                           BAR_GAP + R["licon.8"] + R["licon.1"] + R["licon.15"])
     canvas.box("npc", Rect(first - R["licon.15"], npc_lo, last + R["licon.15"], npc_hi))
 
-    # mcons and the met1 strip
+    # Drop mcons onto a met1 strip
     cuts = Canvas()
     cut_row(cuts, "mcon", li.x0, li.x1, licon_lo, R["ct.1"], R["ct.2"])
     canvas.extend(cuts)
@@ -120,7 +120,7 @@ def mos(kind, w, l, nf=1, gate="top", source_first=True):
     w = tech.snap(w)
     l = tech.snap(l)
 
-    # diffusion and gates
+    # Draw the diffusion and the gates
     pitch = l + SD_INNER
     length = 2 * SD_OUTER + nf * l + (nf - 1) * SD_INNER
     dev.diffusion = canvas.box("diff", Rect(0, 0, length, w))
@@ -132,13 +132,13 @@ def mos(kind, w, l, nf=1, gate="top", source_first=True):
     for finger in range(nf):
         sd_centres.append(dev.gates[finger].x1 + R["licon.11"] + R["licon.1"] / 2)
 
-    # implant and well
+    # Add the implant and the well
     implant = "nsdm" if kind == "nfet_01v8" else "psdm"
     canvas.box(implant, dev.diffusion.grown(R["nsd.5a"]))
     if kind == "pfet_01v8":
         canvas.box("nwell", dev.diffusion.grown(R["diff/tap.8"]))
 
-    # S/D contacts
+    # Contact every source and drain column
     half = R["licon.1"] / 2
     licon_margin = R["licon.5c"]
     strips = []
@@ -156,7 +156,7 @@ def mos(kind, w, l, nf=1, gate="top", source_first=True):
         m_high = max(r.y1 for _, r in mcons.shapes) + R["m1.5"]
         strips.append((x, m_low, m_high))
 
-    # gate poly and contact rows
+    # Run the gate poly to its contact rows
     top = gate in ("top", "bottom", "both")
     bottom = gate == "both"
     bar_x0 = min(dev.gates[0].x0, dev.gates[0].cx - 0.185)
@@ -174,7 +174,7 @@ def mos(kind, w, l, nf=1, gate="top", source_first=True):
     if len(gate_strips) > 1:
         dev.ports["g2"] = gate_strips[1]
 
-    # buses: drain nearer the diffusion, source beyond it
+    # Gather drains on the nearer bus and sources beyond it
     if gate == "both":
         y_drain = w / 2 + BUS_PITCH / 2
         y_source = w / 2 - BUS_PITCH / 2
@@ -198,7 +198,7 @@ def mos(kind, w, l, nf=1, gate="top", source_first=True):
             min(xs) - R["via.1a"] / 2 - R["m2.5"], y_bus - BUS_HEIGHT / 2,
             max(xs) + R["via.1a"] / 2 + R["m2.5"], y_bus + BUS_HEIGHT / 2))
 
-    # bottom gate means the whole device is mirrored so its buses sit above
+    # Mirror a bottom-gate device so that its buses sit above
     if gate == "bottom":
         mirrored = Canvas()
         mirrored.extend(canvas, mirror_y=True)

@@ -98,7 +98,7 @@ class Canvas:
         for layer, text, x, y in self.labels:
             index = layout.layer(*tech.LAYERS[layer])
             cell.shapes(index).insert(kdb.Text(text, round(x / dbu), round(y / dbu)))
-        # merge each layer so touching boxes become one polygon
+        # Merge each layer so that touching boxes become one polygon
         for layer_index in layout.layer_indexes():
             info = layout.get_info(layer_index)
             if info.datatype in (5,):

@@ -53,12 +53,12 @@ def draw(canvas, inner, kind):
     _check(kind, inner)
     implant, well = KINDS[kind]
 
-    # tap, implant and well
+    # Draw the tap, its implant and the well
     for side in side_rects(inner, TAP_WIDTH):
         canvas.box("tap", side)
     hole = inner.grown(-R["nsd.5a"])
     if min(hole.width, hole.height) < R["nsdm.1"]:
-        # a hole narrower than the implant spacing is filled instead
+        # Fill a hole narrower than the implant spacing
         canvas.box(implant, inner.grown(TAP_WIDTH + R["nsd.5a"]))
     else:
         for side in side_rects(hole, TAP_WIDTH + 2 * R["nsd.5a"]):
@@ -66,7 +66,7 @@ def draw(canvas, inner, kind):
     if well:
         canvas.box(well, inner.grown(TAP_WIDTH + R["diff/tap.10"]))
 
-    # licons down the middle of each side, li and met1 over them
+    # Contact each side down its middle, with li and met1 over it
     middle = inner.grown(TAP_WIDTH / 2)
     half = R["licon.1"] / 2
     li_inner = inner.grown((TAP_WIDTH - LI_WIDTH) / 2)
@@ -75,7 +75,7 @@ def draw(canvas, inner, kind):
                 R["licon.1"], R["licon.2"], margin=R["licon.7"])
         cut_row(canvas, "mcon", inner.x0 - TAP_WIDTH, inner.x1 + TAP_WIDTH, y - half,
                 R["ct.1"], R["ct.2"], margin=R["li.5"] + 0.04)
-    # short sides are contacted by the corners alone
+    # Leave short sides to the contacts of the corners
     for x in (middle.x0, middle.x1):
         if count_fit(inner.height - R["licon.1"], R["licon.1"], R["licon.2"], R["licon.2"]):
             cut_column(canvas, "licon", inner.y0 + half, inner.y1 - half, x - half,

@@ -104,7 +104,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
         except (TypeError, IndexError):
             raise SwitchError(f"tgate: {name} must be ((w, nf), (w, nf)), got {pair!r}") from None
 
-    # columns of the two rows: (name, kind, sizes, input net, output net)
+    # List the columns: (name, kind, sizes, input net, output net)
     columns = [("inv0", "inverter", small, "en", "enb")]
     if switch_p is not None:
         columns.append(("inv1", "inverter", invert, "enb", "enbb"))
@@ -123,13 +123,13 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
 
     canvas = Canvas()
 
-    # nmos row, diffusion bottoms on y = 0
+    # Place the nmos row with its diffusion bottoms on y = 0
     x = 0.0
     placed = []
     for name, kind, nmos, pmos, net_in, net_out in built:
         width = max(nmos.canvas.bbox().width, pmos.canvas.bbox().width)
 
-        # a pass gate takes its input on a lane of its own at the left
+        # Give a pass gate an input lane of its own at the left
         in_lane = None
         if kind == "pass":
             in_lane = tech.snap(x)
@@ -148,7 +148,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
     for box in n_boxes[1:]:
         n_outline = n_outline.union(box)
 
-    # p-tap ring around the nmos row, n-tap ring above
+    # Ring the nmos row with p-tap, leaving the track channel above
     left = n_outline.x0 - MARGIN
     right = max(n_outline.x1, x + sw_width) + MARGIN
     inner_p = Rect(left, n_outline.y0 - MARGIN, right, n_outline.y1 + MARGIN)
@@ -159,7 +159,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
     met1_bottom_n = met1_top_p + CHANNEL
     inner_n_y0 = met1_bottom_n + guardring.MET1_WIDTH + (guardring.TAP_WIDTH - guardring.LI_WIDTH) / 2
 
-    # pmos row, diffusion tops aligned, lowest outline one margin above the ring
+    # Place the pmos row with its diffusion tops aligned, one margin above the ring
     p_devices = [(p["pmos"], p["centre"]) for p in placed]
     if sw_p:
         p_devices.append((sw_p, sw_centre))
@@ -179,7 +179,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
     inner_n = Rect(left, inner_n_y0, right, p_outline.y1 + MARGIN)
     ring_n = guardring.draw(canvas, inner_n, "n")
 
-    # supplies: inverter sources to their rings
+    # Tie inverter sources to their rings
     for column in placed:
         if column["kind"] != "inverter":
             continue
@@ -188,7 +188,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
             _met2_vertical(canvas, bus.cx, bus.cy, ring_side.cy)
             _via1(canvas, bus.cx, ring_side.cy)
 
-    # gate inputs: one met2 wire from the nmos gate strip to the pmos gate strip
+    # Join each inverter's gates by one met2 wire
     net_x = {}
     for column in placed:
         n_gate, p_gate = column["n"]["g"], column["p"]["g"]
@@ -201,7 +201,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
         column["wire"] = wire
         net_x.setdefault(column["in"], []).append(("wire", x_in))
 
-    # pass gate: gates tied to the far rings, sources joined on the input lane
+    # Tie the pass gate's gates to the far rings and join its sources on the input lane
     for column in placed:
         if column["kind"] != "pass":
             continue
@@ -216,12 +216,12 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
         _join_on_lane(canvas, column["n"]["s"], column["p"]["s"], column["in_lane"])
         net_x.setdefault(column["in"], []).append(("lane", column["in_lane"]))
 
-    # outputs: drains joined by met3 in the lane beside the column
+    # Join the drains by met3 in the lane beside each column
     for column in placed:
         _join_on_lane(canvas, column["n"]["d"], column["p"]["d"], column["lane"])
         net_x.setdefault(column["out"], []).append(("lane", column["lane"]))
 
-    # switch gates: met2 down from the pmos gate, up from the nmos gate
+    # Bring the switch gates to the tracks on met2
     _via1(canvas, sw_centre, sw_n_ports["g"].cy)
     _met2_vertical(canvas, sw_centre, sw_n_ports["g"].cy, track_1)
     net_x["gn"].append(("wire", sw_centre))
@@ -230,7 +230,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
         _met2_vertical(canvas, sw_centre, sw_p_ports["g"].cy, track_2)
         net_x["gp"].append(("wire", sw_centre))
 
-    # channel tracks
+    # Run the channel tracks
     tracks = {"enb": track_1, "enbd": track_1, "gn": track_1, "enbb": track_2, "gp": track_2}
     for net, taps in net_x.items():
         if net == "en":
@@ -245,7 +245,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
             else:
                 _via1(canvas, x, y)
 
-    # switch terminals out past the right side of the rings
+    # Take the switch terminals out past the right side of the rings
     x_a = tech.snap(inner_p.x1 + guardring.TAP_WIDTH + 0.9)
     x_b = tech.snap(x_a + 0.9)
     if sw_p:
@@ -261,7 +261,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
             stub = canvas.box("met2", Rect(bus.x0, bus.y0, end + 0.2, bus.y1))
             canvas.pin("met2", name, Rect(end - 0.2, stub.y0, end + 0.2, stub.y1))
 
-    # ports
+    # Label the ports
     first = placed[0]["wire"]
     canvas.pin("met2", "en", Rect(first.x0, track_1 - 0.2, first.x1, track_1 + 0.2))
     canvas.pin("met1", "vss", ring_p[0])
