@@ -4,6 +4,7 @@ import klayout.db as kdb
 import pytest
 
 from salve import guardring, tech
+from salve.cells import CELLS
 from salve.draw import Canvas, Rect
 
 CONDUCTORS = ("tap", "licon", "li", "mcon", "met1")
@@ -53,6 +54,13 @@ def ring_faults(layout, cell, net):
             if (window & tap).area() >= 2 * pitch * round(0.3 / layout.dbu) and (window & licon).is_empty():
                 faults.append(f"no contact near ({x * layout.dbu:.2f}, {y * layout.dbu:.2f})")
     return faults
+
+
+@pytest.mark.parametrize("name", ["guardring_p", "guardring_n"])
+def test_signed_off_rings(probe, name):
+    print(f"check {name}, which stands in for its LVS")
+    layout, cell = probe.layout_of(CELLS[name](), name)
+    assert ring_faults(layout, cell, "ring") == []
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
