@@ -9,7 +9,7 @@ The design review of the plan found eleven faults, each with a fix that the plan
 | 3 | Mid-rail switches stop conducting at 1.62 V and -40 °C | Switch built, block not built | The locked corners include ss and fs at 1.62 V and -40 °C. The switches are n-only and sized for a 0.5 V signal. `docs/switch.md` gives the resistance of each switch at 0.5 V and vdd/2 at all six corners, from `make characterize` on the extracted cells. The reset switch `tgate_n25` stays under the 145 Ω that the 10 ns reset needs at every corner. The reset residue of the block is not measured yet. |
 | 4 | The input coupling network corrupts the measured rejection | Not built | The benches and the ideal netlist with the coupling network are not written yet (`model:hf`, `salve:spec:rejection_*`). |
 | 5 | The ideal-netlist checks sat at zero | Not built | The ideal netlist with unequal paths and the 1 pF load case is not written yet (`model:hf`). |
-| 6 | CI did not fit 60 minutes on two cores | Measured for what exists | No bench exists yet. `.ci/run` on a clean clone with an empty HOME took 86 s of wall time on eight cores at commit a6bdea3, and `signoff run` alone took 21 s of CPU (9 s of wall time). Each issue that adds a bench measures it again. |
+| 6 | CI did not fit 60 minutes on two cores | Measured for what exists | No bench exists yet. `.ci/run` on a clean clone with an empty HOME took 86 s of wall time on eight cores at commit a6bdea3, and `signoff run` alone took 21 s of CPU and 9 s of wall time at commit c3fb9a2. Each issue that adds a bench measures it again. |
 | 7 | The lock did not allow range rows | Built | The locked pending list holds `range:*`, and `signoff lock` passes in every `signoff run`. |
 | 8 | Path mismatch was measured only where its corner term vanishes | Not built | The row `path_mismatch_nominal` is in the locked limits. The block and its `match` bench are not built yet. |
 | 9 | The capacitor array area was underestimated | Not built | The MIM array generator is not written yet (`cell:mim_array`). |
