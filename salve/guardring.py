@@ -20,16 +20,21 @@ class RingError(ValueError):
     """A ring that cannot be drawn."""
 
 
-def _check(kind, rect):
+def _check_kind(kind):
     if kind not in KINDS:
         raise RingError(f"guardring: kind must be 'p' (p-tap to vss) or 'n' (n-tap in n-well to vdd), "
                         f"got {kind!r}")
-    for name, value in (("width", rect.width), ("height", rect.height)):
+
+
+def _check_size(width, height):
+    for name, value in (("width", width), ("height", height)):
         if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise RingError(f"guardring: {name} must be a number in um, got {value!r}")
         if value < R["difftap.3"]:
             raise RingError(f"guardring: inner {name} = {value} um is below the "
                             f"{R['difftap.3']} um tap spacing")
+        if not tech.on_grid(value):
+            raise RingError(f"guardring: {name} = {value} um is off the {tech.GRID} um grid")
 
 
 def side_rects(inner, width):
@@ -49,8 +54,8 @@ def draw(canvas, inner, kind):
     kind "p" is a p-tap ring in the substrate, kind "n" an n-tap ring in an
     n-well that also covers everything inside the ring. Returns the met1 sides.
     """
-    inner = Rect(inner.x0, inner.y0, inner.x1, inner.y1)
-    _check(kind, inner)
+    _check_kind(kind)
+    _check_size(inner.width, inner.height)
     implant, well = KINDS[kind]
 
     # Draw the tap, its implant and the well
@@ -91,22 +96,10 @@ def draw(canvas, inner, kind):
     return sides
 
 
-def outer_rect(inner, kind):
-    """The ring's outline including implant and well."""
-    grow = TAP_WIDTH + (R["diff/tap.10"] if kind == "n" else R["nsd.5a"])
-    return inner.grown(grow)
-
-
 def guardring(width, height, kind="p", net="ring"):
     """A ring alone around a width by height rectangle, labelled as one port."""
-    for name, value in (("width", width), ("height", height)):
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-            raise RingError(f"guardring: {name} must be a number in um, got {value!r}")
-        if value < R["difftap.3"]:
-            raise RingError(f"guardring: inner {name} = {value} um is below the "
-                            f"{R['difftap.3']} um tap spacing")
-        if not tech.on_grid(value):
-            raise RingError(f"guardring: {name} = {value} um is off the {tech.GRID} um grid")
+    _check_kind(kind)
+    _check_size(width, height)
     canvas = Canvas()
     sides = draw(canvas, Rect(0, 0, width, height), kind)
     canvas.pin("met1", net, sides[0])

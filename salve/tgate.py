@@ -6,13 +6,14 @@ from salve.draw import Canvas, Rect
 R = tech.RULES
 
 SMALL = ((0.42, 1), (0.84, 1))
-SPLIT = ((0.42, 1), (0.84, 2))
-DELAY = ((0.42, 1), (0.42, 1))
+
+# inv1 and the pass gate as balanced in ngspice for tgate_np, whose inv0 is 0.84 / 1.68
+SPLIT = ((0.65, 1), (0.84, 2))
+DELAY = ((0.42, 1), (0.84, 1))
 MARGIN = 0.3            # device outline to ring inner edge
 LANE = 0.45             # device outline to the centre of its output met3
 COLUMN_GAP = 0.65       # output met3 centre to the next column
 GATE_TIE = 0.3          # pass gate: offset of each gate tie from the centre
-VIA_PAD = R["via.1a"] + 2 * R["via.5a"]
 M2_WIDTH = R["via.1a"] + 2 * R["m2.4"]
 M3_WIDTH = R["via2.1a"] + 2 * R["m3.4"]
 TRACK_HEIGHT = R["via.1a"] + 2 * R["via.4a"]
@@ -67,7 +68,7 @@ def _join_on_lane(canvas, n_bus, p_bus, x):
     """Join an nmos bus and a pmos bus by a met3 wire at x."""
     _bus_stub(canvas, n_bus, x)
     _bus_stub(canvas, p_bus, x)
-    _met3_vertical(canvas, x, n_bus.cy, p_bus.cy)
+    return _met3_vertical(canvas, x, n_bus.cy, p_bus.cy)
 
 
 def _place(dev, canvas, dx, dy):
@@ -249,11 +250,8 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
     x_a = tech.snap(inner_p.x1 + guardring.TAP_WIDTH + 0.9)
     x_b = tech.snap(x_a + 0.9)
     if sw_p:
-        for ports in (sw_n_ports, sw_p_ports):
-            _bus_stub(canvas, ports["s"], x_a)
-            _bus_stub(canvas, ports["d"], x_b)
-        wire_a = _met3_vertical(canvas, x_a, sw_n_ports["s"].cy, sw_p_ports["s"].cy)
-        wire_b = _met3_vertical(canvas, x_b, sw_n_ports["d"].cy, sw_p_ports["d"].cy)
+        wire_a = _join_on_lane(canvas, sw_n_ports["s"], sw_p_ports["s"], x_a)
+        wire_b = _join_on_lane(canvas, sw_n_ports["d"], sw_p_ports["d"], x_b)
         canvas.pin("met3", "a", Rect(wire_a.x0, track_1 - 0.3, wire_a.x1, track_1 + 0.3))
         canvas.pin("met3", "b", Rect(wire_b.x0, track_1 - 0.3, wire_b.x1, track_1 + 0.3))
     else:
