@@ -24,7 +24,7 @@ gds: $(GDS_FILES)
 # Set up the Python environment once, again when pyproject.toml changes
 $(STAMP): pyproject.toml
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q -e .
+	$(PYTHON) -m pip install -q -e '.[test]'
 	touch $@
 
 build/gds/%.gds: $(wildcard salve/*.py) | $(STAMP)

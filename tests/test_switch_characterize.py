@@ -113,6 +113,21 @@ def test_skew_sign(en_edge, gp_late, expected):
     assert skew == pytest.approx(expected, abs=0.05)
 
 
+def test_ron_cross_check_has_a_table_of_its_own():
+    corner = switch.Corner("tt", "tt", 1.8, 27)
+    figures = {"ron_0v5": 328.4, "ron_half_vdd": 1927.0, "delay_en_gn_rise": 123.6, "delay_en_gn_fall": 141.8,
+               "ron_rc_0v5": 328.1}
+    text = switch.markdown({("tgate_n5", corner): figures}, [corner], "build/extracted")
+    print(text)
+
+    # Split the tables at their headings
+    main, cross = text.split("## Ron cross-check")
+    main_rows = [line for line in main.splitlines() if line.startswith("| tgate_n5 ")]
+    assert main_rows == ["| tgate_n5 | tt | 328 | 1927 | 123.6 | 141.8 | n/a | n/a |"]
+    assert "| cell | corner | signal (V) | Ron DC (ohm) | Ron RC (ohm) | difference (%) |" in cross
+    assert "| tgate_n5 | tt | 0.5 | 328.4 | 328.1 | -0.1 |" in cross
+
+
 def test_crossing_that_never_happens_is_refused():
     times = [index * 1e-12 for index in range(100)]
     with pytest.raises(ValueError, match="never rises"):

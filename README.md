@@ -19,7 +19,7 @@ make            # build every layout and netlist, then run the sign-off
 make test       # run the tests
 ```
 
-The design notes are in `docs/`: `docs/switch.md` describes the switch and gives its measured resistance and gate timing, and `docs/review.md` follows each finding of the design review to the test or run that shows it fixed.
+The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 `make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches and writes their resistance and gate timing at every sign-off corner to `build/characterize/switch/`. Everything the build writes goes under `build/`.
 
@@ -47,13 +47,13 @@ The flow was run with these versions. No package had to be replaced by another.
 
 | Tool | Version |
 |---|---|
-| Python | 3.11 (numpy, scipy, klayout 0.30.12, matplotlib, pytest) |
+| Python | 3.11 (numpy, scipy, klayout 0.30.12, matplotlib, pytest, docutils) |
 | KLayout | 0.30.8 |
 | Magic | 8.3.629 |
 | Netgen | 1.5.321 |
 | xschem | 3.4.7 |
 | ngspice | 45 |
 | signoff | 1.6c |
-| PDK | sky130A in `$PDK_ROOT` (`/opt/pdk`) |
+| PDK | sky130A in `$PDK_ROOT` |
 
 `.ci/run` installs the system packages it uses (`make`, `util-linux` for `flock`) with apt-get, sets up the Python environment, runs `make test` and `make`, and prints `signoff/pending`. It passes with `HOME` pointing to an empty folder.

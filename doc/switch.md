@@ -40,7 +40,7 @@ The tg pass gate has its n gate tied to the `vdd` ring and its p gate to the `vs
 
 ## Resistance and gate timing
 
-The table comes from `make characterize` at commit d0a80ef on 2026-12-19 (152 s of CPU for the extraction and the 24 ngspice runs). It runs `signoff extract` on the four cells with wire resistance (`parasitics = "rc"`), then `python -m salve.characterize.switch` on the extracted netlists with the kit's models of each corner's process. Ron is 10 mV divided by the DC current from `a` to `b` with `en` high, at the real signal level of 0.5 V and at vdd/2. The delays run from `en` to `gn`, both at vdd/2, with a 50 ps edge on `en` and 100 fF on `b`. The skew is t(gp) - t(gn) at vdd/2, so a positive value means that the p gate moves after the n gate.
+The table comes from `make characterize` at commit d0a80ef on 2026-12-19 (152 s of CPU for the extraction and the 24 ngspice runs). The same command at commit 4716ea7 (144 s of CPU) printed every figure of this section again, digit for digit. It runs `signoff extract` on the four cells with wire resistance (`parasitics = "rc"`), then `python -m salve.characterize.switch` on the extracted netlists with the kit's models of each corner's process. Ron is 10 mV divided by the DC current from `a` to `b` with `en` high, at the real signal level of 0.5 V and at vdd/2. The delays run from `en` to `gn`, both at vdd/2, with a 50 ps edge on `en` and 100 fF on `b`. The skew is t(gp) - t(gn) at vdd/2, so a positive value means that the p gate moves after the n gate.
 
 | Cell | Corner | Ron at 0.5 V (Ω) | Ron at vdd/2 (Ω) | en to gn, rise (ps) | en to gn, fall (ps) | gp - gn, rise (ps) | gp - gn, fall (ps) |
 |---|---|---:|---:|---:|---:|---:|---:|
@@ -68,7 +68,6 @@ The table comes from `make characterize` at commit d0a80ef on 2026-12-19 (152 s 
 | tgate_np | ff_1v98_m40c | 219 | 631 | 138.5 | 176.6 | 18.7 | 12.6 |
 | tgate_np | sf_1v62_125c | 479 | 1517 | 214.5 | 268.6 | 30.9 | 13.3 |
 | tgate_np | fs_1v62_m40c | 484 | 31771 | 239.8 | 293.9 | 9.7 | 7.1 |
-| tgate_n5 | tt | 0.5 | 328.4 | 328.1 | -0.1 |
 
 The switch holds only MOS devices, so the high and low resistor and capacitor settings of three corners do not bear on it. The extracted wire resistance and capacitance are the same at every corner.
 
@@ -86,6 +85,12 @@ Before the pass gate was added, `tgate_np` had its p gate one inverter later tha
 
 ### Cross-checks
 
-Ron of `tgate_n5` at tt and 0.5 V was measured a second way, from the time constant of a 10 mV step charging 1 pF on `b` through the switch: 328.1 Ω against 328.4 Ω from the DC point. The extracted capacitance on `b` adds to the 1 pF and is not subtracted. The plan's ngspice figure for a lone 1 µm nfet at 0.5 V and tt, 1.47 kΩ, gives 294 Ω for 5 µm. The extracted switch reads 268 Ω without wire resistance (`parasitics = "c"`, the same command at commit fb59b56, where `tgate_n5` was drawn as now) and 328 Ω with it, so about 60 Ω of `tgate_n5` comes from the contacts and wires of its terminals.
+Ron of `tgate_n5` at tt and 0.5 V was measured a second way, from the time constant of a 10 mV step charging 1 pF on `b` through the switch. The extracted capacitance on `b` adds to the 1 pF and is not subtracted. The table comes from the same `make characterize` run at commit d0a80ef.
+
+| Cell | Corner | Signal (V) | Ron from DC (Ω) | Ron from RC (Ω) | Difference (%) |
+|---|---|---:|---:|---:|---:|
+| tgate_n5 | tt | 0.5 | 328.4 | 328.1 | -0.1 |
+
+The plan's ngspice figure for a lone 1 µm nfet at 0.5 V and tt, 1.47 kΩ, gives 294 Ω for 5 µm. The extracted switch reads 268 Ω without wire resistance (`parasitics = "c"`, the same command at commit fb59b56, where `tgate_n5` was drawn as now) and 328 Ω with it, so about 60 Ω of `tgate_n5` comes from the contacts and wires of its terminals.
 
 The delays and skews of `tgate_np` at tt are measured twice from the same transient, by the edge code of `salve/characterize/switch.py` and by ngspice's own `.meas`, and the command fails if the two differ by more than 1 ps. They agreed to 0.01 ps in a run of `python -m salve.characterize.switch --cells tgate_np` on 2026-12-19 at commit eb6ef1c (189.52 ps and 235.05 ps of delay, 19.73 ps and 10.31 ps of skew).
