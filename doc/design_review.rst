@@ -3,9 +3,10 @@ Design review
 
 The design review of the plan raised sixteen findings. Eleven came from the
 first review, one (12, the Gm reading) from the second review, and four (13 to
-16) from the review of the LNTA cell. The plan carries a fix for each. The table gives,
-for each finding, the case that fails without the fix, its severity, the fix as
-the project carries it, and the test or run that covers it. Where the part is
+16) from the review of the LNTA cell. The plan carries a fix for each. The
+table gives, for each finding, the case that fails without the fix, its
+severity, the fix as the project carries it, and the test or run that covers
+it. Where the part is
 not built yet, the last column says so and names its row in
 ``signoff/pending``.
 
@@ -38,11 +39,12 @@ The severity is judged from the failing case:
        that is written apart from the generators. Mixed primitives get one
        ring per device type. The patch deletes the ring around the LNTA input
        pair, and the check must name it.
-     - One ring per device type is built: every ``tgate`` has a p-tap ring to
-       ``vss`` around its n row and an n-tap ring to ``vdd`` around its p row
-       (``tests/test_tgate.py::test_rings_enclose_their_devices``, and LVS of
-       the four ``tgate`` cells in ``signoff run``). The check, its list and
-       the fault are not built yet (``fault:delete_guard_ring``).
+     - One ring per device type is built: the ``tgate`` generator draws a
+       p-tap ring to ``vss`` around the n row and an n-tap ring to ``vdd``
+       around the p row.
+       ``tests/test_tgate.py::test_rings_enclose_their_devices`` checks this on
+       ``tgate_np``. The check, its list and the fault are not built yet
+       (``fault:delete_guard_ring``).
    * - 2
      - Faults would be judged on a stale build
      - ``signoff`` copies the project with its existing build, so a patch to a
@@ -64,7 +66,7 @@ The severity is judged from the failing case:
        cold sf corner leaves about 80% of the previous sample there, which puts
        the gain error near +5 dB.
      - high
-     - The corners include ss and fs at 1.62 V and -40 °C. The switches are
+     - The corners include ss and fs at 1.62 V and -40 °C. The block's switches are
        n-only and pass nodes near 0.5 V. The reset gets 10 ns and must leave at
        most 0.1% of the previous sample, so 2·Ron·C0 is at most 1.45 ns.
      - The corners are in ``signoff/salve.limits.toml``. ``doc/switch.md``
@@ -110,8 +112,8 @@ The severity is judged from the failing case:
        least 5 ns after its last sample, and each issue that adds a bench
        measures its CPU time and the wall time of CI.
      - No bench exists yet. ``.ci/run`` on a clean clone with an empty HOME
-       took 89 s of wall time on eight cores at commit 4e2b1d5. Each issue that
-       adds a bench measures it again.
+       took 58 s of wall time and 68 s of CPU on eight cores at commit 1e17817.
+       Each issue that adds a bench measures it again.
    * - 7
      - The lock did not allow range rows
      - ``make characterize`` finds a miss at a point of the range outside the
@@ -119,8 +121,8 @@ The severity is judged from the failing case:
        ``tool:`` rows, so listing the miss fails the lock.
      - low
      - The locked pending list holds ``range:*``.
-     - ``range:*`` is in ``signoff/pending``, and ``signoff run`` compares the
-       project with the lock in every CI run.
+     - ``range:*`` is in ``signoff/pending``, and ``signoff lock`` passed with
+       it at commit 1e17817.
    * - 8
      - Path mismatch was measured only where its corner term vanishes
      - The 40 mismatch samples run at tt only, where the reset residue is
