@@ -16,7 +16,7 @@ CASE = ROOT / "tests" / "cases" / "review_complete.rst"
 COLUMNS = ["No.", "Finding", "Failing case", "Severity", "Fix or reason for none", "Covering test or run"]
 SEVERITIES = {"high", "medium", "low"}
 FINDINGS = range(1, 17)
-PENDING_KEY = re.compile(r"\b(?:salve:spec|cell|model|fault|stretch|range|phase2):[\w*]+")
+PENDING_KEY = re.compile(r"\b(?:salve:\w+|cell|model|fault|stretch|range|phase2):[\w*]+")
 
 
 class ReviewError(Exception):
@@ -101,10 +101,10 @@ def test_complete_case_is_read():
 
 def test_named_pending_row_must_exist():
     rows = review_rows(CASE, range(1, 4))
-    rows[2]["Covering test or run"] = "Not built yet (``cell:lnta``, ``model:hf``)"
-    assert unknown_pending_rows(rows, "model:hf  reason\n") == ["cell:lnta"]
-    assert unknown_pending_rows(rows, "model:hf  reason\ncell:lnta  reason\n") == []
-    assert unknown_pending_rows(rows, "") == ["cell:lnta", "model:hf"]
+    rows[2]["Covering test or run"] = "Not built yet (``cell:lnta``, ``model:hf``, ``salve:lvs:lnta``)"
+    assert unknown_pending_rows(rows, "model:hf  reason\nsalve:lvs:lnta  reason\n") == ["cell:lnta"]
+    assert unknown_pending_rows(rows, "model:hf  reason\ncell:lnta  reason\nsalve:lvs:lnta  reason\n") == []
+    assert unknown_pending_rows(rows, "") == ["cell:lnta", "model:hf", "salve:lvs:lnta"]
 
 
 ROW_2 = "   * - 2\n     - Finding 2\n     - Case 2\n     - low\n     - Fix 2\n     - Run 2\n"
