@@ -12,7 +12,7 @@ GDS_CELLS = $(SPICE_CELLS)
 GDS_FILES = $(GDS_CELLS:%=build/gds/%.gds)
 
 .DEFAULT_GOAL := signoff
-.PHONY: signoff views gds test characterize clean
+.PHONY: signoff views gds test characterize figures clean
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG)
@@ -36,6 +36,11 @@ test: views | $(STAMP)
 characterize: views | $(STAMP)
 	$(SIGNOFF) extract $(CONFIG) $(filter tgate_%,$(GDS_CELLS)) --out build/characterize/extract
 	$(PYTHON) -m salve.characterize.switch --out build/characterize/switch
+
+# Plot the H(f) model against the ideal netlist in ngspice
+figures: | $(STAMP)
+	$(PYTHON) -m salve.characterize.response --netlist tests/cases/ideal_cs_filter.spice --ideal --load 0 \
+		--out build/characterize/response_ideal --figure doc/figures/hf_ideal.png
 
 clean:
 	rm -rf build

@@ -84,8 +84,14 @@ The severity is judged from the failing case:
      - Every tone starts at a zero crossing before the first measured window,
        and the 90° run is a quarter-period start delay. An ideal-netlist case
        with the coupling network must give more than 60 dB.
-     - Not built yet: the benches, the waveform and the ideal netlist
-       (``model:hf``, ``salve:spec:rejection_100mhz`` to
+     - Built in the benches (``salve/benches/``): each tone is a sine with no
+       phase and a start delay, the second run of a pair starts a quarter
+       period later, and every measured window starts at least one 40 ns cycle
+       after its tone. ``tests/test_benches.py::test_timing_of_every_run``
+       checks this for every run of ``gain``, ``rejection``, ``match`` and the
+       response sweep, and ``test_rejection_above_60_db[coupled]`` runs the
+       ideal netlist with its coupling network. The block's own rejection is
+       not measured yet (``salve:spec:rejection_100mhz`` to
        ``salve:spec:rejection_300mhz``).
    * - 5
      - The ideal-netlist checks sat at zero
@@ -99,7 +105,13 @@ The severity is judged from the failing case:
        mismatch must read -10.0%. A case with 1 pF of output load must give
        the hand value of about -0.83 dB within 0.02 dB. The sample at the
        chosen input phase must equal the two-phase magnitude.
-     - Not built yet: the ideal netlist and the bench tests (``model:hf``).
+     - Built: ``tests/cases/ideal_cs_filter.spice`` has 5 pF in path A and
+       4.5 pF in path B. ``tests/test_benches.py`` holds the mismatch to the
+       hand value (-10.0% without load, -9.90% with the bench's 100 fF per
+       side), the gain error with 1 pF per side to the charge-sharing hand
+       value of -0.83 dB within 0.02 dB, and the sample at the chosen phase to
+       the two-phase magnitude within 0.1%
+       (``test_sample_at_the_chosen_phase_is_the_magnitude``).
    * - 6
      - CI did not fit 60 minutes on two cores
      - The budget summed to 115 CPU-minutes with perfect use of two cores
@@ -185,8 +197,12 @@ The severity is judged from the failing case:
      - The bench adds the current into C0 to each output current and divides
        out the coupling network's high-pass factor (as corrected by finding
        15). Its test recovers the ideal netlist's Gm within 0.1%.
-     - Not built yet: the ``gain`` bench (``salve:spec:gain_error``,
-       ``model:hf``). The size of the error is confirmed below.
+     - Built in the ``gain`` bench (``salve/benches/core.py``,
+       ``transconductance``) and held by
+       ``tests/test_benches.py::test_gm_recovered_through_readout_and_coupling``,
+       with the corrections of finding 15. The block's gain error is not
+       measured yet (``salve:spec:gain_error``). The size of the error is
+       worked out below.
    * - 13
      - A plain cascode cannot give both the rout and the Cp of the budget
      - The n-side cascode sink at 0.5 V, 0.55 mA, ss, 1.62 V, 125 °C, swept over
@@ -225,8 +241,14 @@ The severity is judged from the failing case:
      - Add jωC0·(v(plate 1) - v(plate 2)) to each output current and divide
        out only the high-pass factor. The test runs readout resistors of 300 Ω
        and 800 Ω with a 0.2 pF gate load.
-     - Not built yet: the ``gain`` bench and its test
-       (``salve:spec:gain_error``, ``model:hf``).
+     - Built: the bench adds jωC0·(v(pa1) - v(pa2)) and divides by the gate
+       ratio at 10 MHz over the same ratio at 200 MHz, which removes the
+       high-pass factor and keeps the divider.
+       ``tests/test_benches.py::test_gm_recovered_through_readout_and_coupling``
+       recovers 2 mS·2/2.2 within 0.1% with 300 Ω and 800 Ω readout resistors,
+       the coupling network and 0.2 pF of gate load, and
+       ``test_uncorrected_gm_would_read_low`` shows that the 800 Ω case reads
+       more than 0.5 dB low without the correction.
    * - 16
      - Cp carries a sample into the other path and biases the match bench
      - At each hand-over the LNTA nodes add -Cp/(2·C0) of the finished path's
@@ -238,9 +260,14 @@ The severity is judged from the failing case:
      - Every measured window starts at least one 40 ns cycle after its tone,
        and an ideal-netlist case with equal C0 and 50 fF on each LNTA output
        must read the mismatch within 0.02% of zero.
-     - Not built yet: the ``match`` bench and the ideal netlist
-       (``salve:spec:path_mismatch``, ``salve:spec:path_mismatch_nominal``,
-       ``model:hf``).
+     - Partly built: every measured window of the ``match`` bench starts at
+       least one cycle after its tone
+       (``tests/test_benches.py::test_timing_of_every_run[match]``). The
+       ideal-netlist case with 50 fF on each LNTA output is not built, because
+       the ideal netlist steers the LNTA current onto the plates with no node
+       in between, and a node with Cp needs the phase gap that the driver
+       bench of the block will set (``salve:spec:path_mismatch``,
+       ``salve:spec:path_mismatch_nominal``).
 
 Gm reading at 10 MHz
 --------------------

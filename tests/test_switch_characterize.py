@@ -10,67 +10,25 @@ from pathlib import Path
 import pytest
 
 from salve.characterize import switch
-from salve.characterize.switch import CharacterizeError
+from salve.spice import Corner, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-LOG = (CASES / "switch_tgate_n5_tt.out").read_text()
-LABELS = {"i_low": "Ron at 0.5 V", "i_mid": "Ron at vdd/2", "tau_rc": "Ron at 0.5 V from the RC time constant"}
 PLAN_RON = 1470 / 5
-
-
-def test_parser_reads_a_real_log():
-    values = switch.read_values(LOG, LABELS, "tgate_n5 at tt")
-    print(f"parsed {values}")
-    assert values["i_low"] == pytest.approx(3.729419e-05)
-    assert values["tau_rc"] == pytest.approx(2.676279e-10)
-
-
-@pytest.mark.parametrize("printed", ["3.72#9419e-05", "nan", "failed", "", "3.7e-05x"])
-def test_parser_refuses_a_garbled_value(printed):
-    text = LOG.replace("i_low = 3.729419e-05", f"i_low = {printed}")
-    assert text != LOG
-    with pytest.raises(CharacterizeError, match="tgate_n5 at tt, Ron at 0.5 V: .*not a number"):
-        switch.read_values(text, LABELS, "tgate_n5 at tt")
-
-
-def test_parser_refuses_a_cut_log():
-    text = LOG[: LOG.index("i_low")] + "\x00\x1b[?\x7f garbage"
-    with pytest.raises(CharacterizeError, match="tgate_n5 at tt, Ron at 0.5 V: ngspice printed no value for i_low"):
-        switch.read_values(text, LABELS, "tgate_n5 at tt")
-
-
-def test_parser_refuses_a_missing_measurement():
-    text = "\n".join(line for line in LOG.splitlines() if not line.startswith("tau_rc"))
-    with pytest.raises(CharacterizeError, match="from the RC time constant: ngspice printed no value for tau_rc"):
-        switch.read_values(text, LABELS, "tgate_n5 at tt")
 
 
 def test_waves_refuse_a_garbled_row(tmp_path):
     path = tmp_path / "edges.txt"
     path.write_text(" time v(en) v(xedge.gn)\n 0 0 0\n 1e-12 0.1 0\n 2e-12 0.2 #\n")
-    with pytest.raises(CharacterizeError, match="line 4 .* is not 3 numbers"):
+    with pytest.raises(SpiceError, match="line 4 .* is not 3 numbers"):
         switch.read_waves(path, ["v(en)", "v(xedge.gn)"], "tgate_n5 at tt")
     path.write_text(" time v(en)\n 0 0\n 1e-12 0.1\n")
-    with pytest.raises(CharacterizeError, match="expected time v\\(en\\) v\\(xedge.gn\\)"):
+    with pytest.raises(SpiceError, match="expected time v\\(en\\) v\\(xedge.gn\\)"):
         switch.read_waves(path, ["v(en)", "v(xedge.gn)"], "tgate_n5 at tt")
-
-
-@pytest.mark.parametrize("deck", [
-    "* unknown subcircuit\nx1 a 0 nosuchcell\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n",
-    "* measure that never triggers\nv1 a 0 pulse(0 1 1n 1n 1n 1n 10n)\nr1 a 0 1k\n"
-    ".meas tran late when v(a)=2 rise=1\n.control\ntran 0.1n 5n\nquit\n.endc\n.end\n",
-    "* probe of a missing net\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\n"
-    "wrdata edges.txt v(a) v(x1.gp)\nquit\n.endc\n.end\n",
-], ids=["unknown_subckt", "failed_measure", "missing_net"])
-def test_ngspice_error_is_refused(tmp_path, deck):
-    with pytest.raises(CharacterizeError, match="tgate_n5 at tt, every figure: ngspice failed") as caught:
-        switch.run_ngspice(tmp_path / "run", deck, "tgate_n5 at tt")
-    print(caught.value)
 
 
 def test_missing_netlist_is_refused(tmp_path):
-    with pytest.raises(CharacterizeError, match="tgate_n5 .*no netlist at"):
+    with pytest.raises(SpiceError, match="tgate_n5 .*no netlist at"):
         switch.check_netlist(tmp_path / "tgate_n5.spice", "tgate_n5")
 
 
@@ -79,7 +37,7 @@ def test_missing_netlist_is_refused(tmp_path):
     ("switch_swapped_ports.spice", "has ports 'a b en vss vdd', expected 'a b en vdd vss'"),
 ])
 def test_netlist_without_the_subckt_is_refused(case, message):
-    with pytest.raises(CharacterizeError, match=message):
+    with pytest.raises(SpiceError, match=message):
         switch.check_netlist(CASES / case, "tgate_n5")
 
 
@@ -114,7 +72,7 @@ def test_skew_sign(en_edge, gp_late, expected):
 
 
 def test_ron_cross_check_has_a_table_of_its_own():
-    corner = switch.Corner("tt", "tt", 1.8, 27)
+    corner = Corner("tt", "tt", 1.8, 27)
     figures = {"ron_0v5": 328.4, "ron_half_vdd": 1927.0, "delay_en_gn_rise": 123.6, "delay_en_gn_fall": 141.8,
                "ron_rc_0v5": 328.1}
     text = switch.markdown({("tgate_n5", corner): figures}, [corner], "build/extracted")
@@ -193,7 +151,7 @@ def test_edge_agreement_limit(own, meas, ok):
     if ok:
         switch.check_agreement(own, meas, "tgate_np at tt, skew")
     else:
-        with pytest.raises(CharacterizeError, match="tgate_np at tt, skew: .* from .meas"):
+        with pytest.raises(SpiceError, match="tgate_np at tt, skew: .* from .meas"):
             switch.check_agreement(own, meas, "tgate_np at tt, skew")
 
 

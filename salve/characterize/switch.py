@@ -3,19 +3,12 @@
 import argparse
 import csv
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import time
-import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "salve.limits.toml"
-LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
+from salve.spice import (LIBRARY, LIMITS, SpiceError, model_cards, number, read_corners, read_values, run_ngspice,
+                         subcircuit)
 
 CELLS = ("tgate_n2", "tgate_n5", "tgate_n25", "tgate_np")
 PORTS = ("a", "b", "en", "vdd", "vss")
@@ -61,102 +54,14 @@ MEASURED = {
     "skew_gp_gn_fall": ("s_fall", "v(xedge.gn)", "fall", "v(xedge.gp)", "rise"),
 }
 
-ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|no such vector|not available|no such command|"
-                        r"unable to open|could not find|can't find|cannot open|undefined|unknown (?:sub|model|device)",
-                        re.I)
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-
-
-class CharacterizeError(Exception):
-    """A figure that could not be measured."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-
-    def __str__(self):
-        return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C)"
-
-
-def read_corners(path=LIMITS):
-    path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            tables = tomllib.load(handle).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacterizeError(f"cannot read the corners from {path}: {error}") from None
-    if not tables:
-        raise CharacterizeError(f"{path} holds no [[corner]] table")
-    corners = []
-    for table in tables:
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in table]
-        if missing:
-            raise CharacterizeError(f"{path}: corner {table.get('name', '?')} lacks {', '.join(missing)}")
-        corners.append(Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]),
-                              table.get("res", "typ"), table.get("cap", "typ")))
-    return corners
-
-
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def model_cards(process, library=None):
-    """The cards of one section of the kit's combined library, with whole paths."""
-    library = Path(library or pdk_root() / LIBRARY)
-    if not library.is_file():
-        raise CharacterizeError(f"no model library at {library}; set PDK_ROOT to the kit")
-    text = library.read_text()
-    section = re.search(rf"(?ms)^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\b", text)
-    if not section:
-        raise CharacterizeError(f"{library} has no section {process}")
-    cards = []
-    for line in section[1].splitlines():
-        words = [word.strip("\"'") for word in line.split()]
-        if not words or line.startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".include":
-            cards.append(f".include {library.parent / words[1]}")
-        elif keyword == ".lib" and len(words) == 3:
-            cards += model_cards(words[2], library.parent / words[1])
-        elif keyword == ".param":
-            cards.append(line.strip())
-        else:
-            raise CharacterizeError(f"{library}, section {process}: unexpected card {line.strip()!r}")
-    return cards
-
 
 def check_netlist(path, cell):
-    path = Path(path)
     where = f"{cell} (every corner and figure)"
-    if not path.is_file():
-        raise CharacterizeError(f"{where}: no netlist at {path}")
-    text = re.sub(r"\n[ \t]*\+", " ", path.read_text())
-    headers = [line.split() for line in text.splitlines() if line.strip().lower().startswith(".subckt")]
-    mine = [words for words in headers if len(words) > 1 and words[1].lower() == cell.lower()]
-    if not mine:
-        found = ", ".join(words[1] for words in headers if len(words) > 1) or "none"
-        raise CharacterizeError(f"{where}: {path} has no .subckt {cell} (subcircuits found: {found})")
-    if len(mine) > 1:
-        raise CharacterizeError(f"{where}: {path} defines .subckt {cell} {len(mine)} times")
-    ports = tuple(word.lower() for word in mine[0][2:] if "=" not in word)
+    ports, _ = subcircuit(path, cell, where)
     if ports != PORTS:
-        raise CharacterizeError(f"{where}: .subckt {cell} in {path} has ports '{' '.join(ports)}', "
-                                f"expected '{' '.join(PORTS)}'")
-    if not re.search(r"(?im)^\s*\.ends\b", text):
-        raise CharacterizeError(f"{where}: {path} has no .ends")
-    return path
-
-
-def number(value):
-    return f"{value:.9g}"
+        raise SpiceError(f"{where}: .subckt {cell} in {path} has ports '{' '.join(ports)}', "
+                         f"expected '{' '.join(PORTS)}'")
+    return Path(path)
 
 
 def write_deck(cell, corner, netlist, both_gates, with_rc, with_meas=False):
@@ -232,70 +137,16 @@ def write_deck(cell, corner, netlist, both_gates, with_rc, with_meas=False):
     return "\n".join(lines) + "\n", probes
 
 
-def run_ngspice(folder, deck, context):
-    """Run one deck in its own folder and return what ngspice printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    program = shutil.which("ngspice")
-    if not program:
-        raise CharacterizeError(f"{context}: ngspice is not on the PATH")
-
-    # Clear earlier results
-    for name in ("switch.sp", "switch.log", "switch.err", "edges.txt"):
-        (folder / name).unlink(missing_ok=True)
-
-    # Run in batch mode
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "switch.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
-    done = subprocess.run([program, "-b", "switch.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, errors="replace", stdin=subprocess.DEVNULL)
-    (folder / "switch.log").write_text(done.stdout)
-    (folder / "switch.err").write_text(done.stderr)
-
-    # Refuse any error line, leaving out the echoed title
-    lines = (done.stdout + "\n" + done.stderr).splitlines()
-    problems = [line.strip() for line in lines if ERROR_LINE.search(line) and not line.startswith("Circuit:")]
-    if done.returncode != 0:
-        problems.insert(0, f"exit code {done.returncode}")
-    if problems:
-        shown = "; ".join(dict.fromkeys(problems[:4]))
-        raise CharacterizeError(f"{context}, every figure: ngspice failed ({shown}); see {folder / 'switch.log'}")
-    return done.stdout
-
-
-def read_values(text, labels, context):
-    """The last value that ngspice printed as 'name = number' for each name of labels."""
-    printed = {}
-    for line in text.splitlines():
-        match = VALUE_LINE.match(line)
-        if match and match[1].lower() in labels:
-            printed.setdefault(match[1].lower(), []).append(match[2])
-    values = {}
-    for name, label in labels.items():
-        if name not in printed:
-            raise CharacterizeError(f"{context}, {label}: ngspice printed no value for {name}")
-        for word in printed[name]:
-            try:
-                value = float(word)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise CharacterizeError(f"{context}, {label}: {name} = {word!r} is not a number")
-        values[name] = value
-    return values
-
-
 def read_waves(path, probes, context):
     path = Path(path)
     if not path.is_file():
-        raise CharacterizeError(f"{context}, gate edges: ngspice wrote no {path.name}")
+        raise SpiceError(f"{context}, gate edges: ngspice wrote no {path.name}")
     rows = path.read_text().splitlines()
     header = rows[0].split() if rows else []
     expected = ["time", *probes]
     if [name.lower() for name in header] != expected:
-        raise CharacterizeError(f"{context}, gate edges: {path} starts with {' '.join(header) or 'nothing'}, "
-                                f"expected {' '.join(expected)}")
+        raise SpiceError(f"{context}, gate edges: {path} starts with {' '.join(header) or 'nothing'}, "
+                         f"expected {' '.join(expected)}")
     columns = [[] for _ in expected]
     for line_number, row in enumerate(rows[1:], start=2):
         words = row.split()
@@ -304,13 +155,13 @@ def read_waves(path, probes, context):
         except ValueError:
             values = []
         if len(values) != len(expected) or not all(map(math.isfinite, values)):
-            raise CharacterizeError(f"{context}, gate edges: line {line_number} of {path} "
+            raise SpiceError(f"{context}, gate edges: line {line_number} of {path} "
                                     f"is not {len(expected)} numbers")
         for column, value in zip(columns, values):
             column.append(value)
     times = columns[0]
     if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise CharacterizeError(f"{context}, gate edges: {path} holds no increasing time axis")
+        raise SpiceError(f"{context}, gate edges: {path} holds no increasing time axis")
     return dict(zip(expected, columns))
 
 
@@ -344,16 +195,16 @@ def edge_figures(waves, vdd, both_gates, context):
             en_time = crossing(times, waves["v(en)"], level, edge, start)
             delay = crossing(times, waves["v(xedge.gn)"], level, edge, start) - en_time
         except ValueError as error:
-            raise CharacterizeError(f"{context}, {FIGURES[name][0]}: {error}") from None
+            raise SpiceError(f"{context}, {FIGURES[name][0]}: {error}") from None
         if delay <= 0:
-            raise CharacterizeError(f"{context}, {FIGURES[name][0]}: gn crossed {delay * 1e12:.1f} ps after en")
+            raise SpiceError(f"{context}, {FIGURES[name][0]}: gn crossed {delay * 1e12:.1f} ps after en")
         figures[name] = delay * 1e12
         if both_gates:
             name = f"skew_gp_gn_{edge}"
             try:
                 skew = gate_skew(times, waves["v(xedge.gn)"], waves["v(xedge.gp)"], level, edge, start)
             except ValueError as error:
-                raise CharacterizeError(f"{context}, {FIGURES[name][0]}: {error}") from None
+                raise SpiceError(f"{context}, {FIGURES[name][0]}: {error}") from None
             figures[name] = skew * 1e12
     return figures
 
@@ -365,9 +216,9 @@ def characterize(cell, corner, netlist, folder):
     with_meas = (cell, corner.name) in MEAS_POINTS
     try:
         deck, probes = write_deck(cell, corner, netlist, both_gates, with_rc, with_meas)
-    except CharacterizeError as error:
-        raise CharacterizeError(f"{context}, every figure: {error}") from None
-    text = run_ngspice(folder, deck, context)
+    except SpiceError as error:
+        raise SpiceError(f"{context}, every figure: {error}") from None
+    text = run_ngspice(folder, deck, context, "switch", outputs=("edges.txt",))
 
     # Read the DC currents
     labels = {"i_low": FIGURES["ron_0v5"][0], "i_mid": FIGURES["ron_half_vdd"][0]}
@@ -381,7 +232,7 @@ def characterize(cell, corner, netlist, folder):
     figures = {}
     for name, current in (("ron_0v5", values["i_low"]), ("ron_half_vdd", values["i_mid"])):
         if current <= 0:
-            raise CharacterizeError(f"{context}, {FIGURES[name][0]}: the current from a to b is {current:g} A")
+            raise SpiceError(f"{context}, {FIGURES[name][0]}: the current from a to b is {current:g} A")
         figures[name] = 2 * HALF_SPAN / current
 
     # Read the edges
@@ -399,7 +250,7 @@ def characterize(cell, corner, netlist, folder):
     # Convert the time constant
     if with_rc:
         if values["tau_rc"] <= 0:
-            raise CharacterizeError(f"{context}, {FIGURES['ron_rc_0v5'][0]}: tau = {values['tau_rc']:g} s")
+            raise SpiceError(f"{context}, {FIGURES['ron_rc_0v5'][0]}: tau = {values['tau_rc']:g} s")
         figures["ron_rc_0v5"] = values["tau_rc"] / RC_LOAD
     return figures
 
@@ -407,7 +258,7 @@ def characterize(cell, corner, netlist, folder):
 def check_agreement(own_ps, meas_ps, where):
     """Refuse an edge figure that ngspice's .meas of the same run does not confirm."""
     if abs(own_ps - meas_ps) > MEAS_AGREE * 1e12:
-        raise CharacterizeError(f"{where}: {own_ps:.2f} ps from the waveform but {meas_ps:.2f} ps from .meas")
+        raise SpiceError(f"{where}: {own_ps:.2f} ps from the waveform but {meas_ps:.2f} ps from .meas")
 
 
 def notes(corner):
@@ -536,7 +387,7 @@ def main(argv=None):
                 parser.error(f"unknown corner {', '.join(missing)} (choose from {', '.join(known)})")
             corners = [known[name] for name in args.corners]
         results, table = run(args.cells, corners, args.netlist_dir, args.out)
-    except CharacterizeError as error:
+    except SpiceError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(table, end="")
