@@ -123,9 +123,14 @@ The severity is judged from the failing case:
        ``match``), the stretch rows run at tt only, every transient ends at
        least 5 ns after its last sample, and each issue that adds a bench
        measures its CPU time and the wall time of CI.
-     - No bench exists yet. ``.ci/run`` on a clean clone with an empty HOME
-       took 58 s of wall time and 68 s of CPU on eight cores at commit 1e17817.
-       Each issue that adds a bench measures it again.
+     - The three benches exist and run only against the ideal netlist so far:
+       1.4 s, 4.1 s and 0.6 s of CPU for ``gain``, ``rejection`` and ``match``
+       at commit 7620d15 (``doc/transfer.md``). Every transient ends 5 ns
+       after its last sample
+       (``tests/test_benches.py::test_timing_of_every_run``). The benches'
+       time on the extracted block is not measured yet (``cell:cs_filter``).
+       ``.ci/run`` on a clean clone with an empty HOME took 58 s of wall time
+       and 68 s of CPU on eight cores at commit 1e17817.
    * - 7
      - The lock did not allow range rows
      - ``make characterize`` finds a miss at a point of the range outside the
