@@ -2,7 +2,7 @@
 
 import math
 import numbers
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -64,9 +64,6 @@ class Waveform:
         return cls(tc=tc, ti=ti, ts=ti, path_delay=ti, readout_start=base.readout_start + shift,
                    readout_end=base.readout_end + shift, reset_start=base.reset_start + shift,
                    reset_end=base.reset_end + shift, sample=base.sample + shift, **changes)
-
-    def with_changes(self, **changes):
-        return replace(self, **changes)
 
     def _check(self):
         ns = 1e9
