@@ -70,11 +70,10 @@ class Setup:
     folder: Path
 
     @classmethod
-    def from_environment(cls, environment=None):
-        environment = os.environ if environment is None else environment
+    def from_environment(cls):
         paths = {}
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            value = environment.get(key, "")
+            value = os.environ.get(key, "")
             if not value:
                 raise SpiceError(f"{key} is not set; the bench runs under signoff or with its variables set")
             paths[key] = Path(value)
@@ -276,10 +275,9 @@ def largest_sample_tone(waveform, frequency, earliest, paths=PATHS):
 
     Returns (tone, {path: window}). Every window starts at least one cycle after the tone.
     """
-    period = 1 / frequency
-    target = waveform.window_start("a", 0) + waveform.ti - (math.pi / 2 - float(transfer.phase(waveform, frequency))) \
-        / (2 * math.pi * frequency)
-    start = earliest + (target - earliest) % period
+    # A later start turns the sample's angle back by 2*pi*f per second, so wait until it is 90 degrees
+    angle = float(transfer.sample_phase(waveform, frequency, waveform.window_start("a", 0), earliest))
+    start = earliest + ((angle - math.pi / 2) % (2 * math.pi)) / (2 * math.pi * frequency)
     tone = Tone(frequency, start)
     windows = {path: waveform.first_window(path, start + waveform.period) for path in paths}
     for path, index in windows.items():
@@ -367,7 +365,7 @@ def main(bench, measure):
         for name, value in figures:
             if not math.isfinite(value):
                 raise SpiceError(f"{bench}: {name} is {value}")
-    except (SpiceError, WaveformError, ZeroDivisionError, ValueError) as error:
+    except (SpiceError, ValueError, ZeroDivisionError) as error:
         print(f"error: {bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures:
