@@ -34,8 +34,10 @@ test: views | $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 characterize: views | $(STAMP)
-	$(SIGNOFF) extract $(CONFIG) $(filter tgate_%,$(GDS_CELLS)) --out build/characterize/extract
+	$(SIGNOFF) extract $(CONFIG) $(filter tgate_% mimarray_%,$(GDS_CELLS)) --out build/characterize/extract
 	$(PYTHON) -m salve.characterize.switch --out build/characterize/switch
+	$(PYTHON) -m salve.characterize.mimarray --out build/characterize/mimarray \
+		--commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
 # Plot the H(f) model against the ideal netlist in ngspice
 figures: | $(STAMP)

@@ -159,11 +159,15 @@ The severity is judged from the failing case:
      - Twenty active 16 µm units need a ring of dummies, at least 42 units and
        about 13,000 µm² with spacing, against 8,000 µm² in the plan.
      - low
-     - The array area is taken from the generator's unit pitch and the kit's
-       capm rules. The block estimate of about 30,000 µm² stays under the
-       50,000 µm² of the specification.
-     - Not built yet: the MIM array generator (``cell:mim_array``) and the
-       block's area (``salve:spec:area``).
+     - The array area is taken from the generator, which keeps the kit's capm
+       rules. The C0 array measures 19,609 µm², which raises the block
+       estimate to about 36,600 µm², still under the 50,000 µm² of the
+       specification.
+     - The C0 array ``mimarray_c0`` is drawn by the generator and signed off
+       as a cell. Its area and the block budget redone with it are in
+       ``doc/mimarray.md``, from ``make characterize`` and the
+       ``mimarray_c0.area_um2`` figure of ``signoff run``. The block's own area
+       is not measured yet (``salve:spec:area``).
    * - 10
      - Part of the gate-drive current bypassed the supply row
      - Ideal phase sources drove the switch gates directly, so their current

@@ -1,7 +1,14 @@
 """Signed-off cells"""
 
 from salve import guardring
+from salve.mimarray import mimarray
 from salve.tgate import tgate
+
+# the C0 array of the block and a small array of the other options
+ARRAYS = {
+    "mimarray_c0": {"w": 15.7, "l": 15.7, "rows": 4, "cols": 5, "groups": {"a": 10, "b": 10}, "split": ("a", "b")},
+    "mimarray_small": {"w": 6.0, "l": 4.0, "rows": 3, "cols": 3, "groups": {"a": 4, "b": 3}, "split": ("a",)},
+}
 
 CELLS = {
     "guardring_p": lambda: guardring.guardring(10.0, 5.0, "p"),
@@ -12,3 +19,4 @@ CELLS = {
     "tgate_np": lambda: tgate((2.5, 2), (2.5, 4), drive_n=((1.0, 1), (2.0, 1)),
                               drive_p=((1.0, 2), (2.0, 2)), small=((0.84, 1), (1.68, 1))),
 }
+CELLS.update({name: (lambda options=options: mimarray(**options)) for name, options in ARRAYS.items()})

@@ -17,6 +17,7 @@ ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|no such
                         r"unable to open|could not find|can't find|cannot open|undefined|unknown (?:sub|model|device)|"
                         r"\bfailed!", re.I)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+MIM_CELLS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set numdgt=12")
 
 
@@ -84,6 +85,32 @@ def model_cards(process, library=None):
         else:
             raise SpiceError(f"{library}, section {process}: unexpected card {line.strip()!r}")
     return cards
+
+
+def corner_cards(corner):
+    """The model cards of a corner, with its resistor and capacitor corner in place of the nominal one.
+
+    The kit pairs its passive corners only with typical transistors, so the
+    nominal passive files of the process section are swapped for the corner's.
+    """
+    cards = model_cards(corner.process)
+    if (corner.res, corner.cap) == ("typ", "typ"):
+        return cards
+    swaps = {"parameters_res_nom": f"parameters_res_{corner.res}",
+             "parameters_cap_nom": f"parameters_cap_{corner.cap}",
+             "res_typical__cap_typical": f"res_{corner.res}__cap_{corner.cap}"}
+    swapped = []
+    for card in cards:
+        for old, new in swaps.items():
+            card = card.replace(old, new)
+        swapped.append(card)
+    for old, new in swaps.items():
+        if not any(new in card for card in swapped):
+            raise SpiceError(f"{corner}: the {corner.process} section names no {old} to replace")
+    for card in swapped:
+        if card.startswith(".include") and not Path(card.split(None, 1)[1]).is_file():
+            raise SpiceError(f"{corner}: the kit has no {card.split(None, 1)[1]}")
+    return swapped
 
 
 def number(value):
@@ -186,3 +213,49 @@ def subcircuit(path, cell, where):
     if not re.search(r"(?im)^\s*\.ends\b", text):
         raise SpiceError(f"{where}: {path} has no .ends")
     return mine[0]
+
+
+def capacitors_between(cells, cell, plates, instance="xdut"):
+    """ngspice names of the MIM units, and of the plain capacitors, between two nets of cell.
+
+    cells is what subcircuits() read; cell is instanced as instance. The
+    search goes down the hierarchy, and the pieces of an extracted net
+    (NET__2) belong to the net.
+    """
+    plates = {plate.lower() for plate in plates}
+    units, plain = [], []
+
+    def visit(name, prefix, outside, depth):
+        if depth > 20:
+            raise SpiceError(f"{cell}: the hierarchy under {prefix} is more than 20 levels deep")
+        ports, cards = cells[name][0]
+        local = dict(zip(ports, outside))
+
+        def resolve(net):
+            return local.get(net, prefix + net).split("__", 1)[0]
+
+        for words in cards:
+            card = words[0]
+            if card.startswith("c") and len(words) >= 3:
+                if {resolve(words[1]), resolve(words[2])} == plates:
+                    plain.append(f"@c.{instance}.{prefix}{card}[capacitance]")
+            elif card.startswith("x"):
+                positional = [word for word in words[1:] if "=" not in word]
+                child = positional[-1]
+                pins = [resolve(net) for net in positional[:-1]]
+                if child in MIM_CELLS:
+                    if set(pins[:2]) != plates:
+                        continue
+                    scaled = [word for word in words[1:] if word.split("=")[0] in ("m", "mult")
+                              and word.split("=")[1] not in ("1", "1.0")]
+                    if scaled:
+                        raise SpiceError(f"{cell}: the MIM device {prefix}{card} has {scaled[0]}, "
+                                         f"which the capacitance reading does not count")
+                    units.append(f"@c.{instance}.{prefix}{card}.c1[capacitance]")
+                elif child in cells:
+                    visit(child, f"{prefix}{card}.", pins, depth + 1)
+
+    if cell not in cells:
+        raise SpiceError(f"no .subckt {cell} in the netlist")
+    visit(cell, "", cells[cell][0][0], 0)
+    return units, plain

@@ -107,6 +107,24 @@ RULES = {
     "m3.2": 0.3,           # met3 spacing
     "m3.4": 0.065,         # met3 enclosure of via2
     "m3.6": 0.24,          # met3 area, um2
+    "m3.3cd": 0.4,         # met3 spacing to met3 wider than 3 um
+    # via3 and met4
+    "via3.1": 0.2,         # via3 size
+    "via3.2": 0.2,         # via3 spacing
+    "via3.4": 0.06,        # met3 enclosure of via3
+    "via3.5": 0.09,        # met3 enclosure of via3, two adjacent sides
+    "m4.1": 0.3,           # met4 width
+    "m4.2": 0.3,           # met4 spacing
+    "m4.3": 0.065,         # met4 enclosure of via3
+    "m4.5ab": 0.4,         # met4 spacing to met4 wider than 3 um
+    # MIM capacitor, sky130_fd_pr__cap_mim_m3_1
+    "capm.1": 1.0,         # capm width
+    "capm.2a": 0.84,       # capm spacing
+    "capm.2b": 1.2,        # spacing of bottom plates (capm grown by capm.3), and of other met3 to them
+    "capm.3": 0.14,        # met3 enclosure of capm
+    "capm.4": 0.14,        # capm enclosure of via3
+    "capm.5": 0.14,        # capm spacing to via3 on met3
+    "capm.11": 1.34,       # met3 of another net to capm (Magic's deck; the KLayout deck asks 0.5)
 }
 
 # Device limits: the width of diff/tap.2, the length of poly.1a and the range of the kit's model bins
@@ -114,6 +132,9 @@ DEVICES = {
     "nfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
     "pfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
 }
+
+# The range of Magic's generator for cap_mim_m3_1 (sky130A.tcl), in um
+MIM = {"w_min": 2.0, "w_max": 30.0, "l_min": 2.0, "l_max": 30.0}
 
 
 def snap(value):

@@ -1,6 +1,8 @@
 """Shared layout probes"""
 
 import pathlib
+import shutil
+import subprocess
 import sys
 
 import klayout.db as kdb
@@ -59,6 +61,45 @@ def off_grid_points(layout, cell):
                 if point.x % step or point.y % step:
                     bad.append((layout.get_info(index).to_s(), point.x, point.y))
     return bad
+
+
+def extracted_dir(tmp_path, *cells):
+    """A folder of the cells extracted by signoff: build/extracted when newer than the views, else here."""
+    built = ROOT / "build" / "extracted"
+    views = {cell: [ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "build" / "spice" / f"{cell}.spice"]
+             for cell in cells}
+
+    def fresh(cell):
+        netlist = built / f"{cell}.spice"
+        stamps = [path.stat().st_mtime for path in views[cell] if path.is_file()]
+        return netlist.is_file() and netlist.stat().st_mtime >= max(stamps, default=0)
+
+    if all(fresh(cell) for cell in cells):
+        print(f"netlists: {built.relative_to(ROOT)}")
+        return built
+
+    # Extract in a copy so that build/ and build/signoff/ are left alone
+    for cell in cells:
+        assert all(path.is_file() for path in views[cell]), \
+            f"no extracted {cell} and no layout and schematic to extract it from: build the views first (make views)"
+    assert shutil.which("signoff"), "signoff is not on the PATH"
+    copy = tmp_path / "project"
+    sources = [ROOT / "signoff" / "salve.toml", ROOT / "signoff" / "salve.limits.toml"]
+    for source in sources + [path for cell in cells for path in views[cell]]:
+        target = copy / source.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, target)
+    done = subprocess.run(["signoff", "extract", "signoff/salve.toml", *cells, "--to", str(copy / "extracted"),
+                           "--out", str(copy / "signoff-log")], cwd=copy, capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0, "signoff extract failed"
+    print(f"netlists: extracted {', '.join(cells)} into {copy / 'extracted'}")
+    return copy / "extracted"
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    return lambda *cells: extracted_dir(tmp_path, *cells)
 
 
 @pytest.fixture

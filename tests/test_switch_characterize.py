@@ -2,7 +2,6 @@
 
 import csv
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -92,37 +91,10 @@ def test_crossing_that_never_happens_is_refused():
         switch.crossing(times, [0.0] * 100, 0.9, "rise")
 
 
-def netlist_dir(tmp_path, cell="tgate_n5"):
-    """The extracted cell, from build/extracted when it is newer than its views, else extracted here."""
-    built = ROOT / "build" / "extracted" / f"{cell}.spice"
-    layout = ROOT / "build" / "gds" / f"{cell}.gds"
-    schematic = ROOT / "build" / "spice" / f"{cell}.spice"
-    views = [path.stat().st_mtime for path in (layout, schematic) if path.is_file()]
-    if built.is_file() and built.stat().st_mtime >= max(views, default=0):
-        print(f"netlist: {built.relative_to(ROOT)}")
-        return built.parent
-
-    # Extract in a copy so that build/ and build/signoff/ are left alone
-    assert layout.is_file() and schematic.is_file(), \
-        f"no extracted {cell} and no layout and schematic to extract it from: build the views first (make views)"
-    assert shutil.which("signoff"), "signoff is not on the PATH"
-    copy = tmp_path / "project"
-    for source in (ROOT / "signoff" / "salve.toml", ROOT / "signoff" / "salve.limits.toml", layout, schematic):
-        target = copy / source.relative_to(ROOT)
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(source, target)
-    done = subprocess.run(["signoff", "extract", "signoff/salve.toml", cell, "--to", str(copy / "extracted"),
-                           "--out", str(copy / "signoff-log")], cwd=copy, capture_output=True, text=True)
-    print(done.stdout + done.stderr)
-    assert done.returncode == 0, "signoff extract failed"
-    print(f"netlist: extracted from {layout.relative_to(ROOT)} into {copy / 'extracted'}")
-    return copy / "extracted"
-
-
-def test_tgate_n5_ron_at_tt(tmp_path):
+def test_tgate_n5_ron_at_tt(tmp_path, extracted):
     out = tmp_path / "out"
     done = subprocess.run([sys.executable, "-m", "salve.characterize.switch", "--cells", "tgate_n5", "--corners", "tt",
-                           "--netlist-dir", str(netlist_dir(tmp_path)), "--out", str(out)],
+                           "--netlist-dir", str(extracted("tgate_n5")), "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     print(done.stderr)
     print(done.stdout)
@@ -155,10 +127,10 @@ def test_edge_agreement_limit(own, meas, ok):
             switch.check_agreement(own, meas, "tgate_np at tt, skew")
 
 
-def test_tgate_np_edges_at_tt(tmp_path):
+def test_tgate_np_edges_at_tt(tmp_path, extracted):
     out = tmp_path / "out"
     done = subprocess.run([sys.executable, "-m", "salve.characterize.switch", "--cells", "tgate_np", "--corners", "tt",
-                           "--netlist-dir", str(netlist_dir(tmp_path, "tgate_np")), "--out", str(out)],
+                           "--netlist-dir", str(extracted("tgate_np")), "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     print(done.stderr)
     print(done.stdout)

@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from salve import transfer
-from salve.spice import SpiceError, number, read_values, run_ngspice, subcircuit, subcircuits
+from salve.spice import (SpiceError, capacitors_between, number, read_values, run_ngspice, subcircuit,
+                         subcircuits)
 from salve.waveform import INPUTS, PATHS, Waveform, WaveformError
 
 BLOCK = "cs_filter"
@@ -18,7 +19,6 @@ PORTS = ("vdd", "vss", "inp", "inn", "pha_p", "pha_n", "phb_p", "phb_n", "rsta",
 PLATES = {"a": ("pa1", "pa2"), "b": ("pb1", "pb2")}
 GATES = ("gp", "gn")
 
-MIM_CELLS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 
 LOAD = 100e-15
 AMPLITUDE = 10e-3
@@ -103,43 +103,7 @@ def capacitors(netlist, path):
     """
     cells = subcircuits(Path(netlist).read_text(errors="replace"))
     block_ports(netlist)
-    plates = set(PLATES[path])
-    units, plain = [], []
-
-    def visit(cell, prefix, outside, depth):
-        if depth > 20:
-            raise SpiceError(f"{BLOCK}: the hierarchy under {prefix} is more than 20 levels deep")
-        ports, cards = cells[cell][0]
-        local = dict(zip(ports, outside))
-
-        # Pieces of an extracted net (NET__2) belong to the net
-        def resolve(net):
-            return local.get(net, prefix + net).split("__", 1)[0]
-
-        for words in cards:
-            name = words[0]
-            if name.startswith("c") and len(words) >= 3:
-                if {resolve(words[1]), resolve(words[2])} == plates:
-                    plain.append(f"@c.xdut.{prefix}{name}[capacitance]")
-            elif name.startswith("x"):
-                positional = [word for word in words[1:] if "=" not in word]
-                child = positional[-1]
-                pins = [resolve(net) for net in positional[:-1]]
-                if child in MIM_CELLS:
-                    if set(pins[:2]) != plates:
-                        continue
-                    scaled = [word for word in words[1:] if word.split("=")[0] in ("m", "mult")
-                              and word.split("=")[1] not in ("1", "1.0")]
-                    if scaled:
-                        raise SpiceError(f"{BLOCK}: the MIM device {prefix}{name} has {scaled[0]}, "
-                                         f"which the C0 reading does not count")
-                    units.append(f"@c.xdut.{prefix}{name}.c1[capacitance]")
-                elif child in cells:
-                    visit(child, f"{prefix}{name}.", pins, depth + 1)
-
-    # Nets of the block itself keep their names, so its plates are found by name
-    top_ports = cells[BLOCK][0][0]
-    visit(BLOCK, "", top_ports, 0)
+    units, plain = capacitors_between(cells, BLOCK, PLATES[path])
     if not units and not plain:
         raise SpiceError(f"{BLOCK}: no capacitor of path {path.upper()} lies between "
                          f"{' and '.join(PLATES[path])} in {netlist}")

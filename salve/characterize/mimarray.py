@@ -1,0 +1,213 @@
+"""MIM array capacitance and area"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from salve.cells import ARRAYS
+from salve.spice import (SpiceError, capacitors_between, corner_cards, number, pdk_root, read_corners, read_values,
+                         run_ngspice, subcircuits)
+
+FREQUENCY = 1e6
+PARAMETERS = Path("sky130A", "libs.tech", "combined", "continuous", "parameters_cap_nom.spice")
+KIT_VALUE = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\b", re.M)
+
+
+def kit_mim(path=None):
+    """(F per um2, width correction in um) of cap_mim_m3_1 at the nominal corner."""
+    path = Path(path or pdk_root() / PARAMETERS)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read the MIM parameters: {error}") from None
+    found = dict(KIT_VALUE.findall(text))
+    missing = [name for name in ("sw_cap_mim_ca", "sw_cap_mim_dw") if name not in found]
+    if missing:
+        raise SpiceError(f"{path} gives no nominal {' or '.join(missing)}")
+    return float(found["sw_cap_mim_ca"]), float(found["sw_cap_mim_dw"]) * 1e6
+
+
+def hand_capacitance(w, l, units, path=None):
+    """The kit model's capacitance of units of w by l um at the nominal corner, in F."""
+    area, dw = kit_mim(path)
+    return units * area * (w + dw) * (l + dw)
+
+
+def group_ports(cell):
+    return {group: (f"{group}_top", f"{group}_bot") for group in ARRAYS[cell]["groups"]}
+
+
+def write_deck(cell, netlist, corner):
+    """One .ac run per group: 1 V on its bottom plate, every other port at 0 V."""
+    try:
+        cells = subcircuits(Path(netlist).read_text(errors="replace"))
+    except OSError as error:
+        raise SpiceError(f"{cell}: cannot read {netlist}: {error.strerror}") from None
+    if cell not in cells:
+        raise SpiceError(f"{cell}: {netlist} holds no .subckt {cell}")
+    ports = cells[cell][0][0]
+    groups = group_ports(cell)
+    lines = [f"* {cell} group capacitance at {corner.name}", *corner_cards(corner), f".temp {number(corner.temp)}",
+             f'.include "{Path(netlist).resolve()}"', f"xdut {' '.join(ports)} {cell}"]
+    for port in ports:
+        lines.append(f"v_{port} {port} 0 dc 0 ac 0")
+    units = {}
+    for group, (top, bot) in groups.items():
+        missing = [port for port in (top, bot) if port not in ports]
+        if missing:
+            raise SpiceError(f"{cell}: the netlist has no port {', '.join(missing)}")
+        units[group], _ = capacitors_between(cells, cell, (top, bot))
+        if not units[group]:
+            raise SpiceError(f"{cell}: no MIM unit lies between {top} and {bot} in {netlist}")
+
+    # Print the units as ngspice evaluates them, then the capacitance between the plates
+    lines += [".control", "op"]
+    for group, names in units.items():
+        for index, name in enumerate(names):
+            lines += [f"let u_{group}_{index} = {name}", f"print u_{group}_{index}"]
+    for group, (top, bot) in groups.items():
+        lines += [f"alter v_{bot} acmag = 1", f"ac lin 1 {number(FREQUENCY)} {number(FREQUENCY)}",
+                  f"let c_{group} = imag(i(v_{top})) / {number(2 * math.pi * FREQUENCY)}",
+                  f"print c_{group}", f"alter v_{bot} acmag = 0"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), units
+
+
+def measure(cell, netlist, corner, folder):
+    """{group: (units, sum of the units, capacitance between the plates)} in F."""
+    deck, units = write_deck(cell, netlist, corner)
+    context = f"{cell} at {corner.name}"
+    text = run_ngspice(folder, deck, context)
+    labels = {}
+    for group, names in units.items():
+        labels[f"c_{group}"] = f"group {group} between the plates"
+        labels.update({f"u_{group}_{index}": f"unit {name}" for index, name in enumerate(names)})
+    values = read_values(text, labels, context)
+    results = {}
+    for group, names in units.items():
+        total = sum(values[f"u_{group}_{index}"] for index in range(len(names)))
+        results[group] = (len(names), total, values[f"c_{group}"])
+    return results
+
+
+def wiring(netlist, cell):
+    """{(net, net): F} of the plain capacitors of the cell, between its own nets."""
+    try:
+        cells = subcircuits(Path(netlist).read_text(errors="replace"))
+    except OSError as error:
+        raise SpiceError(f"{cell}: cannot read {netlist}: {error.strerror}") from None
+    if cell not in cells:
+        raise SpiceError(f"{cell}: {netlist} holds no .subckt {cell}")
+    pairs = {}
+    for words in cells[cell][0][1]:
+        if not words[0].startswith("c") or len(words) < 4:
+            continue
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise SpiceError(f"{cell}: capacitor {words[0]} has the value {words[3]!r}") from None
+        key = tuple(sorted(word.split("__", 1)[0] for word in words[1:3]))
+        pairs[key] = pairs.get(key, 0.0) + value
+    return pairs
+
+
+def area(gds, cell):
+    """Width, height (um) and area (um2) of the cell's bounding box."""
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise SpiceError(f"cannot read {gds}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise SpiceError(f"{gds} holds no cell {cell}")
+    box = top.dbbox()
+    return box.width(), box.height(), box.width() * box.height()
+
+
+def report(results, wires, areas, corners, commit):
+    lines = ["# MIM array characterisation", "",
+             "| cell | corner | group | units | sum of units (pF) | between the plates (pF) | hand, tt (pF) |",
+             "|---|---|---|---:|---:|---:|---:|"]
+    for (cell, corner), groups in results.items():
+        options = ARRAYS[cell]
+        for group, (count, units, total) in groups.items():
+            hand = hand_capacitance(options["w"], options["l"], options["groups"][group])
+            lines.append(f"| {cell} | {corner.name} | {group} | {count} | {units * 1e12:.4f} | "
+                         f"{total * 1e12:.4f} | {hand * 1e12:.4f} |")
+    lines += ["", "Extracted wiring capacitance of each plate net at tt (fF):", "",
+              "| cell | net | to its other plate | to the other groups | to dummy | to vss |",
+              "|---|---|---:|---:|---:|---:|"]
+    for cell, pairs in wires.items():
+        groups = group_ports(cell)
+        for group, plates in groups.items():
+            for net in plates:
+                other = plates[1] if net == plates[0] else plates[0]
+                foreign = {port for name, ports in groups.items() if name != group for port in ports}
+
+                def between(nets):
+                    return sum(value for key, value in pairs.items() if net in key and set(key) - {net} <= nets
+                               and len(set(key)) == 2) * 1e15
+
+                lines.append(f"| {cell} | {net} | {between({other}):.1f} | {between(foreign):.1f} | "
+                             f"{between({'dummy'}):.1f} | {between({'vss'}):.1f} |")
+    lines += ["", "| cell | width (um) | height (um) | area (um2) |", "|---|---:|---:|---:|"]
+    lines += [f"| {cell} | {w:.2f} | {h:.2f} | {a:.0f} |" for cell, (w, h, a) in areas.items()]
+    lines += ["", f"Corners: {', '.join(corner.name for corner in corners)}. Commit {commit}. "
+              f"The capacitance between the plates is the current into the top port at {FREQUENCY / 1e6:g} MHz "
+              f"with 1 V on the bottom port and every other port at 0 V, so it holds the extracted wiring "
+              f"capacitance between the two plates as well as the units."]
+    return "\n".join(lines) + "\n"
+
+
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="capacitance of each group of the signed-off MIM arrays")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
+    parser.add_argument("--gds", default="build/gds", help="folder of the layouts")
+    parser.add_argument("--out", default="build/characterize/mimarray")
+    parser.add_argument("--corner", action="append", help="corner name (default: every sign-off corner)")
+    parser.add_argument("--commit", default="(not given)")
+    args = parser.parse_args(argv)
+    try:
+        corners = read_corners()
+        if args.corner:
+            unknown = set(args.corner) - {corner.name for corner in corners}
+            if unknown:
+                raise SpiceError(f"unknown corner {', '.join(sorted(unknown))}")
+            corners = [corner for corner in corners if corner.name in args.corner]
+        results, wires, areas = {}, {}, {}
+        for cell in ARRAYS:
+            areas[cell] = area(Path(args.gds) / f"{cell}.gds", cell)
+            wires[cell] = wiring(Path(args.netlists) / f"{cell}.spice", cell)
+            print(f"{cell}: {areas[cell][0]:.2f} x {areas[cell][1]:.2f} um = {areas[cell][2]:.0f} um2")
+            for corner in corners:
+                started = cpu_seconds()
+                folder = Path(args.out) / cell / corner.name
+                results[(cell, corner)] = measure(cell, Path(args.netlists) / f"{cell}.spice", corner, folder)
+                for group, (count, units, total) in results[(cell, corner)].items():
+                    print(f"{cell} {corner.name} {group}: {count} units, {units * 1e12:.4f} pF, "
+                          f"{total * 1e12:.4f} pF between the plates")
+                print(f"{cell} {corner.name}: {cpu_seconds() - started:.2f} s of CPU")
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out) / "mimarray.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(report(results, wires, areas, corners, args.commit))
+    print(f"report -> {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
