@@ -7,8 +7,10 @@ SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, wri
 | nfet_01v8, pfet_01v8 | `salve/devices.py` | (used inside every cell) |
 | Guard ring | `salve/guardring.py` | `guardring_p`, `guardring_n` |
 | CMOS switch | `salve/tgate.py` | `tgate_n2`, `tgate_n5`, `tgate_n25`, `tgate_np` |
+| cap_mim_m3_1 | `salve/capacitor.py` | (used inside every array) |
+| Unit MIM-capacitor array | `salve/mimarray.py` | `mimarray_c0`, `mimarray_small` |
 
-The current mirror, the common-centroid pair, the MIM-capacitor array and the block `cs_filter` are not drawn yet. The control waveform of the block (`salve/waveform.py`), its transfer function H(f) (`salve/transfer.py`) and its benches `gain`, `rejection` and `match` (`salve/benches/`) exist, and are tested against an ideal netlist until the block is drawn. `signoff/pending` lists everything that is still open.
+The current mirror, the common-centroid pair and the block `cs_filter` are not drawn yet. The control waveform of the block (`salve/waveform.py`), its transfer function H(f) (`salve/transfer.py`) and its benches `gain`, `rejection` and `match` (`salve/benches/`) exist, and are tested against an ideal netlist until the block is drawn. `signoff/pending` lists everything that is still open.
 
 ## Using it
 
@@ -19,9 +21,9 @@ make            # build every layout and netlist, then run the sign-off
 make test       # run the tests
 ```
 
-The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
-`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches and writes their resistance and gate timing at every sign-off corner to `build/characterize/switch/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
+`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches and the arrays, and writes the switches' resistance and gate timing to `build/characterize/switch/` and the capacitance of each array group to `build/characterize/mimarray/`, at every sign-off corner. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
 
 A generator is called with sizes in micrometres and returns the shapes of one cell:
 
@@ -33,6 +35,14 @@ layout = draw.new_layout()
 cell = layout.create_cell("my_switch")
 tgate((2.5, 2)).write(layout, cell)          # 5 um n-only switch
 draw.save(layout, "my_switch.gds")
+```
+
+An array takes the unit size, the active rows and columns, and the unit count of each group:
+
+```python
+from salve.mimarray import mimarray
+
+array = mimarray(15.7, 15.7, 4, 5, {"a": 10, "b": 10}, split=("a", "b"))   # the C0 array
 ```
 
 Sizes outside the kit's range (for example an nfet_01v8 narrower than 0.42 um or shorter than 0.15 um) or off the 5 nm grid are refused with an error that names the parameter.
