@@ -10,6 +10,8 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -107,12 +109,32 @@ RULES = {
     "m3.2": 0.3,           # met3 spacing
     "m3.4": 0.065,         # met3 enclosure of via2
     "m3.6": 0.24,          # met3 area, um2
+    # precision poly resistor, sky130_fd_pr__res_high_po
+    "licon.1b": 0.19,      # licon slot width
+    "licon.1c": 2.0,       # licon slot length
+    "licon.2c": 0.51,      # licon slot spacing
+    "rpm.1a": 1.27,        # rpm width
+    "rpm.3": 0.2,          # rpm enclosure of the resistor poly
+    "rpm.4": 0.11,         # psdm enclosure of the resistor poly
+    "rpm.5": 0.095,        # npc enclosure of the resistor poly
+    "poly.9": 0.48,        # resistor poly spacing to poly and diffusion (Magic's deck)
 }
 
 # Device limits: the width of diff/tap.2, the length of poly.1a and the range of the kit's model bins
 DEVICES = {
     "nfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
     "pfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
+}
+
+# sky130_fd_pr__res_high_po: the width classes of rpm.1b to rpm.1f with the licon slots
+# of each head (rpm.1g to rpm.1k). l_min is lmin of Magic's
+# sky130::sky130_fd_pr__res_high_po_*_defaults in sky130A.tcl, which res_check
+# enforces. Neither Magic nor the model sets a maximum length, so l_max is the
+# project's own, as for the MOS devices.
+RES_HIGH_PO = {
+    "slots": {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8},
+    "l_min": 0.5,
+    "l_max": 100.0,
 }
 
 
