@@ -1,7 +1,7 @@
 """Signed-off cells"""
 
 from salve import guardring
-from salve.resistor import res_high_po_cell
+from salve.resistor import SIGNED, res_high_po_cell
 from salve.tgate import tgate
 
 CELLS = {
@@ -12,6 +12,6 @@ CELLS = {
     "tgate_n25": lambda: tgate((2.5, 10), drive_n=((1.0, 3), (2.0, 3))),
     "tgate_np": lambda: tgate((2.5, 2), (2.5, 4), drive_n=((1.0, 1), (2.0, 1)),
                               drive_p=((1.0, 2), (2.0, 2)), small=((0.84, 1), (1.68, 1))),
-    "res_hpo_0p35": lambda: res_high_po_cell(0.35, 20.0, 2),
-    "res_hpo_1p41": lambda: res_high_po_cell(1.41, 10.0, 2),
+    "res_hpo_0p35": lambda: res_high_po_cell(*SIGNED["res_hpo_0p35"]),
+    "res_hpo_1p41": lambda: res_high_po_cell(*SIGNED["res_hpo_1p41"]),
 }

@@ -25,6 +25,12 @@ MCON_MARGIN = 0.08
 # Ring clear of the resistor implants by the psdm spacing
 RING_GAP = R["nsdm.1"] + R["nsd.5a"]
 
+# Signed-off cells: (width, length of each segment, segments)
+SIGNED = {
+    "res_hpo_0p35": (0.35, 20.0, 2),
+    "res_hpo_1p41": (1.41, 10.0, 2),
+}
+
 
 class ResistorError(ValueError):
     """A resistor size that the kit or the rule deck forbids."""
