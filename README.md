@@ -7,6 +7,7 @@ SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, wri
 | nfet_01v8, pfet_01v8 | `salve/devices.py` | (used inside every cell) |
 | Guard ring | `salve/guardring.py` | `guardring_p`, `guardring_n` |
 | CMOS switch | `salve/tgate.py` | `tgate_n2`, `tgate_n5`, `tgate_n25`, `tgate_np` |
+| sky130_fd_pr__res_high_po | `salve/resistor.py` | `res_hpo_0p35`, `res_hpo_1p41` |
 
 The current mirror, the common-centroid pair, the MIM-capacitor array and the block `cs_filter` are not drawn yet. The control waveform of the block (`salve/waveform.py`), its transfer function H(f) (`salve/transfer.py`) and its benches `gain`, `rejection` and `match` (`salve/benches/`) exist, and are tested against an ideal netlist until the block is drawn. `signoff/pending` lists everything that is still open.
 
@@ -19,7 +20,7 @@ make            # build every layout and netlist, then run the sign-off
 make test       # run the tests
 ```
 
-The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, by hand from the kit's model and in ngspice. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 `make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches and writes their resistance and gate timing at every sign-off corner to `build/characterize/switch/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
 
