@@ -257,6 +257,8 @@ C0 b m 1e-15
     (GOOD.replace("C0 b m 1e-15", "M0 m p b b sky130_fd_pr__nfet_01v8 w=1 l=0.15"), "unexpected card"),
     (GOOD.replace("X1 mid p", "X1 p p"), "leads back to p"),
     (".subckt other p m b\n.ends\n", "has no .subckt res_hpo_0p35"),
+    (GOOD.replace("0p35 l=20\nX1", "0p35 l=2O\nX1"), "cannot read the parameters"),
+    (GOOD.replace("0p35 l=20\nX1", "0p35 l=20 junk\nX1"), "cannot read the parameters"),
 ])
 def test_broken_chain_is_refused(tmp_path, text, match):
     path = tmp_path / "res_hpo_0p35.spice"

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from salve.resistor import SIGNED, model_name
+from salve.tech import RES_HIGH_PO
 from salve.spice import (LIBRARY, LIMITS, SpiceError, model_cards, number, read_corners, read_values, run_ngspice,
                          subcircuit)
 
@@ -134,7 +135,7 @@ def model_parameters(process):
 
     # Check that each fixed-width model is the scalable one at its width
     wrappers = {}
-    for width in (0.35, 0.69, 1.41, 2.85, 5.73):
+    for width in RES_HIGH_PO["slots"]:
         name = model_name(width)
         where, wrapper = _one_block(texts, name, process)
         lines = [line.lower().split() for line in wrapper.splitlines()[1:] if line.strip()]
@@ -181,15 +182,18 @@ def series_chain(path, cell):
             continue
         if not words[0].startswith("x") or len(words) < 5 or not words[4].startswith("sky130_fd_pr__res_high_po"):
             raise SpiceError(f"{where}: unexpected card '{' '.join(words)}'")
-        params = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+        try:
+            params = {key: float(value) for key, value in (word.split("=", 1) for word in words[5:])}
+        except ValueError:
+            raise SpiceError(f"{where}: cannot read the parameters of '{' '.join(words)}'") from None
         if "l" not in params:
             raise SpiceError(f"{where}: {words[0]} has no l")
         extra = {key: value for key, value in params.items() if key not in ("l", "w", "m", "mult")}
-        if extra or any(float(params.get(key, 1)) != 1 for key in ("m", "mult")):
+        if extra or any(params.get(key, 1) != 1 for key in ("m", "mult")):
             raise SpiceError(f"{where}: {words[0]} has parameters {' '.join(words[5:])}")
         if words[3] != "b":
             raise SpiceError(f"{where}: {words[0]} has its body on {words[3]}, not b")
-        resistors[words[0]] = (words[1], words[2], words[4], float(params["l"]), params.get("w"))
+        resistors[words[0]] = (words[1], words[2], words[4], params["l"], params.get("w"))
     if not resistors:
         raise SpiceError(f"{where}: no resistor")
 
@@ -226,8 +230,8 @@ def check_chain(chain, cell):
             raise SpiceError(f"{where}: {name} is {model}, expected {model_name(width)}")
         if abs(l - length) > 1e-6:
             raise SpiceError(f"{where}: {name} has l = {l:g} um, expected {length:g} um")
-        if w is not None and abs(float(w) - width) > 1e-6:
-            raise SpiceError(f"{where}: {name} has w = {w} um, expected {width:g} um")
+        if w is not None and abs(w - width) > 1e-6:
+            raise SpiceError(f"{where}: {name} has w = {w:g} um, expected {width:g} um")
 
 
 def check_agreement(hand, simulated, where, tolerance=AGREE):
