@@ -73,7 +73,7 @@ def check_size(width, length, segments):
     if isinstance(length, bool) or not isinstance(length, numbers.Real) or not math.isfinite(length):
         raise ResistorError(f"{device}: length must be a number in um, got {length!r}")
     if length < LIMITS["l_min"] - 1e-9:
-        raise ResistorError(f"{device}: length = {length} um is below the kit's minimum of {LIMITS['l_min']} um")
+        raise ResistorError(f"{device}: length = {length} um is below the minimum of {LIMITS['l_min']} um")
     if length > LIMITS["l_max"] + 1e-9:
         raise ResistorError(f"{device}: length = {length} um is above the maximum of {LIMITS['l_max']} um")
     if not tech.on_grid(length):

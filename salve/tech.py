@@ -127,13 +127,15 @@ DEVICES = {
 }
 
 # sky130_fd_pr__res_high_po: the width classes of rpm.1b to rpm.1f with the licon slots
-# of each head (rpm.1g to rpm.1k). l_min is lmin of Magic's
-# sky130::sky130_fd_pr__res_high_po_*_defaults in sky130A.tcl, which res_check
-# enforces. Neither Magic nor the model sets a maximum length, so l_max is the
-# project's own, as for the MOS devices.
+# of each head (rpm.1g to rpm.1k). Magic's sky130::sky130_fd_pr__res_high_po_*_defaults
+# in sky130A.tcl give lmin 0.5, which res_check enforces, but Magic reads xhrpoly
+# 0.08 short of each marker end and its full rules then flag a 0.5 um marker
+# (P+ poly.1a, xhrpoly at least 0.35 um), as they do on Magic's own generated cell.
+# l_min is therefore 0.51. Neither Magic nor the model sets a maximum length, so
+# l_max is the project's own, as for the MOS devices.
 RES_HIGH_PO = {
     "slots": {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8},
-    "l_min": 0.5,
+    "l_min": 0.51,
     "l_max": 100.0,
 }
 

@@ -48,7 +48,7 @@ def test_width_between_classes_is_refused():
 
 
 # lengths
-@pytest.mark.parametrize("length", [0.5, 0.505, 99.995, 100.0, 20])
+@pytest.mark.parametrize("length", [0.51, 0.515, 99.995, 100.0, 20])
 def test_length_at_and_inside_the_limits(length):
     res = res_high_po(0.35, length)
     print(f"l={length}: marker {res.markers[0]}")
@@ -56,7 +56,8 @@ def test_length_at_and_inside_the_limits(length):
 
 
 @pytest.mark.parametrize("length, match", [
-    (0.495, "below the kit's minimum of 0.5 um"),
+    (0.505, "below the minimum of 0.51 um"),
+    (0.5, "below the minimum of 0.51 um"),
     (100.005, "above the maximum of 100.0 um"),
     (10.002, "off the 0.005 um grid"),
     (0.0, "below"),
@@ -105,7 +106,7 @@ def enclosed_by(inner, outer, margin):
     return (inner.sized(margin) - outer).is_empty()
 
 
-SHAPES = [(0.35, 20.0, 2), (1.41, 10.0, 2), (0.35, 0.5, 1), (0.69, 3.5, 3), (2.85, 1.0, 1), (5.73, 4.0, 2)]
+SHAPES = [(0.35, 20.0, 2), (1.41, 10.0, 2), (0.35, 0.51, 1), (0.69, 3.5, 3), (2.85, 1.0, 1), (5.73, 4.0, 2)]
 
 
 @pytest.mark.parametrize("width, length, segments", SHAPES)

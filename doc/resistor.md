@@ -19,10 +19,10 @@ draw.save(layout, "my_bias_res.gds")
 | Parameter | Allowed values | Source |
 |---|---|---|
 | `width` | 0.35, 0.69, 1.41, 2.85 or 5.73 µm (models `_0p35` to `_5p73`) | rpm.1b to rpm.1f |
-| `length` | 0.5 µm to 100 µm on the 5 nm grid, the marker length of each bar | lmin of Magic's `sky130_fd_pr__res_high_po_*_defaults` |
+| `length` | 0.51 µm to 100 µm on the 5 nm grid, the marker length of each bar | Magic's full rules (P+ poly.1a) |
 | `segments` | a whole number, at least 1 | |
 
-The kit sets no maximum length, so 100 µm is the project's own limit. Any other value, including a string, None, NaN or a bool, is refused with a `ResistorError` (a `ValueError`) that names the parameter.
+Magic's generator accepts lengths from 0.5 µm (lmin of `sky130_fd_pr__res_high_po_*_defaults`), but Magic reads the resistor body 0.08 µm short of each marker end, and its full rules require that body to be at least 0.35 µm long. A 0.5 µm resistor fails them, Magic's own generated cell included, so the minimum here is 0.51 µm. The kit sets no maximum length, so 100 µm is the project's own limit. Any other value, including a string, None, NaN or a bool, is refused with a `ResistorError` (a `ValueError`) that names the parameter.
 
 ## Ports
 
