@@ -2,6 +2,7 @@
 
 from salve import guardring
 from salve.mimarray import mimarray
+from salve.resistor import SIGNED, res_high_po_cell
 from salve.tgate import tgate
 
 # the C0 array of the block and a small array of the other options
@@ -18,5 +19,7 @@ CELLS = {
     "tgate_n25": lambda: tgate((2.5, 10), drive_n=((1.0, 3), (2.0, 3))),
     "tgate_np": lambda: tgate((2.5, 2), (2.5, 4), drive_n=((1.0, 1), (2.0, 1)),
                               drive_p=((1.0, 2), (2.0, 2)), small=((0.84, 1), (1.68, 1))),
+    "res_hpo_0p35": lambda: res_high_po_cell(*SIGNED["res_hpo_0p35"]),
+    "res_hpo_1p41": lambda: res_high_po_cell(*SIGNED["res_hpo_1p41"]),
 }
 CELLS.update({name: (lambda options=options: mimarray(**options)) for name, options in ARRAYS.items()})

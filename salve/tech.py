@@ -10,6 +10,8 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -125,6 +127,15 @@ RULES = {
     "capm.4": 0.14,        # capm enclosure of via3
     "capm.5": 0.14,        # capm spacing to via3 on met3
     "capm.11": 1.34,       # met3 of another net to capm (Magic's deck; the KLayout deck asks 0.5)
+    # precision poly resistor, sky130_fd_pr__res_high_po
+    "licon.1b": 0.19,      # licon slot width
+    "licon.1c": 2.0,       # licon slot length
+    "licon.2c": 0.51,      # licon slot spacing
+    "rpm.1a": 1.27,        # rpm width
+    "rpm.3": 0.2,          # rpm enclosure of the resistor poly
+    "rpm.4": 0.11,         # psdm enclosure of the resistor poly
+    "rpm.5": 0.095,        # npc enclosure of the resistor poly
+    "poly.9": 0.48,        # resistor poly spacing to poly and diffusion (Magic's deck)
 }
 
 # Device limits: the width of diff/tap.2, the length of poly.1a and the range of the kit's model bins
@@ -135,6 +146,18 @@ DEVICES = {
 
 # The range of Magic's generator for cap_mim_m3_1 (sky130A.tcl), in um
 MIM = {"w_min": 2.0, "w_max": 30.0, "l_min": 2.0, "l_max": 30.0}
+# sky130_fd_pr__res_high_po: the width classes of rpm.1b to rpm.1f with the licon slots
+# of each head (rpm.1g to rpm.1k). Magic's sky130::sky130_fd_pr__res_high_po_*_defaults
+# in sky130A.tcl give lmin 0.5, which res_check enforces, but Magic reads xhrpoly
+# 0.08 short of each marker end and its full rules then flag a 0.5 um marker
+# (P+ poly.1a, xhrpoly at least 0.35 um), as they do on Magic's own generated cell.
+# l_min is therefore 0.51. Neither Magic nor the model sets a maximum length, so
+# l_max is the project's own, as for the MOS devices.
+RES_HIGH_PO = {
+    "slots": {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8},
+    "l_min": 0.51,
+    "l_max": 100.0,
+}
 
 
 def snap(value):

@@ -97,9 +97,17 @@ def extracted_dir(tmp_path, *cells):
     return copy / "extracted"
 
 
-@pytest.fixture
-def extracted(tmp_path):
-    return lambda *cells: extracted_dir(tmp_path, *cells)
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """extracted(cell, ...) gives a folder with the cells' extracted netlists, made once a session."""
+    made = {}
+
+    def folder(*cells):
+        key = tuple(sorted(cells))
+        if key not in made:
+            made[key] = extracted_dir(tmp_path_factory.mktemp("extract"), *key)
+        return made[key]
+    return folder
 
 
 @pytest.fixture
