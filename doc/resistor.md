@@ -66,7 +66,7 @@ with lengths in µm. A cell's resistance is its number of bars times R. The para
 | `sw_polycd` | 0 (5.5 nm at ss, −5.5 nm at ff) | `continuous/parameters_fet_<process>.spice` |
 | `tc1`, `tc2` | 0.514·10⁻³ /K, 1.22·10⁻⁶ /K² | `continuous/models_resistors.spice` |
 
-`salve/characterize/resistor.py` computes this value and refuses to do so when the model no longer contains any term of the formula. It also simulates the extracted cells in ngspice (1 V on `p`, with `m` and `b` grounded, one run for each corner) and fails if the two values differ by more than 2%. You can repeat the table below with:
+`salve/characterize/resistor.py` computes this value and refuses to do so when the model no longer contains any term of the formula. At the ss and ff corners the nominal resistor files are replaced by the kit's high and low ones (`parameters_res_high.spice` with rs of 370 Ω/sq, `parameters_res_low.spice` with 277 Ω/sq), as the sign-off corners ask, and the hand value reads its parameters from the same files. The script also simulates the extracted cells in ngspice (1 V on `p`, with `m` and `b` grounded, one run for each corner) and fails if the two values differ by more than 2%. `make characterize` runs it after extracting the cells. You can also run the steps alone:
 
 ```
 make views
@@ -74,17 +74,15 @@ signoff extract signoff/salve.toml res_hpo_0p35 res_hpo_1p41
 .venv/bin/python -m salve.characterize.resistor
 ```
 
-These commands were run at commit 03eff64 on 2026-12-20. The extraction took 2.9 s of CPU and the six ngspice runs 4.3 s. The script writes `build/characterize/resistor/resistor.md` and `resistor.csv`.
+These commands were run at commit 936e017 on 2026-12-20. The six ngspice runs and the hand values took 4.9 s of CPU. The script writes `build/characterize/resistor/resistor.md` and `resistor.csv`.
 
 | Corner | Process | Temp (°C) | res | `res_hpo_0p35` by hand (Ω) | ngspice (Ω) | `res_hpo_1p41` by hand (Ω) | ngspice (Ω) |
 |---|---|---:|---|---:|---:|---:|---:|
 | tt | tt | 27 | typ | 41724.3 | 41724.3 | 5161.92 | 5161.92 |
-| ss_1v62_m40c | ss | −40 | high, not applied | 39266.5 | 39266.5 | 4988.73 | 4988.73 |
-| ss_1v62_125c | ss | 125 | high, not applied | 42773.4 | 42773.4 | 5410.14 | 5410.14 |
-| ff_1v98_m40c | ff | −40 | low, not applied | 41975.2 | 41975.2 | 5066.54 | 5066.54 |
+| ss_1v62_m40c | ss | −40 | high | 44684.5 | 44684.5 | 5673.57 | 5673.57 |
+| ss_1v62_125c | ss | 125 | high | 48677.0 | 48677.0 | 6153.33 | 6153.33 |
+| ff_1v98_m40c | ff | −40 | low | 35809.1 | 35809.1 | 4328.36 | 4328.36 |
 | sf_1v62_125c | sf | 125 | typ | 44200.7 | 44200.7 | 5452.04 | 5452.04 |
 | fs_1v62_m40c | fs | −40 | typ | 40575.5 | 40575.5 | 5027.34 | 5027.34 |
 
-The hand value and ngspice agree to better than 0.001% at every corner. The extracted capacitance does not affect these DC figures.
-
-The high and low resistor settings of the ss and ff corners were not applied. The project's `model_cards` selects a section of the library by process alone, and the ss and ff sections load `parameters_res_nom.spice`. The ss and ff rows therefore show the nominal sheet resistance with only the poly width bias of that process and the corner's temperature. The kit's high and low resistor parameters (`parameters_res_high.spice` and `parameters_res_low.spice`, with rs of 370 and 277 Ω/sq) were not simulated for these cells.
+The hand value and ngspice agree to better than 0.001% at every corner. The extracted capacitance does not affect these DC figures. Over the six corners `res_hpo_0p35` spans 35.8 kΩ to 48.7 kΩ, −14% to +17% about tt, which the bias reference has to absorb.
