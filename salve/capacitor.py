@@ -1,8 +1,5 @@
 """MIM capacitor generator"""
 
-import math
-import numbers
-
 from salve import tech
 from salve.draw import Canvas, Rect, cut_positions
 
@@ -20,17 +17,7 @@ class CapacitorError(ValueError):
 
 def check_size(w, l):
     for name, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, numbers.Real):
-            raise CapacitorError(f"{DEVICE}: {name} must be a number in um, got {value!r}")
-        if not math.isfinite(value):
-            raise CapacitorError(f"{DEVICE}: {name} must be finite, got {value!r}")
-        low, high = tech.MIM[f"{name}_min"], tech.MIM[f"{name}_max"]
-        if value < low - 1e-9:
-            raise CapacitorError(f"{DEVICE}: {name} = {value} um is below the kit's minimum of {low} um")
-        if value > high + 1e-9:
-            raise CapacitorError(f"{DEVICE}: {name} = {value} um is above the kit's maximum of {high} um")
-        if not tech.on_grid(value):
-            raise CapacitorError(f"{DEVICE}: {name} = {value} um is off the {tech.GRID} um grid")
+        tech.check_length(DEVICE, name, value, tech.MIM[f"{name}_min"], tech.MIM[f"{name}_max"], CapacitorError)
 
 
 class Mim:

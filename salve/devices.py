@@ -1,6 +1,5 @@
 """MOS device generators"""
 
-import math
 import numbers
 
 from salve import tech
@@ -42,24 +41,11 @@ class Mos:
         self.gates = []
 
 
-def _check_number(name, value, low, high, device):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise DeviceError(f"{device}: {name} must be a number in um, got {value!r}")
-    if not math.isfinite(value):
-        raise DeviceError(f"{device}: {name} must be finite, got {value!r}")
-    if value < low - 1e-9:
-        raise DeviceError(f"{device}: {name} = {value} um is below the kit's minimum of {low} um")
-    if value > high + 1e-9:
-        raise DeviceError(f"{device}: {name} = {value} um is above the kit's maximum of {high} um")
-    if not tech.on_grid(value):
-        raise DeviceError(f"{device}: {name} = {value} um is off the {tech.GRID} um grid")
-
-
 def check_size(kind, w, l, nf, gate):
     device = f"sky130_fd_pr__{kind}"
     limits = tech.DEVICES[kind]
-    _check_number("w", w, limits["w_min"], limits["w_max"], device)
-    _check_number("l", l, limits["l_min"], limits["l_max"], device)
+    tech.check_length(device, "w", w, limits["w_min"], limits["w_max"], DeviceError)
+    tech.check_length(device, "l", l, limits["l_min"], limits["l_max"], DeviceError)
     if isinstance(nf, bool) or not isinstance(nf, numbers.Integral):
         raise DeviceError(f"{device}: nf must be a whole number of fingers, got {nf!r}")
     if nf < 1:

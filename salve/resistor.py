@@ -70,14 +70,7 @@ def width_class(width):
 def check_size(width, length, segments):
     w = width_class(width)
     device = model_name(w)
-    if isinstance(length, bool) or not isinstance(length, numbers.Real) or not math.isfinite(length):
-        raise ResistorError(f"{device}: length must be a number in um, got {length!r}")
-    if length < LIMITS["l_min"] - 1e-9:
-        raise ResistorError(f"{device}: length = {length} um is below the minimum of {LIMITS['l_min']} um")
-    if length > LIMITS["l_max"] + 1e-9:
-        raise ResistorError(f"{device}: length = {length} um is above the maximum of {LIMITS['l_max']} um")
-    if not tech.on_grid(length):
-        raise ResistorError(f"{device}: length = {length} um is off the {tech.GRID} um grid")
+    tech.check_length(device, "length", length, LIMITS["l_min"], LIMITS["l_max"], ResistorError)
     if isinstance(segments, bool) or not isinstance(segments, numbers.Integral):
         raise ResistorError(f"{device}: segments must be a whole number, got {segments!r}")
     if segments < 1:

@@ -1,5 +1,8 @@
 """SKY130 layers and rules"""
 
+import math
+import numbers
+
 # Database unit and grid
 DBU = 0.001
 GRID = 0.005
@@ -158,6 +161,20 @@ RES_HIGH_PO = {
     "l_min": 0.51,
     "l_max": 100.0,
 }
+
+
+def check_length(device, name, value, low, high, error):
+    """Refuse, with error, a length in um that is not a finite number within low to high on the grid."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise error(f"{device}: {name} must be a number in um, got {value!r}")
+    if not math.isfinite(value):
+        raise error(f"{device}: {name} must be finite, got {value!r}")
+    if value < low - 1e-9:
+        raise error(f"{device}: {name} = {value} um is below the minimum of {low} um")
+    if value > high + 1e-9:
+        raise error(f"{device}: {name} = {value} um is above the maximum of {high} um")
+    if not on_grid(value):
+        raise error(f"{device}: {name} = {value} um is off the {GRID} um grid")
 
 
 def snap(value):

@@ -88,7 +88,7 @@ def test_garbled_width_is_refused(value):
 
 @pytest.mark.parametrize("value", ["20", None, math.nan, -math.inf, True, (20,)])
 def test_garbled_length_is_refused(value):
-    refused(0.35, value, 1, "length must be a number")
+    refused(0.35, value, 1, "length must be (a number|finite)")
 
 
 def test_refusal_is_a_value_error():

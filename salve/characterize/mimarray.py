@@ -1,6 +1,5 @@
 """MIM array capacitance and area"""
 
-import argparse
 import math
 import os
 import re
@@ -10,8 +9,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from salve.cells import ARRAYS
-from salve.spice import (SpiceError, capacitors_between, corner_cards, number, pdk_root, read_corners, read_values,
-                         run_ngspice, subcircuits)
+from salve.characterize import chosen_corners, command_line
+from salve.spice import (SpiceError, capacitors_between, corner_cards, number, pdk_root, read_values, run_ngspice,
+                         subcircuits)
 
 FREQUENCY = 1e6
 PARAMETERS = Path("sky130A", "libs.tech", "combined", "continuous", "parameters_cap_nom.spice")
@@ -42,14 +42,20 @@ def group_ports(cell):
     return {group: (f"{group}_top", f"{group}_bot") for group in ARRAYS[cell]["groups"]}
 
 
-def write_deck(cell, netlist, corner):
-    """One .ac run per group: 1 V on its bottom plate, every other port at 0 V."""
+def read_cell(netlist, cell):
+    """The subcircuits of an extracted netlist that holds cell."""
     try:
         cells = subcircuits(Path(netlist).read_text(errors="replace"))
     except OSError as error:
         raise SpiceError(f"{cell}: cannot read {netlist}: {error.strerror}") from None
     if cell not in cells:
         raise SpiceError(f"{cell}: {netlist} holds no .subckt {cell}")
+    return cells
+
+
+def write_deck(cell, netlist, corner):
+    """One .ac run per group: 1 V on its bottom plate, every other port at 0 V."""
+    cells = read_cell(netlist, cell)
     ports = cells[cell][0][0]
     groups = group_ports(cell)
     lines = [f"* {cell} group capacitance at {corner.name}", *corner_cards(corner), f".temp {number(corner.temp)}",
@@ -97,12 +103,7 @@ def measure(cell, netlist, corner, folder):
 
 def wiring(netlist, cell):
     """{(net, net): F} of the plain capacitors of the cell, between its own nets."""
-    try:
-        cells = subcircuits(Path(netlist).read_text(errors="replace"))
-    except OSError as error:
-        raise SpiceError(f"{cell}: cannot read {netlist}: {error.strerror}") from None
-    if cell not in cells:
-        raise SpiceError(f"{cell}: {netlist} holds no .subckt {cell}")
+    cells = read_cell(netlist, cell)
     pairs = {}
     for words in cells[cell][0][1]:
         if not words[0].startswith("c") or len(words) < 4:
@@ -172,29 +173,22 @@ def cpu_seconds():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="capacitance of each group of the signed-off MIM arrays")
-    parser.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
+    parser = command_line("mimarray", "capacitance of each group of the signed-off MIM arrays", ARRAYS,
+                          "build/characterize/mimarray")
     parser.add_argument("--gds", default="build/gds", help="folder of the layouts")
-    parser.add_argument("--out", default="build/characterize/mimarray")
-    parser.add_argument("--corner", action="append", help="corner name (default: every sign-off corner)")
     parser.add_argument("--commit", default="(not given)")
     args = parser.parse_args(argv)
     try:
-        corners = read_corners()
-        if args.corner:
-            unknown = set(args.corner) - {corner.name for corner in corners}
-            if unknown:
-                raise SpiceError(f"unknown corner {', '.join(sorted(unknown))}")
-            corners = [corner for corner in corners if corner.name in args.corner]
+        corners = chosen_corners(parser, args, ARRAYS)
         results, wires, areas = {}, {}, {}
-        for cell in ARRAYS:
+        for cell in args.cells:
             areas[cell] = area(Path(args.gds) / f"{cell}.gds", cell)
-            wires[cell] = wiring(Path(args.netlists) / f"{cell}.spice", cell)
+            wires[cell] = wiring(Path(args.netlist_dir) / f"{cell}.spice", cell)
             print(f"{cell}: {areas[cell][0]:.2f} x {areas[cell][1]:.2f} um = {areas[cell][2]:.0f} um2")
             for corner in corners:
                 started = cpu_seconds()
                 folder = Path(args.out) / cell / corner.name
-                results[(cell, corner)] = measure(cell, Path(args.netlists) / f"{cell}.spice", corner, folder)
+                results[(cell, corner)] = measure(cell, Path(args.netlist_dir) / f"{cell}.spice", corner, folder)
                 for group, (count, units, total) in results[(cell, corner)].items():
                     print(f"{cell} {corner.name} {group}: {count} units, {units * 1e12:.4f} pF, "
                           f"{total * 1e12:.4f} pF between the plates")

@@ -1,6 +1,5 @@
 """Resistance of the res_high_po cells"""
 
-import argparse
 import csv
 import math
 import re
@@ -8,10 +7,10 @@ import sys
 import time
 from pathlib import Path
 
+from salve.characterize import chosen_corners, command_line
 from salve.resistor import SIGNED, model_name
 from salve.tech import RES_HIGH_PO
-from salve.spice import (LIBRARY, LIMITS, SpiceError, corner_cards, number, read_corners, read_values, run_ngspice,
-                         subcircuit)
+from salve.spice import LIBRARY, SpiceError, corner_cards, number, read_values, run_ngspice, subcircuit
 
 PORTS = ("p", "m", "b")
 DRIVE = 1.0
@@ -325,27 +324,11 @@ def run(cells, corners, netlist_dir, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m salve.characterize.resistor",
-                                     description="resistance of the res_high_po cells at every corner, "
-                                                 "by hand from the kit's model and in ngspice")
-    parser.add_argument("--cells", nargs="+", default=list(SIGNED), metavar="CELL")
-    parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all)")
-    parser.add_argument("--netlist-dir", default="build/extracted")
-    parser.add_argument("--out", default="build/characterize/resistor")
-    parser.add_argument("--limits", default=str(LIMITS), help="file with the [[corner]] tables")
+    parser = command_line("resistor", "resistance of the res_high_po cells at every corner, "
+                          "by hand from the kit's model and in ngspice", SIGNED, "build/characterize/resistor")
     args = parser.parse_args(argv)
-
-    unknown = [cell for cell in args.cells if cell not in SIGNED]
-    if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)} (choose from {', '.join(SIGNED)})")
     try:
-        corners = read_corners(args.limits)
-        if args.corners:
-            known = {corner.name: corner for corner in corners}
-            missing = [name for name in args.corners if name not in known]
-            if missing:
-                parser.error(f"unknown corner {', '.join(missing)} (choose from {', '.join(known)})")
-            corners = [known[name] for name in args.corners]
+        corners = chosen_corners(parser, args, SIGNED)
         results, table = run(args.cells, corners, args.netlist_dir, args.out)
     except SpiceError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,14 +1,13 @@
 """Switch on-resistance and gate edges"""
 
-import argparse
 import csv
 import math
 import sys
 import time
 from pathlib import Path
 
-from salve.spice import (LIBRARY, LIMITS, SpiceError, model_cards, number, read_corners, read_values, run_ngspice,
-                         subcircuit)
+from salve.characterize import chosen_corners, command_line
+from salve.spice import LIBRARY, SpiceError, model_cards, number, read_values, run_ngspice, subcircuit
 
 CELLS = ("tgate_n2", "tgate_n5", "tgate_n25", "tgate_np")
 PORTS = ("a", "b", "en", "vdd", "vss")
@@ -366,26 +365,11 @@ def run(cells, corners, netlist_dir, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m salve.characterize.switch",
-                                     description="measure Ron and gate edges of the tgate cells at every corner")
-    parser.add_argument("--cells", nargs="+", default=list(CELLS), metavar="CELL")
-    parser.add_argument("--corners", nargs="+", metavar="CORNER", help="corner names (default: all)")
-    parser.add_argument("--netlist-dir", default="build/extracted")
-    parser.add_argument("--out", default="build/characterize/switch")
-    parser.add_argument("--limits", default=str(LIMITS), help="file with the [[corner]] tables")
+    parser = command_line("switch", "measure Ron and gate edges of the tgate cells at every corner",
+                          CELLS, "build/characterize/switch")
     args = parser.parse_args(argv)
-
-    unknown = [cell for cell in args.cells if cell not in CELLS]
-    if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)} (choose from {', '.join(CELLS)})")
     try:
-        corners = read_corners(args.limits)
-        if args.corners:
-            known = {corner.name: corner for corner in corners}
-            missing = [name for name in args.corners if name not in known]
-            if missing:
-                parser.error(f"unknown corner {', '.join(missing)} (choose from {', '.join(known)})")
-            corners = [known[name] for name in args.corners]
+        corners = chosen_corners(parser, args, CELLS)
         results, table = run(args.cells, corners, args.netlist_dir, args.out)
     except SpiceError as error:
         print(f"error: {error}", file=sys.stderr)
