@@ -1,14 +1,17 @@
 """MIM capacitor and array tests"""
 
 import math
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from salve import capacitor, mimarray, tech
+from salve import capacitor, mimarray, schematics, tech
 from salve.cells import ARRAYS, CELLS
 from salve.characterize import mimarray as characterize
-from salve.spice import Corner, SpiceError, read_corners
+from salve.spice import Corner, SpiceError, capacitors_between, read_corners, subcircuits
+
+ROOT = Path(__file__).resolve().parent.parent
 
 TT = next(corner for corner in read_corners() if corner.name == "tt")
 
@@ -16,6 +19,8 @@ TT = next(corner for corner in read_corners() if corner.name == "tt")
 # sizes at and past each limit
 @pytest.mark.parametrize("w, l, ok", [
     (2.0, 2.0, True),
+    (2.005, 2.005, True),
+    (29.995, 29.995, True),
     (1.995, 2.0, False),
     (2.0, 1.995, False),
     (30.0, 30.0, True),
@@ -293,3 +298,31 @@ def test_passive_corners_move_the_units(tmp_path, extracted):
     # cap high: 2.23 fF/um2 and 0.245 um of width correction
     assert values["high"] == pytest.approx(3 * 2.23e-15 * 6.245 * 4.245, rel=1e-3, abs=0)
     assert values["low"] < values["tt"] < values["high"]
+
+
+def test_committed_schematics_are_the_generated_ones():
+    for file, text in schematics.views().items():
+        print(f"xschem/{file}")
+        assert (ROOT / "xschem" / file).read_text() == text, \
+            f"xschem/{file} differs from salve/schematics.py: run python -m salve.schematics"
+
+
+@pytest.mark.parametrize("name", sorted(ARRAYS))
+def test_schematic_netlist_holds_every_unit_alone(name):
+    netlist = ROOT / "build" / "spice" / f"{name}.spice"
+    assert netlist.is_file(), f"no {netlist.relative_to(ROOT)}: build the views first (make views)"
+    cells = subcircuits(netlist.read_text())
+    for group, count in ARRAYS[name]["groups"].items():
+        units, plain = capacitors_between(cells, name, (f"{group}_top", f"{group}_bot"))
+        print(f"{name} {group}: {len(units)} units in the schematic")
+        assert len(units) == count and not plain
+
+
+@pytest.mark.parametrize("w, ok", [(1.995, False), (2.005, True), (29.995, True), (30.005, False)])
+def test_array_unit_size_limits(w, ok):
+    print(f"mimarray unit {w} um")
+    if ok:
+        mimarray.mimarray(w, 2.0, 1, 2, {"a": 2})
+    else:
+        with pytest.raises(capacitor.CapacitorError, match="w ="):
+            mimarray.mimarray(w, 2.0, 1, 2, {"a": 2})

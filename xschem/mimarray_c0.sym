@@ -31,4 +31,4 @@ B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
 T {vss} -55 75 0 0 0.2 0.2 {}
 T {@name} 65 -160 0 0 0.2 0.2 {}
 T {@symname} 65 145 0 0 0.2 0.2 {}
-T {2 x 10 MIM} 0 -135 0 0 0.2 0.2 {hcenter=true}
+T {10 + 10 MIM} 0 -135 0 0 0.2 0.2 {hcenter=true}

@@ -53,7 +53,7 @@ The generator refuses a group count of zero or a non-whole count, a group name t
 | `mimarray_c0` | 15.7 by 15.7 | 4 by 5 | a 10, b 10 | a, b | 22 | 175.22 by 111.91 |
 | `mimarray_small` | 6 by 4 | 3 by 3 | a 4, b 3 | a | 18 | 63.22 by 36.21 |
 
-`mimarray_c0` is the C0 array of the block, with path A on group a and path B on group b. `mimarray_small` holds the other options of the generator: a rectangular unit, a group that is not split, an odd group on the middle unit, and dummies inside the active area. Both are DRC and LVS clean in `signoff run` with the default extraction ("c"). The schematics `xschem/mimarray_c0.sch` and `xschem/mimarray_small.sch` give each half as one device with `m` set to its unit count.
+`mimarray_c0` is the C0 array of the block, with path A on group a and path B on group b. `mimarray_small` holds the other options of the generator: a rectangular unit, a group that is not split, an odd group on the middle unit, and dummies inside the active area. Both are DRC and LVS clean in `signoff run` with the default extraction ("c"). The schematics `xschem/mimarray_c0.sch` and `xschem/mimarray_small.sch` and their symbols are written by `python -m salve.schematics` from the same `ARRAYS` table in `salve/cells.py` that the layouts come from, with one device for each unit, so that a bench can read every unit as ngspice evaluates it. After you change an array, run that command again; a test requires the committed files to equal its output.
 
 ## Capacitance
 
