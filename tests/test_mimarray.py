@@ -326,3 +326,45 @@ def test_array_unit_size_limits(w, ok):
     else:
         with pytest.raises(capacitor.CapacitorError, match="w ="):
             mimarray.mimarray(w, 2.0, 1, 2, {"a": 2})
+
+
+def test_mismatch_spread_against_the_hand_value(tmp_path, extracted):
+    folder = extracted("mimarray_c0")
+    samples = characterize.mismatch("mimarray_c0", folder / "mimarray_c0.spice", characterize.SAMPLES, tmp_path)
+    mean, sigma = characterize.ratio_spread("mimarray_c0", samples)
+    hand = characterize.hand_ratio_sigma(15.7, 15.7, 10, 10)
+    print(f"a / b - 1 over {len(samples)} samples: mean {100 * mean:+.4f}%, sigma {100 * sigma:.4f}%, "
+          f"hand {100 * hand:.4f}%")
+
+    # 4.7e-3 um over 15.85 um for one unit, sqrt(1/10 + 1/10) for the ratio
+    assert hand == pytest.approx(4.7e-3 / 15.85 * math.sqrt(0.2), rel=1e-9, abs=0)
+    assert len({sample["a"] for sample in samples}) == len(samples)
+    assert sigma == pytest.approx(hand, rel=0.35, abs=0)
+    assert abs(mean) < 3 * hand / math.sqrt(len(samples) / 2)
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    (((1.001, 1.0), (1.0, 1.0)), (0.001, 0.0)),
+    (((1.0, 1.001), (1.0, 1.0)), (1 / 1.001 - 1, 0.0)),
+])
+def test_ratio_spread_takes_the_first_group_over_the_second(pairs, expected):
+    samples = [{"a": a * 10, "b": b * 10} for a, b in pairs]
+    mean, sigma = characterize.ratio_spread("mimarray_c0", samples)
+    print(f"{samples}: mean {mean:.7f}, sigma {sigma:.7f}")
+    assert mean == pytest.approx(sum(expected) / 2, rel=1e-6, abs=0)
+    assert sigma == pytest.approx(abs(expected[0] - expected[1]) / math.sqrt(2), rel=1e-6, abs=0)
+
+
+def test_ratio_spread_needs_two_samples():
+    with pytest.raises(SpiceError, match="1 mismatch samples give no spread"):
+        characterize.ratio_spread("mimarray_c0", [{"a": 1.0, "b": 1.0}])
+
+
+@pytest.mark.parametrize("text", ["+ sw_mm_dummy = 1e-3\n", "+ sw_mm_cmim = x\n"])
+def test_kit_mismatch_must_be_read(tmp_path, text):
+    path = tmp_path / "models_global.spice"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match="no sw_mm_cmim"):
+        characterize.kit_mim_mismatch(path)
+    with pytest.raises(SpiceError, match="cannot read"):
+        characterize.kit_mim_mismatch(tmp_path / "missing.spice")

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -10,10 +11,13 @@ import klayout.db as kdb
 
 from salve.cells import ARRAYS
 from salve.characterize import chosen_corners, command_line
-from salve.spice import (SpiceError, capacitors_between, corner_cards, number, pdk_root, read_values, run_ngspice,
-                         subcircuits)
+from salve.spice import (SpiceError, capacitors_between, corner_cards, model_cards, number, pdk_root, read_values,
+                         run_ngspice, subcircuits)
 
 FREQUENCY = 1e6
+MISMATCH_SECTION = "tt_mm"
+SAMPLES = 40
+GLOBALS = Path("sky130A", "libs.tech", "combined", "continuous", "models_global.spice")
 PARAMETERS = Path("sky130A", "libs.tech", "combined", "continuous", "parameters_cap_nom.spice")
 KIT_VALUE = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\b", re.M)
 
@@ -32,6 +36,19 @@ def kit_mim(path=None):
     return float(found["sw_cap_mim_ca"]), float(found["sw_cap_mim_dw"]) * 1e6
 
 
+def kit_mim_mismatch(path=None):
+    """The kit's area mismatch of cap_mim_m3_1, sw_mm_cmim, in um."""
+    path = Path(path or pdk_root() / GLOBALS)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read the MIM mismatch: {error}") from None
+    found = re.search(r"^\+?\s*sw_mm_cmim\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not found:
+        raise SpiceError(f"{path} gives no sw_mm_cmim")
+    return float(found[1])
+
+
 def hand_capacitance(w, l, units, path=None):
     """The kit model's capacitance of units of w by l um at the nominal corner, in F."""
     area, dw = kit_mim(path)
@@ -40,6 +57,53 @@ def hand_capacitance(w, l, units, path=None):
 
 def group_ports(cell):
     return {group: (f"{group}_top", f"{group}_bot") for group in ARRAYS[cell]["groups"]}
+
+
+def mismatch(cell, netlist, samples, folder, seed=1):
+    """[(sum of group units, ...) of each sample] from copies of the cell in one tt_mm run.
+
+    Each copy draws its own unit mismatch, so one ngspice run gives every sample.
+    """
+    cells = read_cell(netlist, cell)
+    ports = cells[cell][0][0]
+    groups = group_ports(cell)
+    lines = [f"* {cell} mismatch, {samples} samples", *model_cards(MISMATCH_SECTION), f".option seed={seed}",
+             f'.include "{Path(netlist).resolve()}"']
+    names = {}
+    for sample in range(samples):
+        lines.append(f"xs{sample} {' '.join(['0'] * len(ports))} {cell}")
+        for group, plates in groups.items():
+            units, _ = capacitors_between(cells, cell, plates, instance=f"xs{sample}")
+            if not units:
+                raise SpiceError(f"{cell}: no MIM unit lies between {' and '.join(plates)} in {netlist}")
+            names[(sample, group)] = units
+    lines += [".control", "op"]
+    for (sample, group), units in names.items():
+        for index, name in enumerate(units):
+            lines += [f"let m_{sample}_{group}_{index} = {name}", f"print m_{sample}_{group}_{index}"]
+    lines += [".endc", ".end", ""]
+    labels = {f"m_{sample}_{group}_{index}": f"sample {sample}, unit {name}"
+              for (sample, group), units in names.items() for index, name in enumerate(units)}
+    values = read_values(run_ngspice(folder, "\n".join(lines), f"{cell} mismatch"), labels, f"{cell} mismatch")
+    return [{group: sum(values[f"m_{sample}_{group}_{index}"] for index in range(len(names[(sample, group)])))
+             for group in groups} for sample in range(samples)]
+
+
+def hand_ratio_sigma(w, l, first, second, path=None):
+    """Sigma of C(first units) / C(second units) - 1 from the kit's unit mismatch, at the nominal corner."""
+    _, dw = kit_mim(path)
+    unit = kit_mim_mismatch() / math.sqrt((w + dw) * (l + dw))
+    return unit * math.sqrt(1 / first + 1 / second)
+
+
+def ratio_spread(cell, samples):
+    """(mean, sigma) of the unit-for-unit ratio of the first two groups, less one, over the samples."""
+    groups = ARRAYS[cell]["groups"]
+    first, second = list(groups)[:2]
+    if len(samples) < 2:
+        raise SpiceError(f"{cell}: {len(samples)} mismatch samples give no spread")
+    ratios = [sample[first] / sample[second] * groups[second] / groups[first] - 1 for sample in samples]
+    return statistics.mean(ratios), statistics.stdev(ratios)
 
 
 def read_cell(netlist, cell):
@@ -131,7 +195,7 @@ def area(gds, cell):
     return box.width(), box.height(), box.width() * box.height()
 
 
-def report(results, wires, areas, corners, commit):
+def report(results, wires, spreads, areas, corners, commit):
     lines = ["# MIM array characterisation", "",
              "| cell | corner | group | units | sum of units (pF) | between the plates (pF) | hand, tt (pF) |",
              "|---|---|---|---:|---:|---:|---:|"]
@@ -157,6 +221,14 @@ def report(results, wires, areas, corners, commit):
 
                 lines.append(f"| {cell} | {net} | {between({other}):.1f} | {between(foreign):.1f} | "
                              f"{between({'dummy'}):.1f} | {between({'vss'}):.1f} |")
+    lines += ["", f"Mismatch of the first two groups over {SAMPLES} samples of section {MISMATCH_SECTION} (seed 1), "
+              f"unit for unit (%):", "",
+              "| cell | groups | mean | sigma | sigma by hand |", "|---|---|---:|---:|---:|"]
+    for cell, (mean, sigma) in spreads.items():
+        options = ARRAYS[cell]
+        first, second = list(options["groups"])[:2]
+        hand = hand_ratio_sigma(options["w"], options["l"], options["groups"][first], options["groups"][second])
+        lines.append(f"| {cell} | {first} / {second} | {100 * mean:+.4f} | {100 * sigma:.4f} | {100 * hand:.4f} |")
     lines += ["", "| cell | width (um) | height (um) | area (um2) |", "|---|---:|---:|---:|"]
     lines += [f"| {cell} | {w:.2f} | {h:.2f} | {a:.0f} |" for cell, (w, h, a) in areas.items()]
     lines += ["", f"Corners: {', '.join(corner.name for corner in corners)}. Commit {commit}. "
@@ -180,7 +252,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corners = chosen_corners(parser, args, ARRAYS)
-        results, wires, areas = {}, {}, {}
+        results, wires, spreads, areas = {}, {}, {}, {}
         for cell in args.cells:
             areas[cell] = area(Path(args.gds) / f"{cell}.gds", cell)
             wires[cell] = wiring(Path(args.netlist_dir) / f"{cell}.spice", cell)
@@ -193,12 +265,18 @@ def main(argv=None):
                     print(f"{cell} {corner.name} {group}: {count} units, {units * 1e12:.4f} pF, "
                           f"{total * 1e12:.4f} pF between the plates")
                 print(f"{cell} {corner.name}: {cpu_seconds() - started:.2f} s of CPU")
+            started = cpu_seconds()
+            samples = mismatch(cell, Path(args.netlist_dir) / f"{cell}.spice", SAMPLES,
+                               Path(args.out) / cell / "mismatch")
+            spreads[cell] = ratio_spread(cell, samples)
+            print(f"{cell} mismatch: mean {100 * spreads[cell][0]:+.4f}%, sigma {100 * spreads[cell][1]:.4f}% "
+                  f"over {SAMPLES} samples, {cpu_seconds() - started:.2f} s of CPU")
     except SpiceError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     out = Path(args.out) / "mimarray.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(report(results, wires, areas, corners, args.commit))
+    out.write_text(report(results, wires, spreads, areas, corners, args.commit))
     print(f"report -> {out}")
     return 0
 
