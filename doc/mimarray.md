@@ -57,7 +57,7 @@ The generator refuses a group count of zero or a non-whole count, a group name t
 
 ## Capacitance
 
-The figures below were made by `make characterize` at commit 8ddf5cb on 2026-12-20. It runs `signoff extract` on both arrays and then `salve.characterize.mimarray`, which reads every MIM unit of a group from the extracted netlist as ngspice evaluates it, and measures the capacitance between the two plate ports at 1 MHz with every other port at 0 V.
+The figures below were made by `make characterize` at commit 8ddf5cb on 2026-12-20, and again with the same figures at bf9fc6e. It runs `signoff extract` on both arrays and then `salve.characterize.mimarray`, which reads every MIM unit of a group from the extracted netlist as ngspice evaluates it, and measures the capacitance between the two plate ports at 1 MHz with every other port at 0 V.
 
 The hand value is the kit's model, C = sw_cap_mim_ca · (w + dw) · (l + dw) per unit, with 2 fF/µm² and dw = 0.15 µm at the nominal corner. For a 15.7 µm unit that is 2 fF/µm² · 15.85² µm² = 502.4 fF.
 
@@ -90,6 +90,17 @@ Each plate net of the C0 array sees nearly the same extracted wiring (fF, at tt)
 In `mimarray_small`, group b is not split, and its bottom plate sees 2.9 fF to `vss` against 0.8 fF for its top plate. The split group a sees 2.9 fF and 3.2 fF.
 
 `tests/test_mimarray.py` holds these figures at tt. Each group of both arrays must have its unit count and a sum of units within 2% of the hand value, the C0 array's capacitance between the plates must also lie within 2% of the hand value, and the AC reading must equal the sum of units plus the extracted wiring between the plates within 0.01%. A netlist with one unit of group b removed reads 4.606 pF and fails. The same file checks from the drawn layout, with the plate nets traced through via3 and met4 to the labels, that every group has its centroid on the centre of the array within one grid step and the right number of flipped units, and that a layout with one unit of group a swapped with its neighbour fails.
+
+## Mismatch
+
+The kit gives each unit a random area error of relative sigma sw_mm_cmim / sqrt((w + dw)(l + dw)), with sw_mm_cmim = 4.7·10⁻³ µm, which is 0.030% for a 15.7 µm unit. `make characterize` places 40 copies of each extracted array in one ngspice run of section `tt_mm` with seed 1, so that every copy draws its own units, and takes the ratio of the first two groups unit for unit.
+
+| Cell | Ratio | Mean (%) | Sigma (%) | Sigma by hand (%) |
+|---|---|---:|---:|---:|
+| `mimarray_c0` | a / b | +0.0038 | 0.0131 | 0.0133 |
+| `mimarray_small` | a / b | -0.0144 | 0.0759 | 0.0711 |
+
+The hand value is the unit sigma times sqrt(1/na + 1/nb). These figures come from the run at bf9fc6e. For the C0 array, 3 sigma is 0.04% of path mismatch, against the 1% of the `path_mismatch` row, so the capacitor array leaves nearly the whole budget to the switches and the hand-over term. These are 40 draws of one seed, a score and not a gate. `tests/test_mimarray.py` holds the C0 array's sigma within 35% of the hand value, which catches a lost factor of 2.
 
 ## Area
 
