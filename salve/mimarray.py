@@ -144,7 +144,6 @@ class MimArray:
         self.units = units
         self.groups = groups
         self.canvas = Canvas()
-        self.origins = {}
 
     def write(self, layout, cell):
         self.canvas.write(layout, cell)
@@ -181,6 +180,7 @@ def draw(w, l, units, groups):
             if group in used:
                 tracks += [f"{group}_top", f"{group}_bot", DUMMY]
         column_nets.append(tracks)
+
     # Widen the channels in mirrored pairs, so that the columns lie symmetric about the centre
     xs = [0.0]
     for col in range(cols - 1):
@@ -188,35 +188,36 @@ def draw(w, l, units, groups):
         xs.append(tech.snap(xs[-1] + w + gap))
     ys = [tech.snap(row * (l + ROW_GAP)) for row in range(rows)]
 
+    def track_centre(col, index):
+        return tech.snap(xs[col] + w + FIRST_TRACK + index * TRACK_PITCH + TRACK_WIDTH / 2)
+
     def track_x(col, net):
         """The first track of net in the channel right of col."""
-        return tech.snap(xs[col] + w + FIRST_TRACK + column_nets[col].index(net) * TRACK_PITCH + TRACK_WIDTH / 2)
+        return track_centre(col, column_nets[col].index(net))
 
     # Draw each unit with its stubs into the channel on its right
     low = tech.snap(l / 2 - STUB_OFFSET)
     high = tech.snap(l / 2 + STUB_OFFSET)
     half_stub = STUB_HEIGHT / 2
-    edge = w
     cell = capacitor.mim(w, l)
     plate_edge = cell.ports["top"].x0
     for unit in units:
         x0, y0 = xs[unit.col], ys[unit.row]
-        array.origins[(unit.row, unit.col)] = (x0, y0)
         canvas.extend(cell.canvas, x0, y0)
         top, bot = unit.nets()
 
         # Run the bottom plate out on met3
         x_bot = track_x(unit.col, bot)
-        canvas.box("met3", Rect(x0 + edge, y0 + low - half_stub, x_bot + LANDING, y0 + low + half_stub))
+        canvas.box("met3", Rect(x0 + w, y0 + low - half_stub, x_bot + LANDING, y0 + low + half_stub))
         _via3(canvas, x_bot, y0 + low)
 
         # Bring the top plate out on met4, then under the tracks on a met3 island
         x_top = track_x(unit.col, top)
-        canvas.box("met4", Rect(x0 + plate_edge, y0 + high - half_stub, x0 + edge + EXTENSION,
+        canvas.box("met4", Rect(x0 + plate_edge, y0 + high - half_stub, x0 + w + EXTENSION,
                                 y0 + high + half_stub))
-        x_down = x0 + edge + ISLAND + LANDING
+        x_down = x0 + w + ISLAND + LANDING
         _via3(canvas, x_down, y0 + high)
-        canvas.box("met3", Rect(x0 + edge + ISLAND, y0 + high - half_stub, x_top + LANDING,
+        canvas.box("met3", Rect(x0 + w + ISLAND, y0 + high - half_stub, x_top + LANDING,
                                 y0 + high + half_stub))
         _via3(canvas, x_top, y0 + high)
 
@@ -226,8 +227,7 @@ def draw(w, l, units, groups):
         bus_nets += [f"{group}_top", f"{group}_bot", DUMMY]
     bus_base = ys[-1] + l + BUS_GAP
     track_low = ys[0] + low - half_stub
-    tracks = [(net, tech.snap(xs[col] + w + FIRST_TRACK + index * TRACK_PITCH + TRACK_WIDTH / 2))
-              for col in range(cols) for index, net in enumerate(column_nets[col])]
+    tracks = [(net, track_centre(col, index)) for col in range(cols) for index, net in enumerate(column_nets[col])]
     buses = []
     for index, net in enumerate(bus_nets):
         bus_y = tech.snap(bus_base + index * BUS_PITCH + BUS_HEIGHT / 2)
