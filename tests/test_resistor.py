@@ -219,7 +219,7 @@ def test_extracted_resistors_are_the_design(netlists, name):
 def test_hand_value_matches_ngspice_at_tt(netlists, tmp_path, name):
     hand = measure.resistance(name, TT)
     simulated = measure.simulate([name], TT, {name: netlists / f"{name}.spice"}, tmp_path)[name]
-    print(f"{name} at tt: {hand:.1f} ohm by hand, {simulated:.1f} ohm in ngspice")
+    print(f"{name} at tt: {hand:.1f} ohm from the formula, {simulated:.1f} ohm in ngspice")
     measure.check_agreement(hand, simulated, f"{name} at tt")
 
 

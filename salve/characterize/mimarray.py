@@ -223,7 +223,7 @@ def report(results, wires, spreads, areas, corners, commit):
                              f"{between({'dummy'}):.1f} | {between({'vss'}):.1f} |")
     lines += ["", f"Mismatch of the first two groups over {SAMPLES} samples of section {MISMATCH_SECTION} (seed 1), "
               f"unit for unit (%):", "",
-              "| cell | groups | mean | sigma | sigma by hand |", "|---|---|---:|---:|---:|"]
+              "| cell | groups | mean | sigma | sigma, hand formula |", "|---|---|---:|---:|---:|"]
     for cell, (mean, sigma) in spreads.items():
         options = ARRAYS[cell]
         first, second = list(options["groups"])[:2]

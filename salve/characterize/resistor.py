@@ -17,7 +17,7 @@ DRIVE = 1.0
 AGREE = 0.02
 SCALABLE = "sky130_fd_pr__res_high_po"
 
-# Terms of the scalable model that resistance() writes out by hand. A kit
+# Terms of the scalable model that resistance() writes out. A kit
 # whose model lacks any of them is refused rather than computed wrongly.
 MODEL_TERMS = (
     "rbody_dw = {-0.001+sw_polycd*2e6}",
@@ -237,10 +237,10 @@ def check_chain(chain, cell):
 
 def check_agreement(hand, simulated, where, tolerance=AGREE):
     if not (math.isfinite(hand) and math.isfinite(simulated)) or hand <= 0 or simulated <= 0:
-        raise SpiceError(f"{where}: resistance {simulated:g} ohm in ngspice, {hand:g} ohm by hand")
+        raise SpiceError(f"{where}: resistance {simulated:g} ohm in ngspice, {hand:g} ohm from the formula")
     # Measure against the smaller value, so that the order of the two does not matter
     if abs(simulated - hand) > tolerance * min(hand, simulated):
-        raise SpiceError(f"{where}: {simulated:.1f} ohm in ngspice but {hand:.1f} ohm by hand, "
+        raise SpiceError(f"{where}: {simulated:.1f} ohm in ngspice but {hand:.1f} ohm from the formula, "
                          f"{100 * (simulated - hand) / hand:+.2f}% apart (limit {100 * tolerance:g}%)")
 
 
@@ -274,7 +274,7 @@ def simulate(cells, corner, netlists, folder):
 
 def markdown(results, corners, netlist_dir):
     lines = ["# res_high_po resistance", "",
-             "| cell | corner | by hand (ohm) | ngspice (ohm) | difference (%) |", "|---|---|---:|---:|---:|"]
+             "| cell | corner | formula (ohm) | ngspice (ohm) | difference (%) |", "|---|---|---:|---:|---:|"]
     for (cell, corner), (hand, simulated) in results.items():
         lines.append(f"| {cell} | {corner.name} | {hand:.0f} | {simulated:.0f} | "
                      f"{100 * (simulated - hand) / hand:+.3f} |")
@@ -325,7 +325,7 @@ def run(cells, corners, netlist_dir, out):
 
 def main(argv=None):
     parser = command_line("resistor", "resistance of the res_high_po cells at every corner, "
-                          "by hand from the kit's model and in ngspice", SIGNED, "build/characterize/resistor")
+                          "from the formula of the kit's model and in ngspice", SIGNED, "build/characterize/resistor")
     args = parser.parse_args(argv)
     try:
         corners = chosen_corners(parser, args, SIGNED)

@@ -22,7 +22,7 @@ make            # build every layout and netlist, then run the sign-off
 make test       # run the tests
 ```
 
-The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, by hand from the kit's model and in ngspice. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, from the formula of the kit's model and in ngspice. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 `make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches, the resistors and the arrays, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/` and the capacitance of each array group to `build/characterize/mimarray/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
 

@@ -95,7 +95,7 @@ In `mimarray_small`, group b is not split, and its bottom plate sees 2.9 fF to `
 
 The kit gives each unit a random area error of relative sigma sw_mm_cmim / sqrt((w + dw)(l + dw)), with sw_mm_cmim = 4.7·10⁻³ µm, which is 0.030% for a 15.7 µm unit. `make characterize` places 40 copies of each extracted array in one ngspice run of section `tt_mm` with seed 1, so that every copy draws its own units, and takes the ratio of the first two groups unit for unit.
 
-| Cell | Ratio | Mean (%) | Sigma (%) | Sigma by hand (%) |
+| Cell | Ratio | Mean (%) | Sigma (%) | Sigma, hand formula (%) |
 |---|---|---:|---:|---:|
 | `mimarray_c0` | a / b | +0.0038 | 0.0131 | 0.0133 |
 | `mimarray_small` | a / b | -0.0144 | 0.0759 | 0.0711 |

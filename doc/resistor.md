@@ -76,7 +76,7 @@ signoff extract signoff/salve.toml res_hpo_0p35 res_hpo_1p41
 
 These commands were run at commit 936e017 on 2026-12-20. The six ngspice runs and the hand values took 4.9 s of CPU. The script writes `build/characterize/resistor/resistor.md` and `resistor.csv`.
 
-| Corner | Process | Temp (°C) | res | `res_hpo_0p35` by hand (Ω) | ngspice (Ω) | `res_hpo_1p41` by hand (Ω) | ngspice (Ω) |
+| Corner | Process | Temp (°C) | res | `res_hpo_0p35` formula (Ω) | ngspice (Ω) | `res_hpo_1p41` formula (Ω) | ngspice (Ω) |
 |---|---|---:|---|---:|---:|---:|---:|
 | tt | tt | 27 | typ | 41724.3 | 41724.3 | 5161.92 | 5161.92 |
 | ss_1v62_m40c | ss | −40 | high | 44684.5 | 44684.5 | 5673.57 | 5673.57 |
