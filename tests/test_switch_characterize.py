@@ -91,14 +91,19 @@ def test_crossing_that_never_happens_is_refused():
         switch.crossing(times, [0.0] * 100, 0.9, "rise")
 
 
-def test_tgate_n5_ron_at_tt(tmp_path, extracted):
-    out = tmp_path / "out"
-    done = subprocess.run([sys.executable, "-m", "salve.characterize.switch", "--cells", "tgate_n5", "--corners", "tt",
-                           "--netlist-dir", str(extracted("tgate_n5")), "--out", str(out)],
+def run_at_tt(cell, netlists, out):
+    done = subprocess.run([sys.executable, "-m", "salve.characterize.switch", "--cells", cell, "--corners", "tt",
+                           "--netlist-dir", str(netlists), "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     print(done.stderr)
     print(done.stdout)
     assert done.returncode == 0
+    return done
+
+
+def test_tgate_n5_ron_at_tt(tmp_path, extracted):
+    out = tmp_path / "out"
+    done = run_at_tt("tgate_n5", extracted("tgate_n5"), out)
 
     # Compare the two Ron figures
     with open(out / "switch.csv", newline="") as handle:
@@ -129,12 +134,7 @@ def test_edge_agreement_limit(own, meas, ok):
 
 def test_tgate_np_edges_at_tt(tmp_path, extracted):
     out = tmp_path / "out"
-    done = subprocess.run([sys.executable, "-m", "salve.characterize.switch", "--cells", "tgate_np", "--corners", "tt",
-                           "--netlist-dir", str(extracted("tgate_np")), "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
-    print(done.stderr)
-    print(done.stdout)
-    assert done.returncode == 0
+    done = run_at_tt("tgate_np", extracted("tgate_np"), out)
 
     # Compare the edge code with .meas on the same run
     with open(out / "switch.csv", newline="") as handle:

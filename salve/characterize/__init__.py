@@ -1,8 +1,10 @@
 """Characterisation benches"""
 
 import argparse
+import sys
+from pathlib import Path
 
-from salve.spice import LIMITS, read_corners
+from salve.spice import LIMITS, SpiceError, read_corners
 
 
 def command_line(name, description, cells, out):
@@ -29,3 +31,18 @@ def chosen_corners(parser, args, cells):
     if missing:
         parser.error(f"unknown corner {', '.join(missing)} (choose from {', '.join(known)})")
     return [known[name] for name in args.corners]
+
+
+def run_command(parser, argv, cells, run):
+    """Parse argv, run run(cells, corners, netlist folder, out) and print its table; 1 on a SpiceError."""
+    args = parser.parse_args(argv)
+    try:
+        corners = chosen_corners(parser, args, cells)
+        _, table = run(args.cells, corners, args.netlist_dir, args.out)
+    except SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(table, end="")
+    name = parser.prog.rsplit(".", 1)[-1]
+    print(f"wrote {Path(args.out) / f'{name}.md'} and {Path(args.out) / f'{name}.csv'}", file=sys.stderr)
+    return 0

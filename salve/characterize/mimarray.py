@@ -22,13 +22,17 @@ PARAMETERS = Path("sky130A", "libs.tech", "combined", "continuous", "parameters_
 KIT_VALUE = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\b", re.M)
 
 
+def kit_text(path, what):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read the {what}: {error}") from None
+
+
 def kit_mim(path=None):
     """(F per um2, width correction in um) of cap_mim_m3_1 at the nominal corner."""
     path = Path(path or pdk_root() / PARAMETERS)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpiceError(f"cannot read the MIM parameters: {error}") from None
+    text = kit_text(path, "MIM parameters")
     found = dict(KIT_VALUE.findall(text))
     missing = [name for name in ("sw_cap_mim_ca", "sw_cap_mim_dw") if name not in found]
     if missing:
@@ -39,10 +43,7 @@ def kit_mim(path=None):
 def kit_mim_mismatch(path=None):
     """The kit's area mismatch of cap_mim_m3_1, sw_mm_cmim, in um."""
     path = Path(path or pdk_root() / GLOBALS)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpiceError(f"cannot read the MIM mismatch: {error}") from None
+    text = kit_text(path, "MIM mismatch")
     found = re.search(r"^\+?\s*sw_mm_cmim\s*=\s*([-+0-9.eE]+)", text, re.M)
     if not found:
         raise SpiceError(f"{path} gives no sw_mm_cmim")

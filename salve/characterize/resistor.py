@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from salve.characterize import chosen_corners, command_line
+from salve.characterize import command_line, run_command
 from salve.resistor import SIGNED, model_name
 from salve.tech import RES_HIGH_PO
 from salve.spice import LIBRARY, SpiceError, corner_cards, number, read_values, run_ngspice, subcircuit
@@ -326,16 +326,7 @@ def run(cells, corners, netlist_dir, out):
 def main(argv=None):
     parser = command_line("resistor", "resistance of the res_high_po cells at every corner, "
                           "from the formula of the kit's model and in ngspice", SIGNED, "build/characterize/resistor")
-    args = parser.parse_args(argv)
-    try:
-        corners = chosen_corners(parser, args, SIGNED)
-        results, table = run(args.cells, corners, args.netlist_dir, args.out)
-    except SpiceError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(table, end="")
-    print(f"wrote {Path(args.out) / 'resistor.md'} and {Path(args.out) / 'resistor.csv'}", file=sys.stderr)
-    return 0
+    return run_command(parser, argv, SIGNED, run)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from salve.characterize import chosen_corners, command_line
+from salve.characterize import command_line, run_command
 from salve.spice import LIBRARY, SpiceError, model_cards, number, read_values, run_ngspice, subcircuit
 
 CELLS = ("tgate_n2", "tgate_n5", "tgate_n25", "tgate_np")
@@ -367,16 +367,7 @@ def run(cells, corners, netlist_dir, out):
 def main(argv=None):
     parser = command_line("switch", "measure Ron and gate edges of the tgate cells at every corner",
                           CELLS, "build/characterize/switch")
-    args = parser.parse_args(argv)
-    try:
-        corners = chosen_corners(parser, args, CELLS)
-        results, table = run(args.cells, corners, args.netlist_dir, args.out)
-    except SpiceError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(table, end="")
-    print(f"wrote {Path(args.out) / 'switch.md'} and {Path(args.out) / 'switch.csv'}", file=sys.stderr)
-    return 0
+    return run_command(parser, argv, CELLS, run)
 
 
 if __name__ == "__main__":
