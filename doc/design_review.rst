@@ -1,14 +1,15 @@
 Design review
 =============
 
-The design review of the plan raised sixteen findings. Eleven came from the
-first review, one (12, the Gm reading) from the second review, and four (13 to
-16) from the review of the LNTA cell. The plan carries a fix for each. The
-table gives, for each finding, the case that fails without the fix, its
-severity, the fix as the project carries it, and the test or run that covers
-it. Where the part is
-not built yet, the last column says so and names its row in
-``signoff/pending``.
+The design review of the plan raised 24 findings. Findings 1 to 11 came from
+the first review of the whole plan, 12 to 16 from later reads of changes to it,
+17 and 18 from a study of the LNTA output node in ngspice, and 19 to 22 from
+reviews of the revised LNTA section. Findings 23 and 24 came from a proxy of
+the block, an ideal transconductor with the extracted tgate cells and
+``mimarray_c0``. The plan carries a fix for each. The table gives, for each
+finding, the case that fails without the fix, its severity, the fix as the
+project carries it, and the test or run that covers it. Where the part is not
+built yet, the last column says so and names its row in ``signoff/pending``.
 
 The severity is judged from the failing case:
 
@@ -217,12 +218,13 @@ The severity is judged from the failing case:
      - The n-side cascode sink at 0.5 V, 0.55 mA, ss, 1.62 V, 125 °C, swept over
        360 sizings, reaches at most 10 kΩ within 15 fF and 114 kΩ at 83 fF.
        rout = 87 kΩ with Cp = 118 fF gives a leak of 94 ns, so 27.4 dB at
-       150 MHz against the 30 dB row. rout read at DC was twice Re(1/Y) at
-       200 MHz.
+       150 MHz against the 30 dB row. rout read at DC was about twice the
+       parallel resistance 1/Re(Y) at 200 MHz.
      - high
      - The LNTA is held to the leak time constant itself, at least 250 ns at
-       every corner from Cp and Re(1/Y) at 200 MHz, with Gm, C0 (5 pF to 10 pF)
-       and gain-boosted cascodes as the levers and Gm/C0·\|H\| at least 2.
+       every corner from Cp and the output conductance at 200 MHz (see
+       finding 17), with Gm, C0 (5 pF to 10 pF) and gain-boosted cascodes as
+       the levers and Gm/C0·\|H\| at least 2.
      - Not built yet: the LNTA cell and its bench. The pending list has no
        row of its own for the LNTA, which is part of the block
        (``cell:cs_filter``), and the leak shows first in
@@ -277,6 +279,162 @@ The severity is judged from the failing case:
        in between, and a node with Cp needs the phase gap that the driver
        bench of the block will set (``salve:spec:path_mismatch``,
        ``salve:spec:path_mismatch_nominal``).
+   * - 17
+     - rout read as Re(1/Y) falls as the real output resistance rises
+     - With Y = G + jωC, Re(1/Y) = G/(G² + ω²C²) is a series value that can
+       never exceed 1/(2ωC). A regulated-cascode half circuit at sf, 1.62 V,
+       125 °C with its output at 0.45 V has G = 4.54 µS and C = 17.6 fF at
+       200 MHz, which is a parallel rout of 220 kΩ and a leak of 376 ns at
+       5 pF. Its Re(1/Y) reads 8.9 kΩ, and a leak built on it reads 74 ns. A
+       good LNTA fails its target, and a better one reads worse.
+     - medium
+     - The ``lnta`` bench prints ``gout_us`` = Re(Y) and ``cout_ff`` = Im(Y)/ω
+       of each side at 200 MHz, and the leak uses the conductance,
+       tau = C0/(Cp/(Tc/2) + gout/2). A test holds both figures against a
+       netlist of known R and C in parallel, with unequal values on the two
+       sides.
+     - Not built yet: the LNTA cell, its bench and the test with known R and C.
+       The pending list has no row of its own for the LNTA, which is part of
+       the block (``cell:cs_filter``), and the leak shows first in
+       ``salve:spec:rejection_150mhz``.
+   * - 18
+     - A gain-boosted cascode can leak less at 200 MHz and still ring at its
+       harmonics
+     - The booster of a regulated n cascode has its pole between 80 MHz and
+       225 MHz, so the output conductance is near zero or slightly negative at
+       200 MHz (-0.3 µS to -1.1 µS at four corners) and clearly negative at
+       600 MHz, where its parallel resistance is about -41 kΩ to -144 kΩ. The
+       output node carries a 200 MHz square wave, so a booster that looks best
+       at 200 MHz can peak or oscillate in the block, and a leak that counts
+       the negative conductance as gain flatters it. Driven straight from the
+       sense node, the cascode also falls into triode at every corner for
+       outputs of 0.6 V and below.
+     - high
+     - The leak counts a negative conductance as zero, and the bench prints the
+       output conductance at 600 MHz too. The booster's sense node is held
+       about 0.2 V above ground by a level shift. Every local loop of the LNTA
+       (the CMFB and any booster) must show a phase margin of at least 45° with
+       the output loaded by Cp alone and by C0 (``cmfb_margin_deg``,
+       ``boost_margin_deg``), and the block transient must show no growing
+       oscillation.
+     - Not built yet: the LNTA cell, its bench and the block transient
+       (``cell:cs_filter``). The benches that exist (``gain``, ``rejection``
+       and ``match``) run only on the ideal netlist and read the output at the
+       sample instants, so none of them looks for a growing oscillation.
+   * - 19
+     - The study's Gm is the gm of one device, twice the plan's Gm
+     - The plan defines Gm = (I(outp) - I(outn))/(2·vid), and each input device
+       of the pseudo-differential pair sees ±vid/2, so Gm is half the gm of one
+       device. The study quoted the device gm of a 40/0.5 µm pfet at 0.2 mA
+       (1.10 mS at 125 °C, and 1.18 mS to 1.22 mS over the five processes at
+       1.62 V, 125 °C in a second ngspice run). By the plan's definition that
+       is a Gm of 0.55 mS to 0.6 mS, under the 1 mS floor, and the block gain
+       Gm/C0·\|H\| at 5 pF is 1.4 to 1.5 instead of 2.
+     - medium
+     - The plan states that Gm is half the device gm and gives the input sizes
+       that reach 2 mS per device at 125 °C (160/0.5 µm at 0.2 mA, or
+       80/0.5 µm at 0.29 mA). The ideal-netlist test of the ``lnta`` bench
+       drives each ideal VCCS from its own half of vid. A follow-up of the
+       study met a Gm of at least 1.05 mS, flatness within 0.02 dB and a leak of
+       at least 300 ns at 5 pF together at all six corners, with ideal bias, a
+       160/0.5 µm input at 0.22 mA per side and a regulated n cascode.
+     - The ``gain`` bench reads Gm by the plan's definition, and
+       ``tests/test_benches.py::test_gain_reads_gm_c0_and_current`` holds it at
+       2 mS within 0.1% on the ideal netlist. That netlist has one current
+       source per path that drives Gm·v(gp, gn) between the plates, so it does
+       not check the half of vid that each input device sees. The LNTA, its
+       bench and their ideal netlist with one VCCS per half of vid are not
+       built yet (``cell:cs_filter``).
+   * - 20
+     - One output driven with the other held reads the CMFB into the leak
+     - Driving ``outp`` with ``outn`` held reads (Y_dm + Y_cm)/2, but the signal
+       on the outputs is differential and the leak sees only the differential
+       mode. A behavioural model of the study's half circuit (4.545 µS and
+       17.6 fF per side) with a 27 µS CMFB reads 10.36 µS and 15.75 fF one-sided,
+       so the leak reads 323 ns against a true 376 ns. With 50 kΩ of resistive
+       common-mode sensing per side and no CMFB it reads 14.5 µS and 273 ns, a
+       pass, where the true differential values are 24.5 µS and 214 ns, a fail.
+     - medium
+     - The bench drives ``outp`` and ``outn`` with equal and opposite AC sources
+       and reports the differential-mode admittance (Y11 - Y12) of each side.
+       The common-mode admittance is read only for the CMFB.
+     - Not built yet: the LNTA cell and its bench (``cell:cs_filter``). The
+       leak shows first in ``salve:spec:rejection_150mhz``.
+   * - 21
+     - A common-mode shift of the held outputs fights the CMFB
+     - Holding both outputs at ``vcm`` + 50 mV gives the CMFB an error it
+       cannot remove. A CMFB that holds 5 mV against a 10% current error
+       between the p and n sides (4 µA/mV) then asks 200 µA of the sinks, their
+       whole bias, so the sink or the CMFB amplifier rails. The largest
+       ``gout_us`` over ``vcm`` ± 50 mV picks that railed state and pushes the
+       design toward a weaker CMFB.
+     - medium
+     - The ±50 mV states are differential offsets between the outputs with
+       their common mode held at ``vcm``, as the signal moves them in the
+       block.
+     - Not built yet: the LNTA cell and its bench (``cell:cs_filter``).
+   * - 22
+     - The LNTA targets at their limits use up the gain-error row
+     - At a corner where Gm droops by the allowed 0.5 dB at 200 MHz and the leak
+       sits at 250 ns, the losses add to 0.5 + 0.345 + 0.086 (100 fF load) +
+       0.024 (hand-over at 27.6 fF) = 0.955 dB. That leaves 0.045 dB of the
+       1 dB row for the plate parasitics, which take about 0.043 dB at 50 fF per
+       plate, and for charge injection.
+     - medium
+     - The budget gains a gain-error line, and ``gm_flatness_db`` is held within
+       ±0.3 dB, so the listed losses total at most 0.91 dB. Finding 23 narrows
+       the flatness to ±0.2 dB.
+     - Partly built: ``tests/test_benches.py::test_gain_error_with_the_bench_load``
+       holds the load term on the ideal netlist with 100 fF per side within
+       0.02 dB of the hand value (-0.0903 dB against -0.0864 dB for path A in
+       ``doc/transfer.md``). The LNTA and its flatness figure are not built
+       yet, and the sum of the terms is measured only on the block
+       (``salve:spec:gain_error``, ``cell:cs_filter``).
+   * - 23
+     - The gain-error budget leaves out the wiring between the plates
+     - A proxy of the block with an ideal 2 mS transconductor, the extracted
+       tgate cells and the extracted ``mimarray_c0`` reads a gain error of
+       -0.47 dB at tt in the ``gain`` bench. The bench divides by the sum of
+       the MIM units, so the 82 fF of extracted wiring between the plates reads
+       as -0.14 dB, a term that the budget of finding 22 left out. With the
+       LNTA's droop at ±0.3 dB and its leak at 250 ns the terms reach about
+       1.05 dB, over the 1 dB row.
+     - medium
+     - The gain-error line of the budget lists the wiring term and the proxy's
+       figure, and ``gm_flatness_db`` is held within ±0.2 dB, so the listed
+       terms total at most 0.95 dB.
+     - The ``gain`` bench counts only the MIM units between the plates as C0,
+       so it reads the wiring as a loss.
+       ``tests/test_benches.py::test_capacitors_found_through_the_hierarchy``
+       checks that the wiring capacitors between the plates of
+       ``tests/cases/cs_filter_mim_units.spice`` stay out of C0, and
+       ``test_c0_of_mim_units_as_ngspice_evaluates_them`` holds the C0 of the
+       MIM units to the kit's area term within 0.1%. The proxy is not in the
+       repository. The block's gain error is not measured yet
+       (``salve:spec:gain_error``, ``cell:cs_filter``).
+   * - 24
+     - The benches on the extracted block cost twice the CI budget
+     - On the same proxy (180 transistors, 3,357 resistors and 1,165
+       capacitors) at tt on one ngspice thread, ``gain`` took 115 s,
+       ``rejection`` 472 s and ``match`` 84 s. One CI run at six corners with 40
+       mismatch samples then needs about 123 minutes of bench CPU against the 55
+       of the plan, before the real LNTA is added, so CI on two cores would run
+       past its 60 minutes.
+     - medium
+     - The benches use ``.option klu`` (55 s in place of 84 s for the proxy's
+       ``match``) and the largest maximum step that keeps the ideal netlist's
+       agreement with the H(f) model within its tested tolerance. The block's
+       issue measures each bench on the extracted block and holds CI to its
+       share. No corner, sample or limit is dropped to save time.
+     - Not done yet: no bench in ``salve/benches/`` sets ``.option klu``, and the
+       maximum step is still the fixed 20 ps of ``MAX_STEP`` in
+       ``salve/benches/core.py``, with no test that chooses it. On the ideal
+       netlist the benches took 1.4 s, 4.1 s and 0.6 s of CPU for ``gain``,
+       ``rejection`` and ``match`` at commit 7620d15 (``doc/transfer.md``). The
+       benches are not listed in ``signoff/salve.toml`` yet, and their time on
+       the extracted block is not measured (``cell:cs_filter``). The proxy and
+       its timing runs are not in the repository.
+
 
 Gm reading at 10 MHz
 --------------------
