@@ -1,7 +1,9 @@
 """Signed-off cells"""
 
 from salve import guardring
+from salve.ccpair import ccpair
 from salve.mimarray import mimarray
+from salve.mirror import mirror
 from salve.resistor import SIGNED, res_high_po_cell
 from salve.tgate import tgate
 
@@ -19,6 +21,9 @@ CELLS = {
     "tgate_n25": lambda: tgate((2.5, 10), drive_n=((1.0, 3), (2.0, 3))),
     "tgate_np": lambda: tgate((2.5, 2), (2.5, 4), drive_n=((1.0, 1), (2.0, 1)),
                               drive_p=((1.0, 2), (2.0, 2)), small=((0.84, 1), (1.68, 1))),
+    "mirror_n2": lambda: mirror("nfet_01v8", 2.0, 1.0, 4, m=2, k=2),
+    "mirror_pcas": lambda: mirror("pfet_01v8", 2.0, 1.0, 4, m=1, k=2, cascode=(2.0, 0.5)),
+    "ccpair_p160": lambda: ccpair("pfet_01v8", 5.0, 0.5, ("ABBA" * 4, "BAAB" * 4)),
     "res_hpo_0p35": lambda: res_high_po_cell(*SIGNED["res_hpo_0p35"]),
     "res_hpo_1p41": lambda: res_high_po_cell(*SIGNED["res_hpo_1p41"]),
 }

@@ -92,6 +92,21 @@ def _gate_row(canvas, x0, x1, y_diff_edge, sign):
                                    x_hi, centre + GATE_STRIP_HEIGHT / 2))
 
 
+def _contact_column(canvas, x, w):
+    """Contact the source or drain column at x with licon and mcon on li; returns the met1 span (low, high)."""
+    half = R["licon.1"] / 2
+    column = Canvas()
+    cut_column(column, "licon", 0, w, x - half, R["licon.1"], R["licon.2"], margin=R["licon.5c"])
+    canvas.extend(column)
+    low = min(r.y0 for _, r in column.shapes)
+    high = max(r.y1 for _, r in column.shapes)
+    canvas.box("li", Rect(x - half, low - 0.1, x + half, high + 0.1))
+    mcons = Canvas()
+    cut_column(mcons, "mcon", low, high, x - half, R["ct.1"], R["ct.2"])
+    canvas.extend(mcons)
+    return min(r.y0 for _, r in mcons.shapes) - R["m1.5"], max(r.y1 for _, r in mcons.shapes) + R["m1.5"]
+
+
 def mos(kind, w, l, nf=1, gate="top", source_first=True):
     """Draw an nfet_01v8 or pfet_01v8 with nf fingers of width w and length l.
 
@@ -125,22 +140,7 @@ def mos(kind, w, l, nf=1, gate="top", source_first=True):
         canvas.box("nwell", dev.diffusion.grown(R["diff/tap.8"]))
 
     # Contact every source and drain column
-    half = R["licon.1"] / 2
-    licon_margin = R["licon.5c"]
-    strips = []
-    for x in sd_centres:
-        column = Canvas()
-        cut_column(column, "licon", 0, w, x - half, R["licon.1"], R["licon.2"], margin=licon_margin)
-        canvas.extend(column)
-        low = min(r.y0 for _, r in column.shapes)
-        high = max(r.y1 for _, r in column.shapes)
-        li = canvas.box("li", Rect(x - half, low - 0.1, x + half, high + 0.1))
-        mcons = Canvas()
-        cut_column(mcons, "mcon", low, high, x - half, R["ct.1"], R["ct.2"])
-        canvas.extend(mcons)
-        m_low = min(r.y0 for _, r in mcons.shapes) - R["m1.5"]
-        m_high = max(r.y1 for _, r in mcons.shapes) + R["m1.5"]
-        strips.append((x, m_low, m_high))
+    strips = [(x, *_contact_column(canvas, x, w)) for x in sd_centres]
 
     # Run the gate poly to its contact rows
     top = gate in ("top", "bottom", "both")
@@ -213,3 +213,106 @@ def standalone(dev, name):
         metal = "met1" if terminal == "g" else "met2"
         canvas.pin(metal, terminal, rect)
     return canvas
+
+
+class Row:
+    """Geometry of one diffusion of fingers: shapes, column strips and gate pads."""
+
+    def __init__(self, kind, w, l):
+        self.kind = kind
+        self.w = w
+        self.l = l
+        self.canvas = Canvas()
+        self.diffusion = None
+        self.columns = []       # (centre x, net)
+        self.strips = []        # met1 over each column, inside the diffusion
+        self.gates = []         # (gate rect, net)
+        self.pads = []          # (net, met1 pad, first finger, last finger)
+
+
+# poly of a bar that holds one licon with its enclosure along the bar
+BAR_MIN = R["licon.1"] + 2 * R["licon.8a"]
+
+
+def _runs(gates):
+    """(net, first, last) of each run of neighbouring fingers on one gate net."""
+    runs = []
+    for index, net in enumerate(gates):
+        if runs and runs[-1][0] == net:
+            runs[-1][2] = index
+        else:
+            runs.append([net, index, index])
+    return [tuple(run) for run in runs]
+
+
+def row(kind, w, l, columns, gates, x0=0.0):
+    """Draw fingers on one diffusion with the gate contacts above it.
+
+    columns names the net of each source or drain column, left to right, and
+    gates the gate net of each finger between them. Neighbouring fingers on
+    one gate net share a contacted poly bar; each bar has its own met1 pad.
+    A bar too short for a licon grows outwards at the ends of the row only.
+    """
+    if isinstance(columns, str) or isinstance(gates, str):
+        raise DeviceError("row: columns and gates must be lists of net names")
+    nf = len(gates)
+    check_size(kind, w, l, max(nf, 1), "top")
+    if nf < 1 or len(columns) != nf + 1:
+        raise DeviceError(f"row: {nf} fingers need {nf + 1} columns, got {len(columns)}")
+    for net in list(columns) + list(gates):
+        if not isinstance(net, str) or not net:
+            raise DeviceError(f"row: every column and gate needs a net name, got {net!r}")
+    out = Row(kind, w, l)
+    canvas = out.canvas
+    w = tech.snap(w)
+    l = tech.snap(l)
+
+    # Draw the diffusion, its implant and well
+    length = 2 * SD_OUTER + nf * l + (nf - 1) * SD_INNER
+    out.diffusion = canvas.box("diff", Rect(x0, 0, x0 + length, w))
+    implant = "nsdm" if kind == "nfet_01v8" else "psdm"
+    canvas.box(implant, out.diffusion.grown(R["nsd.5a"]))
+    if kind == "pfet_01v8":
+        canvas.box("nwell", out.diffusion.grown(R["diff/tap.8"]))
+
+    # Place the fingers and their columns
+    pitch = l + SD_INNER
+    for finger, net in enumerate(gates):
+        gx = x0 + SD_OUTER + finger * pitch
+        out.gates.append((Rect(gx, 0, gx + l, w), net))
+    xs = [x0 + SD_OUTER - R["licon.11"] - R["licon.1"] / 2]
+    xs += [gate.x1 + R["licon.11"] + R["licon.1"] / 2 for gate, _ in out.gates]
+    for x, net in zip(xs, columns):
+        low, high = _contact_column(canvas, x, w)
+        out.columns.append((tech.snap(x), net))
+        out.strips.append(canvas.box("met1", Rect(x - STRIP_WIDTH / 2, low, x + STRIP_WIDTH / 2, high)))
+
+    # Contact each run of fingers on one bar
+    runs = _runs(gates)
+    y_top = w + BAR_GAP + BAR_HEIGHT
+    npc = None
+    for index, (net, first, last) in enumerate(runs):
+        bar_x0, bar_x1 = out.gates[first][0].x0, out.gates[last][0].x1
+        short = BAR_MIN - (bar_x1 - bar_x0)
+        if short > 1e-9:
+            if index == 0 and len(runs) > 1:
+                bar_x0 -= short
+            elif index == len(runs) - 1 and len(runs) > 1:
+                bar_x1 += short
+            elif len(runs) == 1:
+                bar_x0, bar_x1 = bar_x0 - short / 2, bar_x1 + short / 2
+            else:
+                raise DeviceError(f"row: the {last - first + 1} finger(s) on {net} at finger {first} are too "
+                                  f"short for a gate contact (l = {l} um)")
+        for gate, _ in out.gates[first:last + 1]:
+            canvas.box("poly", Rect(gate.x0, -R["poly.8"], gate.x1, y_top))
+        mark = len(canvas.shapes)
+        pad = _gate_row(canvas, tech.snap(bar_x0), tech.snap(bar_x1), w, +1)
+        out.pads.append((net, pad, first, last))
+        for layer, rect in canvas.shapes[mark:]:
+            if layer == "npc":
+                npc = rect if npc is None else npc.union(rect)
+
+    # Join the npc of neighbouring bars, whose gaps would break npc spacing
+    canvas.box("npc", npc)
+    return out

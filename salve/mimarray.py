@@ -1,17 +1,14 @@
 """Unit MIM-capacitor array"""
 
-import numbers
-import re
 from dataclasses import dataclass
 
-from salve import capacitor, guardring, tech
+from salve import capacitor, centroid, guardring, tech
 from salve.draw import Canvas, Rect
 
 R = tech.RULES
 
-DUMMY = "dummy"
+DUMMY = centroid.DUMMY
 RING = "vss"
-GROUP_NAME = re.compile(r"^[a-z][a-z0-9]*$")
 
 # capm to capm between rows: bottom plates (capm grown by capm.3) keep capm.2b
 ROW_GAP = 1.5
@@ -56,72 +53,10 @@ class Unit:
         return (top, bot) if self.half == 1 else (bot, top)
 
 
-def _whole(name, value, low):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise ArrayError(f"mimarray: {name} must be a whole number, got {value!r}")
-    if value < low:
-        raise ArrayError(f"mimarray: {name} = {value} must be at least {low}")
-
-
-def _check_groups(groups, split):
-    if not isinstance(groups, dict) or not groups:
-        raise ArrayError(f"mimarray: groups must be a non-empty dict of name to unit count, got {groups!r}")
-    for name, count in groups.items():
-        if not isinstance(name, str) or not GROUP_NAME.match(name) or name in (DUMMY, RING):
-            raise ArrayError(f"mimarray: group name {name!r} must be lower-case letters and digits, "
-                             f"starting with a letter, and not {DUMMY!r} or {RING!r}")
-        _whole(f"the count of group {name}", count, 1)
-    unknown = [name for name in split if name not in groups]
-    if unknown:
-        raise ArrayError(f"mimarray: split names {', '.join(map(repr, unknown))}, which is no group")
-    for name in split:
-        if groups[name] % 2:
-            raise ArrayError(f"mimarray: group {name} has {groups[name]} units, and its two "
-                             f"anti-parallel halves need an even count")
-
-
 def place(rows, cols, groups, split=()):
-    """Assign the units of the active rows x cols to groups about the centre.
-
-    Each unit is paired with its mirror through the centre, so every group's
-    centroid falls on the centre. A group with an odd count takes the middle
-    unit, which exists only when rows and cols are both odd. A split group
-    puts the first unit of each pair in half 1 and its mirror in half 2.
-    Pairs left over become dummies, spread among the groups.
-    """
-    _whole("rows", rows, 1)
-    _whole("cols", cols, 1)
-    if isinstance(split, str) or not isinstance(split, (list, tuple, set)) \
-            or not all(isinstance(name, str) for name in split):
-        raise ArrayError(f"mimarray: split must be a list of group names, got {split!r}")
-    split = tuple(split)
-    _check_groups(groups, split)
-    cells = rows * cols
-    pairs = cells // 2
-    middle = cells % 2 == 1
-    odd = [name for name, count in groups.items() if count % 2]
-    if len(odd) > 1 or (odd and not middle):
-        room = "one" if middle else "none"
-        raise ArrayError(f"mimarray: groups {', '.join(odd)} have odd counts, but a {rows} x {cols} "
-                         f"array has {room} middle unit to keep their centroids centred")
-    wanted = {name: count // 2 for name, count in groups.items()}
-    if sum(wanted.values()) > pairs or sum(groups.values()) > cells:
-        raise ArrayError(f"mimarray: {sum(groups.values())} units do not fit in {rows} x {cols}")
-    wanted[DUMMY] = pairs - sum(wanted.values())
-
-    # Hand out the pairs in proportion, so that the groups interleave
-    left = dict(wanted)
-    units = {}
-    for index in range(pairs):
-        name = max((name for name in left if left[name]), key=lambda name: left[name] / wanted[name])
-        left[name] -= 1
-        mirror = cells - 1 - index
-        units[index] = Unit(index // cols, index % cols, name, 1)
-        units[mirror] = Unit(mirror // cols, mirror % cols, name, 2 if name in split else 1)
-    if middle:
-        index = pairs
-        units[index] = Unit(index // cols, index % cols, odd[0] if odd else DUMMY, 1)
-    return [units[index] for index in range(cells)]
+    """The units of the active rows x cols, each group's centroid on the centre (see centroid.place)."""
+    slots = centroid.place(rows, cols, groups, split, "mimarray", ArrayError, reserved=(DUMMY, RING))
+    return [Unit(slot.row, slot.col, slot.group, slot.half) for slot in slots]
 
 
 def channel_gap(tracks):

@@ -1,6 +1,6 @@
 """CMOS switch with its gate drivers"""
 
-from salve import devices, guardring, tech
+from salve import devices, guardring, route, tech
 from salve.draw import Canvas, Rect
 
 R = tech.RULES
@@ -25,16 +25,6 @@ class SwitchError(ValueError):
     """A switch that cannot be drawn."""
 
 
-def _via1(canvas, x, y):
-    half = R["via.1a"] / 2
-    canvas.box("via", Rect(x - half, y - half, x + half, y + half))
-
-
-def _via2(canvas, x, y):
-    half = R["via2.1a"] / 2
-    canvas.box("via2", Rect(x - half, y - half, x + half, y + half))
-
-
 def _met2_vertical(canvas, x, y0, y1):
     """A met2 wire from a via at y0 to a via at y1."""
     lo, hi = sorted((y0, y1))
@@ -50,8 +40,8 @@ def _met3_vertical(canvas, x, y0, y1):
 
 def _stack(canvas, x, y):
     """via2 over via1 on a met2 pad, from a met3 wire down to a met1 track."""
-    _via2(canvas, x, y)
-    _via1(canvas, x, y)
+    route.via2(canvas, x, y)
+    route.via1(canvas, x, y)
     half_x = R["via2.1a"] / 2 + R["via2.5"]
     half_y = R["via2.1a"] / 2 + R["via2.4"] + 0.01
     canvas.box("met2", Rect(x - half_x, y - half_y, x + half_x, y + half_y))
@@ -61,7 +51,7 @@ def _bus_stub(canvas, bus, x):
     """Extend a met2 bus sideways to x and drop a via2 there."""
     reach = R["via2.1a"] / 2 + R["via2.5"]
     canvas.box("met2", Rect(min(bus.x0, x - reach), bus.y0, max(bus.x1, x + reach), bus.y1))
-    _via2(canvas, x, bus.cy)
+    route.via2(canvas, x, bus.cy)
 
 
 def _join_on_lane(canvas, n_bus, p_bus, x):
@@ -187,7 +177,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
         for row, ring_side in (("n", ring_p[0]), ("p", ring_n[1])):
             bus = column[row]["s"]
             _met2_vertical(canvas, bus.cx, bus.cy, ring_side.cy)
-            _via1(canvas, bus.cx, ring_side.cy)
+            route.via1(canvas, bus.cx, ring_side.cy)
 
     # Join each inverter's gates by one met2 wire
     net_x = {}
@@ -197,8 +187,8 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
             continue
         x_in = column["centre"]
         wire = _met2_vertical(canvas, x_in, n_gate.cy, p_gate.cy)
-        _via1(canvas, x_in, n_gate.cy)
-        _via1(canvas, x_in, p_gate.cy)
+        route.via1(canvas, x_in, n_gate.cy)
+        route.via1(canvas, x_in, p_gate.cy)
         column["wire"] = wire
         net_x.setdefault(column["in"], []).append(("wire", x_in))
 
@@ -212,8 +202,8 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
             reach = R["via.1a"] / 2 + R["via.5a"]
             canvas.box("met1", Rect(min(gate.x0, x_tie - reach), gate.y0, max(gate.x1, x_tie + reach), gate.y1))
             _met2_vertical(canvas, x_tie, gate.cy, ring_side.cy)
-            _via1(canvas, x_tie, gate.cy)
-            _via1(canvas, x_tie, ring_side.cy)
+            route.via1(canvas, x_tie, gate.cy)
+            route.via1(canvas, x_tie, ring_side.cy)
         _join_on_lane(canvas, column["n"]["s"], column["p"]["s"], column["in_lane"])
         net_x.setdefault(column["in"], []).append(("lane", column["in_lane"]))
 
@@ -223,11 +213,11 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
         net_x.setdefault(column["out"], []).append(("lane", column["lane"]))
 
     # Bring the switch gates to the tracks on met2
-    _via1(canvas, sw_centre, sw_n_ports["g"].cy)
+    route.via1(canvas, sw_centre, sw_n_ports["g"].cy)
     _met2_vertical(canvas, sw_centre, sw_n_ports["g"].cy, track_1)
     net_x["gn"].append(("wire", sw_centre))
     if sw_p:
-        _via1(canvas, sw_centre, sw_p_ports["g"].cy)
+        route.via1(canvas, sw_centre, sw_p_ports["g"].cy)
         _met2_vertical(canvas, sw_centre, sw_p_ports["g"].cy, track_2)
         net_x["gp"].append(("wire", sw_centre))
 
@@ -244,7 +234,7 @@ def tgate(switch_n, switch_p=None, drive_n=((1.0, 1), (2.0, 1)), drive_p=((1.0, 
             if kind == "lane":
                 _stack(canvas, x, y)
             else:
-                _via1(canvas, x, y)
+                route.via1(canvas, x, y)
 
     # Take the switch terminals out past the right side of the rings
     x_a = tech.snap(inner_p.x1 + guardring.TAP_WIDTH + 0.9)
