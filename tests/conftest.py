@@ -48,6 +48,54 @@ def gates(layout, cell):
     return sorted(out)
 
 
+CONDUCTORS = ("licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
+
+
+def mos_devices(layout, cell):
+    """Every drawn finger as a dict of kind, w, l, gate centre (x, y) and its S, G and D nets.
+
+    Nets carry the label of their metal, or KLayout's own name where none is
+    labelled; fingers are not merged.
+    """
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layer = {name: l2n.make_polygon_layer(layout.layer(*tech.LAYERS[name]), name)
+             for name in ("diff", "poly", "nwell") + CONDUCTORS}
+    gate = layer["poly"] & layer["diff"]
+    sd = layer["diff"] - layer["poly"]
+    l2n.register(gate, "gate")
+    l2n.register(sd, "sd")
+    l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("MOS"), {"SD": sd, "G": gate, "P": layer["poly"]})
+
+    # Connect diffusion and poly up through every metal, with the labels
+    stack = [sd, layer["poly"]] + [layer[name] for name in CONDUCTORS]
+    for lower in (sd, layer["poly"]):
+        l2n.connect(lower)
+        l2n.connect(lower, layer["licon"])
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        l2n.connect(layer[lower], layer[upper])
+    for item in stack[2:]:
+        l2n.connect(item)
+    for metal in ("li", "met1", "met2", "met3"):
+        l2n.connect(layer[metal], l2n.make_text_layer(layout.layer(*tech.LAYERS[metal + ".label"]), metal + "_label"))
+    l2n.extract_netlist()
+
+    well = kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["nwell"])))
+    circuit = l2n.netlist().circuit_by_name(cell.name)
+    out = []
+    for device in circuit.each_device():
+        nets = {}
+        for terminal in device.device_class().terminal_definitions():
+            net = device.net_for_terminal(terminal.id())
+            nets[terminal.name] = net.expanded_name() if net else None
+        x, y = device.trans.disp.x, device.trans.disp.y
+        spot = kdb.Box(round(x / layout.dbu), round(y / layout.dbu), round(x / layout.dbu) + 1,
+                       round(y / layout.dbu) + 1)
+        kind = "pfet_01v8" if not (well & kdb.Region(spot)).is_empty() else "nfet_01v8"
+        out.append({"kind": kind, "w": round(device.parameter("W"), 3), "l": round(device.parameter("L"), 3),
+                    "x": x, "y": y, **nets})
+    return out
+
+
 def off_grid_points(layout, cell):
     step = round(tech.GRID / layout.dbu)
     bad = []
@@ -120,4 +168,5 @@ def probe():
     p.labels = labels
     p.gates = gates
     p.off_grid_points = off_grid_points
+    p.mos_devices = mos_devices
     return p

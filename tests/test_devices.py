@@ -115,3 +115,27 @@ def test_probe_sees_off_grid_and_missing_label(probe):
     assert "g" not in labelled_terminals(probe, layout, cell)
     cell.shapes(layout.layer(*tech.LAYERS["met1"])).insert(kdb.Box(0, 0, 141, 141))
     assert probe.off_grid_points(layout, cell)
+
+
+@pytest.mark.parametrize("columns, gates, word", [
+    (["s", "d"], ["g", "g"], "3 columns"),
+    (["s", "d", "s"], [], "columns"),
+    ("sds", ["g", "g"], "lists"),
+    (["s", "", "s"], ["g", "g"], "net name"),
+    (["s", "d", "s"], ["g", None], "net name"),
+    (["s", "d", "s", "d", "s"], ["a", "a", "b", "c"], "too short"),
+])
+def test_row_refuses(columns, gates, word):
+    print(f"row {columns} {gates}")
+    with pytest.raises(devices.DeviceError, match=word):
+        devices.row("nfet_01v8", 1.0, 0.15, columns, gates)
+
+
+def test_row_runs_and_columns(probe):
+    drawn = devices.row("pfet_01v8", 1.0, 0.15, ["s", "s", "d1", "s", "d2", "s", "s"], ["x", "g", "g", "h", "h", "x"])
+    assert [(net, first, last) for net, _, first, last in drawn.pads] == \
+        [("x", 0, 0), ("g", 1, 2), ("h", 3, 4), ("x", 5, 5)]
+    assert [net for _, net in drawn.columns] == ["s", "s", "d1", "s", "d2", "s", "s"]
+    layout, cell = probe.layout_of(drawn.canvas)
+    assert probe.gates(layout, cell) == [("pfet_01v8", 1.0, 0.15)] * 6
+    assert probe.off_grid_points(layout, cell) == []
