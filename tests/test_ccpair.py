@@ -6,6 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from salve import ccpair, devices, tech
+from salve.characterize.mimarray import wiring
 from salve.cells import CELLS
 from test_devices import labelled_terminals
 from test_guardring import ring_faults
@@ -181,3 +182,17 @@ def test_dummy_counts_and_short_fingers(probe, dummies, l):
     found = pair_devices(probe, layout, cell)
     assert len(found["dummy"]) == 4 * dummies and not found["other"]
     assert centroid_gap(found) <= tech.GRID
+
+
+def test_extracted_drains_and_gates_load_alike(extracted):
+    pairs = wiring(extracted("ccpair_p160") / "ccpair_p160.spice", "ccpair_p160")
+    totals = {}
+    for (first, second), value in pairs.items():
+        for net in {first, second}:
+            totals[net] = totals.get(net, 0.0) + value
+    print({net: f"{value * 1e15:.3f} fF" for net, value in sorted(totals.items())})
+    for first, second in (("da", "db"), ("ga", "gb")):
+        assert totals[first] > 0 and totals[second] > 0
+        assert abs(totals[first] - totals[second]) <= 0.01 * min(totals[first], totals[second])
+    assert pairs[("da", "ga")] == pytest.approx(pairs[("db", "gb")], rel=0.01)
+    assert pairs[("da", "s")] == pytest.approx(pairs[("db", "s")], rel=0.01)
