@@ -55,18 +55,16 @@ def pattern(nf, m, k):
     return [slot.group for slot in slots]
 
 
-def drains(cascode):
-    """{branch: net of its drain in the mirror row}."""
-    if cascode is None:
-        return lambda branch: branch
-    return lambda branch: f"n{branch}"
+def drain(branch, cascode):
+    """The net of a branch's drain in the mirror row: the branch itself, or the node under its cascode."""
+    return f"n{branch}" if cascode else branch
 
 
-def row_nets(units, drain, dummies):
+def row_nets(units, cascode, dummies):
     columns = [RAIL] * (dummies + 1)
     gates = [RAIL] * dummies
     for branch in units:
-        columns += [drain(branch), RAIL]
+        columns += [drain(branch, cascode), RAIL]
         gates += [GATE, GATE]
     columns += [RAIL] * dummies
     gates += [RAIL] * dummies
@@ -98,14 +96,13 @@ def _pad_tie(canvas, pad, x, y_strip):
 def draw(kind, w, l, units, nf, m, k, cascode, dummies):
     """Draw a mirror from the branch of each unit, with no check of the pattern."""
     canvas = Canvas()
-    drain = drains(cascode)
-    columns, gates = row_nets(units, drain, dummies)
+    columns, gates = row_nets(units, cascode, dummies)
     main = devices.row(kind, w, l, columns, gates)
     canvas.extend(main.canvas)
     outputs = [f"out{index}" for index in range(1, k + 1)]
 
     # Lay the mirror drains out on tracks below the row
-    below = [drain(branch) for branch in ([GATE] if cascode else []) + outputs]
+    below = [drain(branch, cascode) for branch in ([GATE] if cascode else []) + outputs]
     low = {net: tech.snap(-BUS_FIRST - index * route.TRACK_PITCH) for index, net in enumerate(below)}
     spans = {("low", net): [] for net in low}
     for (x, net), strip in zip(main.columns, main.strips):
@@ -157,10 +154,10 @@ def _cascodes(canvas, kind, w, main, gate_pad, cascode, outputs, low, spans):
     """Draw the cascode row above the mirror row and route it; returns the tracks between the rows."""
     cascode_w, cascode_l = cascode
     order = [GATE] + outputs
-    sizes = {branch: 2 * sum(1 for _, net in main.columns if net == f"n{branch}") for branch in order}
+    sizes = {branch: 2 * sum(1 for _, net in main.columns if net == drain(branch, cascode)) for branch in order}
 
     # Stack the tracks between the rows: in, then the mirror drains again, then the outputs
-    between = [GATE] + [f"n{branch}" for branch in order] + outputs
+    between = [GATE] + [drain(branch, cascode) for branch in order] + outputs
     first = tech.snap(w + PAD_CLEAR)
     high = {net: tech.snap(first + index * route.TRACK_PITCH) for index, net in enumerate(between)}
     spans.update({("high", net): [] for net in between})
@@ -169,8 +166,7 @@ def _cascodes(canvas, kind, w, main, gate_pad, cascode, outputs, low, spans):
     # Draw one island of cascode fingers per branch, centred over the mirror row
     islands = []
     for branch in order:
-        source, drain = f"n{branch}", branch
-        columns = [source if index % 2 == 0 else drain for index in range(sizes[branch] + 1)]
+        columns = [drain(branch, cascode) if index % 2 == 0 else branch for index in range(sizes[branch] + 1)]
         islands.append(devices.row(kind, cascode_w, cascode_l, columns, [CASCODE_GATE] * sizes[branch]))
     width = sum(island.diffusion.width for island in islands) + ISLAND_GAP * (len(islands) - 1)
     x = tech.snap(main.diffusion.cx - width / 2)
@@ -204,7 +200,7 @@ def _cascodes(canvas, kind, w, main, gate_pad, cascode, outputs, low, spans):
     left = canvas.bbox(("met1",)).x0 - LANE_FIRST
     right = canvas.bbox(("met1",)).x1 + LANE_FIRST
     for index, branch in enumerate(order):
-        net = f"n{branch}"
+        net = drain(branch, cascode)
         side = index % 2
         x = tech.snap(left - (index // 2) * route.LANE_PITCH if side == 0 else right + (index // 2) * route.LANE_PITCH)
         route.lane(canvas, x, [low[net], high[net]])

@@ -10,8 +10,10 @@ SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, wri
 | cap_mim_m3_1 | `salve/capacitor.py` | (used inside every array) |
 | Unit MIM-capacitor array | `salve/mimarray.py` | `mimarray_c0`, `mimarray_small` |
 | sky130_fd_pr__res_high_po | `salve/resistor.py` | `res_hpo_0p35`, `res_hpo_1p41` |
+| Current mirror | `salve/mirror.py` | `mirror_n2`, `mirror_pcas` |
+| Common-centroid pair | `salve/ccpair.py` | `ccpair_p160` |
 
-The current mirror, the common-centroid pair and the block `cs_filter` are not drawn yet. The control waveform of the block (`salve/waveform.py`), its transfer function H(f) (`salve/transfer.py`) and its benches `gain`, `rejection` and `match` (`salve/benches/`) exist, and are tested against an ideal netlist until the block is drawn. `signoff/pending` lists everything that is still open.
+The mirror and the pair draw their fingers with the row generator `devices.row`. The block `cs_filter` and its LNTA are not drawn yet. The control waveform of the block (`salve/waveform.py`), its transfer function H(f) (`salve/transfer.py`) and its benches `gain`, `rejection` and `match` (`salve/benches/`) exist, and are tested against an ideal netlist until the block is drawn. `signoff/pending` lists everything that is still open.
 
 ## Using it
 
@@ -22,9 +24,9 @@ make            # build every layout and netlist, then run the sign-off
 make test       # run the tests
 ```
 
-The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, from the formula of the kit's model and in ngspice. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, from the formula of the kit's model and in ngspice. `doc/matched.md` describes the current mirror and the common-centroid pair, with the mirrors' current ratio at every corner and the pair's input offset over mismatch samples. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
-`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches, the resistors and the arrays, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/` and the capacitance of each array group to `build/characterize/mimarray/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
+`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`. `make characterize` extracts the switches, the resistors, the arrays, the mirrors and the pair, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/`, the capacitance of each array group to `build/characterize/mimarray/`, and the mirrors' current ratio and the pair's input offset to `build/characterize/matched/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
 
 A generator is called with sizes in micrometres and returns the shapes of one cell:
 
@@ -44,6 +46,17 @@ An array takes the unit size, the active rows and columns, and the unit count of
 from salve.mimarray import mimarray
 
 array = mimarray(15.7, 15.7, 4, 5, {"a": 10, "b": 10}, split=("a", "b"))   # the C0 array
+```
+
+A mirror takes the finger width and length, the reference's finger count, the ratio m and the number of outputs k; a pair takes its two-row pattern of two-finger units:
+
+```python
+from salve.ccpair import ccpair
+from salve.mirror import mirror
+
+bias = mirror("nfet_01v8", 2.0, 1.0, 4, m=2, k=2)                       # mirror_n2
+load = mirror("pfet_01v8", 2.0, 1.0, 4, m=1, k=2, cascode=(2.0, 0.5))   # mirror_pcas, gate of the cascodes on cas
+pair = ccpair("pfet_01v8", 5.0, 0.5, ("ABBA" * 4, "BAAB" * 4))          # ccpair_p160
 ```
 
 Sizes outside the kit's range (for example an nfet_01v8 narrower than 0.42 um or shorter than 0.15 um) or off the 5 nm grid are refused with an error that names the parameter.
