@@ -34,11 +34,12 @@ test: views | $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 characterize: views | $(STAMP)
-	$(SIGNOFF) extract $(CONFIG) $(filter tgate_% mimarray_% res_%,$(GDS_CELLS)) --out build/characterize/extract
+	$(SIGNOFF) extract $(CONFIG) $(filter tgate_% mimarray_% res_% mirror_% ccpair_%,$(GDS_CELLS)) --out build/characterize/extract
 	$(PYTHON) -m salve.characterize.switch --out build/characterize/switch
 	$(PYTHON) -m salve.characterize.resistor --out build/characterize/resistor
 	$(PYTHON) -m salve.characterize.mimarray --out build/characterize/mimarray \
 		--commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
+	$(PYTHON) -m salve.characterize.matched --out build/characterize/matched --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
 # Plot the H(f) model against the ideal netlist in ngspice
 figures: | $(STAMP)
