@@ -13,7 +13,7 @@ from pathlib import Path
 
 from salve.characterize import command_line, run_command
 from salve.characterize.mimarray import GLOBALS, cpu_seconds, kit_text
-from salve.characterize.resistor import _one_block
+from salve.characterize.resistor import kit_subcircuit
 from salve.spice import (SpiceError, corner_cards, model_cards, number, pdk_root, read_corners, read_values,
                          run_ngspice, subcircuit)
 
@@ -258,7 +258,7 @@ def kit_vth_law(model, fets=None, globals_path=None, section=MISMATCH_SECTION):
     """sigma(l, w, mult) in V of the threshold shift that one instance of model draws in section."""
     fets = Path(fets or pdk_root() / FETS)
     where = f"{model} in {fets}"
-    _, body = _one_block({fets: kit_text(fets, "transistor models")}, model, section)
+    _, body = kit_subcircuit({fets: kit_text(fets, "transistor models")}, model, section)
 
     # Split the subcircuit into its parameters and the delvto of its device
     own, delvto = {}, []

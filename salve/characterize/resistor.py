@@ -74,7 +74,8 @@ def _blocks(texts, name):
     return found
 
 
-def _one_block(texts, name, process):
+def kit_subcircuit(texts, name, process):
+    """(path, text) of the one .subckt name among the kit files texts, with its continuation lines joined."""
     blocks = _blocks(texts, name)
     if len(blocks) != 1:
         where = ", ".join(str(path) for path, _ in blocks) or "none"
@@ -121,7 +122,7 @@ def model_parameters(corner):
             raise SpiceError(f"section {process}: {switch} is {params.get(switch)}, expected {value:g}")
 
     # Check that the scalable model still has the terms of the hand formula
-    path, body = _one_block(texts, SCALABLE, process)
+    path, body = kit_subcircuit(texts, SCALABLE, process)
     squeezed = _squeeze(body)
     for term in MODEL_TERMS:
         if _squeeze(term) not in squeezed:
@@ -138,7 +139,7 @@ def model_parameters(corner):
     wrappers = {}
     for width in RES_HIGH_PO["slots"]:
         name = model_name(width)
-        where, wrapper = _one_block(texts, name, process)
+        where, wrapper = kit_subcircuit(texts, name, process)
         lines = [line.lower().split() for line in wrapper.splitlines()[1:] if line.strip()]
         words = lines[0] if len(lines) == 1 else []
         if SCALABLE not in words or "l=l" not in words or f"w={width:g}" not in words:
