@@ -44,8 +44,10 @@ The severity is judged from the failing case:
        p-tap ring to ``vss`` around the n row and an n-tap ring to ``vdd``
        around the p row.
        ``tests/test_tgate.py::test_rings_enclose_their_devices`` checks this on
-       ``tgate_np``. The check, its list and the fault are not built yet
-       (``fault:delete_guard_ring``).
+       ``tgate_np``. The ``mirror`` and ``ccpair`` cells hold one device type
+       each, inside one ring of their own (``tests/test_mirror.py`` and
+       ``tests/test_ccpair.py::test_ring_is_the_body``). The check, its list
+       and the fault are not built yet (``fault:delete_guard_ring``).
    * - 2
      - Faults would be judged on a stale build
      - ``signoff`` copies the project with its existing build, so a patch to a
@@ -342,8 +344,12 @@ The severity is judged from the failing case:
        ``tests/test_benches.py::test_gain_reads_gm_c0_and_current`` holds it at
        2 mS within 0.1% on the ideal netlist. That netlist has one current
        source per path that drives Gm·v(gp, gn) between the plates, so it does
-       not check the half of vid that each input device sees. The LNTA, its
-       bench and their ideal netlist with one VCCS per half of vid are not
+       not check the half of vid that each input device sees. The input pair
+       of the plan's size is drawn as ``ccpair_p160`` (160/0.5 µm per side).
+       On its extracted netlist at 0.22 mA per side, the gm of one device is
+       2.167 mS to 3.053 mS over the six corners, so Gm is at least 1.08 mS
+       (``make characterize`` at commit 78c4746, ``doc/matched.md``). The LNTA,
+       its bench and their ideal netlist with one VCCS per half of vid are not
        built yet (``cell:cs_filter``).
    * - 20
      - One output driven with the other held reads the CMFB into the leak

@@ -14,7 +14,7 @@ Sizes outside the kit's range, off-grid sizes and values that are not finite num
 
 ### Placement
 
-Each unit is paired with its mirror through the centre of the array, and both units of a pair go to the same group, so the centroid of every group falls exactly on the centre. The pairs are handed out in raster order to the group with the largest share still to place, which interleaves the groups. A group with an odd count takes the middle unit, which exists only when rows and cols are both odd. Pairs that no group needs become dummies.
+Each unit is paired with its mirror through the centre of the array, and both units of a pair go to the same group, so the centroid of every group falls exactly on the centre. The pairs are handed out in raster order to the group with the largest share still to place, which interleaves the groups. A group with an odd count takes the middle unit, which exists only when rows and cols are both odd. Pairs that no group needs become dummies. The placer is `salve/centroid.py`, which the current mirror uses as well.
 
 In a split group the first unit of each pair has its capm on `NAME_top` and its mirror has its capm on `NAME_bot`, so each plate net is the top plate of half the units and the bottom plate of the other half, and both nets see the same parasitics.
 
