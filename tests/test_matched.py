@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -19,10 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TT = next(corner for corner in read_corners() if corner.name == "tt")
 EXTRACTED_SAMPLES = 24
-
-with open(ROOT / "signoff" / "salve.toml", "rb") as handle:
-    SIGNED = {cell["name"] for cell in tomllib.load(handle)["cell"]}
-signed_off = pytest.mark.skipif("mirror_n2" not in SIGNED, reason="mirror_n2 is not in signoff/salve.toml yet")
 
 
 def kit_constant(name):
@@ -249,7 +244,6 @@ def netlists(extracted):
     return extracted("mirror_n2", "mirror_pcas", "ccpair_p160")
 
 
-@signed_off
 @pytest.mark.parametrize("cell", ["mirror_n2", "mirror_pcas"])
 def test_extracted_mirror_ratio_at_tt(tmp_path, netlists, cell):
     path, roles, nets = matched.load(netlists, cell)
@@ -271,7 +265,6 @@ def pair_at_tt(netlists, tmp_path_factory):
     return path, figures, matched.hand_offset_sigma(sigmas["M_a"], sigmas["M_b"])
 
 
-@signed_off
 def test_extracted_pair_offset_is_small(pair_at_tt):
     _, figures, hand = pair_at_tt
 
@@ -280,7 +273,6 @@ def test_extracted_pair_offset_is_small(pair_at_tt):
     assert figures["current"] == pytest.approx(matched.PAIR_CURRENT, rel=0.002)
 
 
-@signed_off
 def test_extracted_pair_mismatch(tmp_path, pair_at_tt):
     path, figures, hand = pair_at_tt
     offsets = matched.pair_mismatch("ccpair_p160", path, TT, figures["vbias"], EXTRACTED_SAMPLES, tmp_path)
