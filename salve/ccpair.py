@@ -109,10 +109,7 @@ def _half(kind, w, l, top, dummies):
     for net, pad, _, _ in drawn.pads:
         pad = flipped(pad)
         if net == SOURCE:
-            reach = first_x if pad.cx < cx else last_x
-            canvas.box("met1", Rect(min(pad.x0, reach - route.STRIP_WIDTH / 2), pad.y0,
-                                    max(pad.x1, reach + route.STRIP_WIDTH / 2), pad.y1))
-            route.strip(canvas, reach, pad.y0, flipped(drawn.strips[0]).cy)
+            route.tie_pad(canvas, pad, first_x if pad.cx < cx else last_x, flipped(drawn.strips[0]).cy)
         else:
             route.drop(canvas, tech.snap(pad.cx), pad.cy, GATE_TRACKS[net])
 

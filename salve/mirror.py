@@ -86,13 +86,6 @@ def mirror(kind, w, l, nf, m=1, k=1, cascode=None, dummies=2):
     return draw(kind, w, l, pattern(nf, m, k), nf, m, k, cascode, dummies)
 
 
-def _pad_tie(canvas, pad, x, y_strip):
-    """Widen a dummy gate pad over the outer rail column at x and run that column to it."""
-    canvas.box("met1", Rect(min(pad.x0, x - route.STRIP_WIDTH / 2), pad.y0,
-                            max(pad.x1, x + route.STRIP_WIDTH / 2), pad.y1))
-    route.strip(canvas, x, min(pad.cy, y_strip), max(pad.cy, y_strip))
-
-
 def draw(kind, w, l, units, nf, m, k, cascode, dummies):
     """Draw a mirror from the branch of each unit, with no check of the pattern."""
     canvas = Canvas()
@@ -115,7 +108,7 @@ def draw(kind, w, l, units, nf, m, k, cascode, dummies):
     for net, pad, _, _ in main.pads:
         if net == RAIL:
             x = main.columns[0][0] if pad.cx < main.diffusion.cx else main.columns[-1][0]
-            _pad_tie(canvas, pad, x, main.strips[0].cy)
+            route.tie_pad(canvas, pad, x, main.strips[0].cy)
         else:
             pads[net] = pad
     gate_pad = pads[GATE]

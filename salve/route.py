@@ -50,6 +50,12 @@ def strip(canvas, x, y_from, y_to):
     return canvas.box("met1", Rect(x - STRIP_WIDTH / 2, y_from, x + STRIP_WIDTH / 2, y_to))
 
 
+def tie_pad(canvas, pad, x, y):
+    """Widen a met1 pad over the column strip at x and run that strip from the pad to y."""
+    canvas.box("met1", Rect(min(pad.x0, x - STRIP_WIDTH / 2), pad.y0, max(pad.x1, x + STRIP_WIDTH / 2), pad.y1))
+    return strip(canvas, x, min(pad.cy, y), max(pad.cy, y))
+
+
 def lane(canvas, x, ys):
     """A met3 lane at x joining met2 tracks at ys through via2."""
     lo, hi = min(ys), max(ys)
