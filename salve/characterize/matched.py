@@ -588,7 +588,7 @@ def markdown(ratios, mirror_spreads, offsets, pair_spreads, corners, netlist_dir
     lines = ["# Matched devices", "",
              "This report gives the current ratio of mirror_n2 and mirror_pcas and the input offset of the LNTA "
              f"input pair ccpair_p160, simulated in ngspice on the netlists in {netlist_dir}. Each figure stands "
-             "beside the value that you can expect by hand. The run fails rather than write a figure that cannot "
+             "beside the value that the design ratio or the kit's mismatch formula gives. The run fails rather than write a figure that cannot "
              "be read, or one taken with a transistor out of saturation."]
     if ratios:
         lines += ["", "## Mirror ratio", "",
