@@ -25,6 +25,35 @@ def kit_constant(name):
     return float(re.search(rf"^\+ {name} = ([0-9.e+-]+) ;", text, re.M)[1])
 
 
+def per_finger(case, folder):
+    """Write the schematic stand-in case as an extracted netlist would give it, and return its path.
+
+    Each device of m fingers becomes m device lines, with drain and source
+    exchanged on every other finger, and every terminal on a piece of its
+    net (NET__fK) joined to the net by a resistor.
+    """
+    text = (CASES / case).read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    body, finger = [], 0
+    for words in (line.split() for line in text.splitlines() if line.startswith("XM")):
+        drain, gate, source, bulk, model = words[1:6]
+        values = dict(word.split("=") for word in words[6:])
+        for _ in range(int(values["m"])):
+            pieces = [f"{net}__f{finger}" for net in (drain, gate, source)]
+            if finger % 2:
+                pieces.reverse()
+            body.append(f"X{finger} {' '.join(pieces)} {bulk} {model} ad=0.58 pd=4.58 as=0.58 ps=4.58 "
+                        f"w={values['W']} l={values['L']}")
+            body += [f"Rw{3 * finger + index} {net} {net}__f{finger} {value}"
+                     for index, (net, value) in enumerate(((drain, 0.5), (gate, 2), (source, 0.5)))]
+            body.append(f"C{finger} {gate}__f{finger} {bulk} 1e-15")
+            finger += 1
+    path = Path(folder) / case.replace("standin_", "standin_fingers_")
+    path.write_text("\n".join([f"* {case} one line a finger, written by per_finger in tests/test_matched.py",
+                                header, *body, ".ends"]) + "\n")
+    return path
+
+
 def stand_in(tmp_path, case, cell):
     """A netlist folder holding the stand-in case as cell.spice."""
     folder = tmp_path / "netlists"
@@ -46,31 +75,29 @@ def test_kit_law_against_the_constants():
     assert matched.kit_vth_law(matched.PFET)(0.5, 5.0, 4) == pytest.approx(pfet / math.sqrt(10), rel=1e-9)
 
 
-def test_mirror_formula_over_fingers():
+def test_mirror_formula_over_fingers(tmp_path):
     nfet = kit_constant("sw_mm_vth0_sky130_fd_pr__nfet_01v8")
     finger = nfet * (0.064 + 0.992) * (0.1225 + 0.965) * (0.028 + 0.999) / math.sqrt(2)
     expected = 12.0 * math.sqrt(finger ** 2 / 4 + finger ** 2 / 8)
 
-    roles, _, _ = matched.read_devices(CASES / "standin_fingers_mirror_n2.spice", "mirror_n2")
+    roles, _, _ = matched.read_devices(per_finger("standin_mirror_n2.spice", tmp_path), "mirror_n2")
     sigmas = matched.device_sigmas(roles, matched.kit_laws([matched.NFET]), roles)
     hand = matched.hand_ratio_sigma(12.0, sigmas["ref"], sigmas["out1"])
     print(f"mirror_n2, one line a finger: sigma_vth {sigmas}, formula {100 * hand:.4f}% at gm/Id = 12")
     assert hand == pytest.approx(expected, rel=1e-9)
 
 
-@pytest.mark.parametrize("case, fingers_drawn", [
-    ("standin_fingers_ccpair_p160.spice", 32),
-    ("standin_ccpair_p160.spice", 1),
-])
-def test_pair_formula_over_fingers(case, fingers_drawn):
+@pytest.mark.parametrize("split, fingers_drawn", [(True, 32), (False, 1)])
+def test_pair_formula_over_fingers(tmp_path, split, fingers_drawn):
     # m=32 on one line is one draw for all 32 copies, as ngspice expands it
     pfet = kit_constant("sw_mm_vth0_sky130_fd_pr__pfet_01v8")
     expected = math.sqrt(2) * pfet / math.sqrt(0.5 * 5) / math.sqrt(fingers_drawn)
 
-    roles, _, _ = matched.read_devices(CASES / case, "ccpair_p160")
+    path = per_finger("standin_ccpair_p160.spice", tmp_path) if split else CASES / "standin_ccpair_p160.spice"
+    roles, _, _ = matched.read_devices(path, "ccpair_p160")
     sigmas = matched.device_sigmas(roles, matched.kit_laws([matched.PFET]), roles)
     hand = matched.hand_offset_sigma(sigmas["M_a"], sigmas["M_b"])
-    print(f"{case}: sigma_vth {sigmas}, Vos formula {1e3 * hand:.4f} mV")
+    print(f"{path.name}: sigma_vth {sigmas}, Vos formula {1e3 * hand:.4f} mV")
     assert hand == pytest.approx(expected, rel=1e-9)
 
 
@@ -156,8 +183,8 @@ def test_netlist_that_differs_from_the_design_is_refused(tmp_path, old, new, mes
         matched.load(tmp_path, "mirror_n2")
 
 
-def test_dummies_and_split_nets_are_read():
-    roles, nets, dummies = matched.read_devices(CASES / "standin_fingers_mirror_n2.spice", "mirror_n2")
+def test_dummies_and_split_nets_are_read(tmp_path):
+    roles, nets, dummies = matched.read_devices(per_finger("standin_mirror_n2.spice", tmp_path), "mirror_n2")
     print({role: [instance.name for instance in instances] for role, instances in roles.items()})
     assert [len(roles[role]) for role in ("ref", "out1", "out2")] == [4, 8, 8]
     assert not dummies
