@@ -70,7 +70,7 @@ The generator refuses a pattern that is not two rows of A and B, rows of differe
 | `mirror_pcas` | pfet_01v8 | 2 / 1 | reference, out1 and out2 4 fingers each (m = 1) | 2 / 0.5, 4 fingers a branch | 24.79 by 11.67 | 289.3 |
 | `ccpair_p160` | pfet_01v8 | 5 / 0.5 | A and B 32 fingers each (160/0.5 µm), pattern ABBA×4 over BAAB×4 | | 33.09 by 18.05 | 597.3 |
 
-`ccpair_p160` is the input pair of the size that the LNTA plan names (160/0.5 µm per side). The areas are the `area_um2` figures of `signoff run signoff/salve.toml` at commit 82db360, where all three cells pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction with `parasitics = "rc"`. The schematics are `xschem/mirror_n2.sch`, `xschem/mirror_pcas.sch` and `xschem/ccpair_p160.sch`.
+`ccpair_p160` is the input pair of the size that the LNTA plan names (160/0.5 µm per side). The areas are the `area_um2` figures of `signoff run signoff/salve.toml` at commit 82db360, where all three cells pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction with `parasitics = "rc"`. The schematics are `xschem/mirror_n2.sch`, `xschem/mirror_pcas.sch` and `xschem/ccpair_p160.sch`. Another size from either generator is checked by DRC and LVS only once you add it as a cell of `signoff/salve.toml` with its schematic.
 
 ## Measured figures
 
