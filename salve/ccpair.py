@@ -1,8 +1,6 @@
 """Common-centroid matched pair"""
 
-import numbers
-
-from salve import devices, guardring, route, tech
+from salve import centroid, devices, guardring, route, tech
 from salve.draw import Canvas, Rect
 
 R = tech.RULES
@@ -52,26 +50,6 @@ def check_pattern(pattern):
                         f"got {bottom}; the drains are routed symmetric under that exchange")
 
 
-def _whole(name, value, low):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral):
-        raise PairError(f"ccpair: {name} must be a whole number, got {value!r}")
-    if value < low:
-        raise PairError(f"ccpair: {name} = {value} must be at least {low}")
-
-
-def row_nets(units, dummies):
-    """(columns, gates) of one row: dummy fingers at both ends, then units of two fingers about a drain."""
-    columns = [SOURCE] * (dummies + 1)
-    gates = [SOURCE] * dummies
-    for unit in units:
-        drain, gate = NETS[unit]
-        columns += [drain, SOURCE]
-        gates += [gate, gate]
-    columns += [SOURCE] * dummies
-    gates += [SOURCE] * dummies
-    return columns, gates
-
-
 def _rotated(canvas, cx, cy):
     """The canvas turned by 180 degrees about (cx, cy), with A and B exchanged in the labels."""
     names = {"da": "db", "db": "da", "ga": "gb", "gb": "ga"}
@@ -86,7 +64,7 @@ def _rotated(canvas, cx, cy):
 def _half(kind, w, l, top, dummies):
     """The top row with its channels, the left lanes and the ga join, about a centre at y = 0."""
     canvas = Canvas()
-    columns, gates = row_nets(top, dummies)
+    columns, gates = devices.unit_nets(SOURCE, [NETS[unit] for unit in top], dummies)
     drawn = devices.row(kind, w, l, columns, gates)
     cx = drawn.diffusion.cx
 
@@ -148,7 +126,7 @@ def ccpair(kind, w, l, pattern=("ABBA", "BAAB"), dummies=2):
         raise PairError(f"ccpair: kind must be 'nfet_01v8' or 'pfet_01v8', got {kind!r}")
     devices.check_size(kind, w, l, 1, "top")
     check_pattern(pattern)
-    _whole("dummies", dummies, 1)
+    centroid.whole("ccpair", PairError, "dummies", dummies, 1)
     return draw(kind, w, l, pattern[0], dummies)
 
 

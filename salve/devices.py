@@ -245,6 +245,20 @@ def _runs(gates):
     return [tuple(run) for run in runs]
 
 
+def unit_nets(source, units, dummies):
+    """(columns, gates) of a row of two-finger units about their drains, sources shared, dummies at both ends.
+
+    units lists the (drain, gate) nets of each unit; the dummy fingers have
+    gate, source and drain on source.
+    """
+    columns = [source] * (dummies + 1)
+    gates = [source] * dummies
+    for drain, gate in units:
+        columns += [drain, source]
+        gates += [gate, gate]
+    return columns + [source] * dummies, gates + [source] * dummies
+
+
 def row(kind, w, l, columns, gates, x0=0.0):
     """Draw fingers on one diffusion with the gate contacts above it.
 

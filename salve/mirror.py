@@ -60,17 +60,6 @@ def drain(branch, cascode):
     return f"n{branch}" if cascode else branch
 
 
-def row_nets(units, cascode, dummies):
-    columns = [RAIL] * (dummies + 1)
-    gates = [RAIL] * dummies
-    for branch in units:
-        columns += [drain(branch, cascode), RAIL]
-        gates += [GATE, GATE]
-    columns += [RAIL] * dummies
-    gates += [RAIL] * dummies
-    return columns, gates
-
-
 def mirror(kind, w, l, nf, m=1, k=1, cascode=None, dummies=2):
     """Draw a current mirror: a diode-connected reference of nf fingers and k outputs of m times its fingers.
 
@@ -89,7 +78,7 @@ def mirror(kind, w, l, nf, m=1, k=1, cascode=None, dummies=2):
 def draw(kind, w, l, units, nf, m, k, cascode, dummies):
     """Draw a mirror from the branch of each unit, with no check of the pattern."""
     canvas = Canvas()
-    columns, gates = row_nets(units, cascode, dummies)
+    columns, gates = devices.unit_nets(RAIL, [(drain(branch, cascode), GATE) for branch in units], dummies)
     main = devices.row(kind, w, l, columns, gates)
     canvas.extend(main.canvas)
     outputs = [f"out{index}" for index in range(1, k + 1)]

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from salve.characterize import command_line, run_command
-from salve.characterize.mimarray import GLOBALS, cpu_seconds, kit_text
+from salve.characterize.mimarray import cpu_seconds, kit_constant, kit_text
 from salve.characterize.resistor import kit_subcircuit
 from salve.spice import (SpiceError, corner_cards, model_cards, number, pdk_root, read_corners, read_values,
                          run_ngspice, subcircuit)
@@ -243,17 +243,6 @@ class _Names(dict):
         return self.free
 
 
-def kit_constant(name, path=None):
-    """A matching constant of the kit's models_global.spice."""
-    path = Path(path or pdk_root() / GLOBALS)
-    text = kit_text(path, "transistor matching constants")
-    found = re.search(rf"(?im)^\+?\s*{re.escape(name)}\s*=\s*(\S+?)\s*(?:;.*)?$", text)
-    try:
-        return float(found[1])
-    except (TypeError, ValueError):
-        raise SpiceError(f"{path} gives no {name}" + (f" (read {found[1]!r})" if found else "")) from None
-
-
 def kit_vth_law(model, fets=None, globals_path=None, section=MISMATCH_SECTION):
     """sigma(l, w, mult) in V of the threshold shift that one instance of model draws in section."""
     fets = Path(fets or pdk_root() / FETS)
@@ -279,7 +268,7 @@ def kit_vth_law(model, fets=None, globals_path=None, section=MISMATCH_SECTION):
         if match:
             known[match[1].lower()] = float(match[2])
     constant = f"sw_mm_vth0_{model}"
-    known[constant] = kit_constant(constant, globals_path)
+    known[constant] = kit_constant(constant, "transistor matching constants", globals_path)
 
     def shift(l, w, mult, draw, free):
         names = _Names(dict(own), {**known, "l": l, "w": w, "mult": mult, "__z": draw}, free, where)

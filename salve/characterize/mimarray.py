@@ -40,14 +40,20 @@ def kit_mim(path=None):
     return float(found["sw_cap_mim_ca"]), float(found["sw_cap_mim_dw"]) * 1e6
 
 
+def kit_constant(name, what, path=None):
+    """A constant of the kit's models_global.spice, such as a matching constant; what names it in errors."""
+    path = Path(path or pdk_root() / GLOBALS)
+    text = kit_text(path, what)
+    found = re.search(rf"(?im)^\+?\s*{re.escape(name)}\s*=\s*(\S+?)\s*(?:;.*)?$", text)
+    try:
+        return float(found[1])
+    except (TypeError, ValueError):
+        raise SpiceError(f"{path} gives no {name}" + (f" (read {found[1]!r})" if found else "")) from None
+
+
 def kit_mim_mismatch(path=None):
     """The kit's area mismatch of cap_mim_m3_1, sw_mm_cmim, in um."""
-    path = Path(path or pdk_root() / GLOBALS)
-    text = kit_text(path, "MIM mismatch")
-    found = re.search(r"^\+?\s*sw_mm_cmim\s*=\s*([-+0-9.eE]+)", text, re.M)
-    if not found:
-        raise SpiceError(f"{path} gives no sw_mm_cmim")
-    return float(found[1])
+    return kit_constant("sw_mm_cmim", "MIM mismatch", path)
 
 
 def hand_capacitance(w, l, units, path=None):
