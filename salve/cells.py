@@ -23,6 +23,8 @@ CELLS = {
                               drive_p=((1.0, 2), (2.0, 2)), small=((0.84, 1), (1.68, 1))),
     "mirror_n2": lambda: mirror("nfet_01v8", 2.0, 1.0, 4, m=2, k=2),
     "mirror_pcas": lambda: mirror("pfet_01v8", 2.0, 1.0, 4, m=1, k=2, cascode=(2.0, 0.5)),
+    "mirror_nb": lambda: mirror("nfet_01v8", 2.0, 2.0, 2, m=8, k=2),
+    "mirror_ns": lambda: mirror("nfet_01v8", 2.0, 1.0, 4, m=3, k=2),
     "ccpair_p160": lambda: ccpair("pfet_01v8", 5.0, 0.5, ("ABBA" * 4, "BAAB" * 4)),
     "res_hpo_0p35": lambda: res_high_po_cell(*SIGNED["res_hpo_0p35"]),
     "res_hpo_1p41": lambda: res_high_po_cell(*SIGNED["res_hpo_1p41"]),

@@ -15,6 +15,8 @@ from test_guardring import ring_faults
 SIGNED = {
     "mirror_n2": ("nfet_01v8", 2.0, 1.0, 4, 2, 2, None),
     "mirror_pcas": ("pfet_01v8", 2.0, 1.0, 4, 1, 2, (2.0, 0.5)),
+    "mirror_nb": ("nfet_01v8", 2.0, 2.0, 2, 8, 2, None),
+    "mirror_ns": ("nfet_01v8", 2.0, 1.0, 4, 3, 2, None),
 }
 
 
@@ -114,6 +116,9 @@ def test_pattern_puts_the_reference_inside():
     assert mirror.pattern(4, 2, 2) == ["out1", "out2", "in", "out1", "out2", "out2", "out1", "in", "out2", "out1"]
     assert mirror.pattern(2, 2, 2) == ["out1", "out2", "in", "out2", "out1"]
     assert mirror.pattern(4, 1, 2) == ["out1", "out2", "in", "in", "out2", "out1"]
+    assert mirror.pattern(2, 8, 2) == ["out1", "out2"] * 4 + ["in"] + ["out2", "out1"] * 4
+    assert mirror.pattern(4, 3, 2) == ["out1", "out2", "in", "out1", "out2", "out1", "out2",
+                                       "out2", "out1", "out2", "out1", "in", "out2", "out1"]
 
 
 def test_ring_holds_the_well_of_a_p_mirror(probe):
