@@ -10,7 +10,7 @@ SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, wri
 | cap_mim_m3_1 | `salve/capacitor.py` | (used inside every array) |
 | Unit MIM-capacitor array | `salve/mimarray.py` | `mimarray_c0`, `mimarray_small` |
 | sky130_fd_pr__res_high_po | `salve/resistor.py` | `res_hpo_0p35`, `res_hpo_1p41` |
-| Current mirror | `salve/mirror.py` | `mirror_n2`, `mirror_pcas` |
+| Current mirror | `salve/mirror.py` | `mirror_n2`, `mirror_pcas`, `mirror_nb`, `mirror_ns` |
 | Common-centroid pair | `salve/ccpair.py` | `ccpair_p160` |
 
 The mirror and the pair draw their fingers with the row generator `devices.row`. The block `cs_filter` and its LNTA are not drawn yet. The control waveform of the block (`salve/waveform.py`), its transfer function H(f) (`salve/transfer.py`) and its benches `gain`, `rejection` and `match` (`salve/benches/`) exist, and are tested against an ideal netlist until the block is drawn. `signoff/pending` lists everything that is still open.

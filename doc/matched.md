@@ -20,6 +20,8 @@ The units of all branches share one row. They are placed in pairs mirrored about
 |---|---|
 | `mirror_n2` | out1 out2 in out1 out2 out2 out1 in out2 out1 |
 | `mirror_pcas` | out1 out2 in in out2 out1 |
+| `mirror_nb` | out1 out2 out1 out2 out1 out2 out1 out2 in out2 out1 out2 out1 out2 out1 out2 out1 |
+| `mirror_ns` | out1 out2 in out1 out2 out1 out2 out2 out1 out2 out1 in out2 out1 |
 
 ### Layout
 
@@ -68,13 +70,15 @@ The generator refuses a pattern that is not two rows of A and B, rows of differe
 |---|---|---|---|---|---|---:|
 | `mirror_n2` | nfet_01v8 | 2 / 1 | reference 4 fingers, out1 and out2 8 fingers each (m = 2) | | 32.89 by 5.29 | 173.8 |
 | `mirror_pcas` | pfet_01v8 | 2 / 1 | reference, out1 and out2 4 fingers each (m = 1) | 2 / 0.5, 4 fingers a branch | 24.79 by 11.67 | 289.3 |
+| `mirror_nb` | nfet_01v8 | 2 / 2 | reference 2 fingers, out1 and out2 16 fingers each (m = 8) | | 88.81 by 5.29 | 469.4 |
+| `mirror_ns` | nfet_01v8 | 2 / 1 | reference 4 fingers, out1 and out2 12 fingers each (m = 3) | | 43.13 by 5.29 | 227.9 |
 | `ccpair_p160` | pfet_01v8 | 5 / 0.5 | A and B 32 fingers each (160/0.5 µm), pattern ABBA×4 over BAAB×4 | | 33.09 by 18.05 | 597.3 |
 
-`ccpair_p160` is the input pair of the size that the LNTA plan names (160/0.5 µm per side). The areas are the `area_um2` figures of `signoff run signoff/salve.toml` at commit 82db360, where all three cells pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction with `parasitics = "rc"`. The schematics are `xschem/mirror_n2.sch`, `xschem/mirror_pcas.sch` and `xschem/ccpair_p160.sch`. Another size from either generator is checked by DRC and LVS only once you add it as a cell of `signoff/salve.toml` with its schematic.
+`ccpair_p160` is the input pair of the size that the LNTA plan names (160/0.5 µm per side). `mirror_nb` and `mirror_ns` are the LNTA's bleeder sinks and output sinks. The areas of the first three cells are the `area_um2` figures of `signoff run signoff/salve.toml` at commit 82db360, where they pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction with `parasitics = "rc"`. The areas of `mirror_nb` and `mirror_ns` are the `area_um2` figures of `signoff run signoff/salve.toml --only drc,lvs -v` at commit abddf7a, where both pass DRC and LVS, and they equal the bounding box of their GDS. `signoff run signoff/salve.toml --only pex` extracts them with `parasitics = "rc"` at the same commit. The schematics are `xschem/<cell>.sch` for every cell of the table. Another size from either generator is checked by DRC and LVS only once you add it as a cell of `signoff/salve.toml` with its schematic.
 
 ## Measured figures
 
-The figures below were made by `make characterize` at commit 78c4746 on 2026-12-20. It runs `signoff extract` on the three cells and then `python -m salve.characterize.matched`, which simulates the extracted netlists (every finger with its wiring R and C) in ngspice at the six sign-off corners, with each corner's resistor and capacitor files, and writes `build/characterize/matched/matched.md`. The run fails rather than write a figure it cannot read, and it checks at every corner that every mirror and cascode transistor keeps |vds| at least 50 mV above its vdsat.
+The figures below were made by `make characterize` at commit 78c4746 on 2026-12-20. It runs `signoff extract` on the three cells and then `python -m salve.characterize.matched`, which simulates the extracted netlists (every finger with its wiring R and C) in ngspice at the six sign-off corners, with each corner's resistor and capacitor files, and writes `build/characterize/matched/matched.md`. The run fails rather than write a figure it cannot read, and it checks at every corner that every mirror and cascode transistor keeps |vds| at least 50 mV above its vdsat. `mirror_nb` and `mirror_ns` have no figures here yet, because `salve/characterize/matched.py` does not list them.
 
 ### Mirror current ratio
 
