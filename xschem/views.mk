@@ -12,6 +12,10 @@ SPICE_CELLS = guardring_p guardring_n tgate_n2 tgate_n5 tgate_n25 tgate_np mimar
 	mirror_n2 mirror_pcas ccpair_p160 mirror_nb mirror_ns
 SPICE_NETLISTS = $(SPICE_CELLS:%=$(SPICE_DIR)/%.spice)
 
+# Cells drawn only as schematics, so far without a layout
+SCHEMATIC_CELLS = lnta
+SCHEMATIC_NETLISTS = $(SCHEMATIC_CELLS:%=$(SPICE_DIR)/%.spice)
+
 # Several xschem runs started in the same second can clash on their undo
 # files and exit 1 or cut a netlist short. Keep undo in memory and let
 # flock run them one after another, also under make -j. The kit rc also
@@ -24,6 +28,7 @@ spice_saved_goal := $(.DEFAULT_GOAL)
 
 .PHONY: spice
 spice: $(SPICE_NETLISTS)
+spice: $(SCHEMATIC_NETLISTS)
 
 .DEFAULT_GOAL := $(spice_saved_goal)
 
@@ -45,6 +50,9 @@ $(SPICE_DIR)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_RC)
 	@grep -q '^\.subckt $* ' $@.tmp || { echo "error: $@.tmp has no .subckt $* line" >&2; exit 1; }
 	@grep -q '^\.ends' $@.tmp || { echo "error: $@.tmp has no .ends line" >&2; exit 1; }
 
-# Drop the absolute schematic path, so the netlist does not depend on the checkout
-	@sed '/^\*\* sch_path:/d' $@.tmp > $@
+# Drop the absolute schematic and symbol paths, so the netlist does not depend on the checkout
+	@sed -e '/^\*\* sch_path:/d' -e '/^\*\* sym_path:/d' $@.tmp > $@
 	@rm -f $@.tmp
+
+# Netlist a schematic-only cell again when a cell it instances changes
+$(SCHEMATIC_NETLISTS): $(SPICE_CELLS:%=xschem/%.sch) $(SPICE_CELLS:%=xschem/%.sym)

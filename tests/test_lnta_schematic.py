@@ -1,0 +1,183 @@
+"""LNTA schematic netlist"""
+
+import pathlib
+import re
+
+import pytest
+
+from salve.spice import SpiceError, subcircuit, subcircuits
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPICE = ROOT / "build" / "spice"
+NETLIST = SPICE / "lnta.spice"
+DEVICES = ROOT / "tests" / "cases" / "lnta_devices.spice"
+PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm")
+CHILDREN = ("ccpair_p160", "mirror_nb", "mirror_ns")
+
+
+def cards_of(path):
+    """(ports, {name: (model, nets, sizes)}) of the .subckt lnta of a netlist file."""
+    ports, cards = subcircuit(path, "lnta", "lnta schematic")
+    found = {}
+    for words in cards:
+        card = " ".join(words)
+        first_size = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        nodes = words[1:first_size]
+        if words[0].startswith(".") or len(nodes) < 3 or any("=" not in word for word in words[first_size:]):
+            raise SpiceError(f"{path}: cannot read the card '{card}'")
+        sizes = {}
+        for word in words[first_size:]:
+            key, _, value = word.partition("=")
+            try:
+                sizes[key] = float(value)
+            except ValueError:
+                raise SpiceError(f"{path}: {key} of '{card}' is not a number") from None
+        if words[0] in found:
+            raise SpiceError(f"{path}: {words[0]} is defined twice")
+        found[words[0]] = (nodes[-1], tuple(nodes[:-1]), tuple(sorted(sizes.items())))
+    return ports, found
+
+
+def differences(expected, found):
+    """One line for every card that is missing, extra or unlike its expected card."""
+    out = []
+    for name in sorted(expected.keys() | found.keys()):
+        if name not in found:
+            out.append(f"{name}: missing")
+        elif name not in expected:
+            out.append(f"{name}: not in the device list")
+        else:
+            for field, want, have in zip(("device", "nets", "sizes"), expected[name], found[name]):
+                if want != have:
+                    out.append(f"{name}: {field} {have}, expected {want}")
+    return out
+
+
+def block(text, cell, where):
+    """The lines of the one .subckt cell of a netlist, up to its .ends."""
+    starts = [index for index, line in enumerate(text) if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise SpiceError(f"{where}: {len(starts)} definitions of .subckt {cell}")
+    for index in range(starts[0], len(text)):
+        if re.match(r"\.ends\b", text[index], re.IGNORECASE):
+            return text[starts[0]:index + 1]
+    raise SpiceError(f"{where}: .subckt {cell} has no .ends")
+
+
+def child_differences(path, folder):
+    """Child subcircuits of the netlist that are not those of the cells' own netlists."""
+    text = [line.rstrip() for line in path.read_text().splitlines()]
+    out = []
+    extra = set(subcircuits("\n".join(text))) - {"lnta", *CHILDREN}
+    if extra:
+        out.append(f"{path.name} defines {', '.join(sorted(extra))} besides the signed-off cells")
+    for cell in CHILDREN:
+        own = folder / f"{cell}.spice"
+        if not own.is_file():
+            raise SpiceError(f"no netlist of {cell} at {own}: build the views first (make views)")
+        wanted = block([line.rstrip() for line in own.read_text().splitlines()], cell, own.name)
+        if block(text, cell, path.name) != wanted:
+            out.append(f"{cell} in {path.name} is not the .subckt of {own.name}")
+    return out
+
+
+@pytest.fixture(scope="module")
+def netlist_text():
+    assert NETLIST.is_file(), f"no {NETLIST.relative_to(ROOT)}: build the views first (make views)"
+    return NETLIST.read_text()
+
+
+@pytest.fixture(scope="module")
+def expected():
+    ports, cards = cards_of(DEVICES)
+    assert ports == PORTS
+    print(f"device list: {len(cards)} cards in {DEVICES.relative_to(ROOT)}")
+    return cards
+
+
+def write_copy(tmp_path, text):
+    path = tmp_path / "lnta.spice"
+    path.write_text(text)
+    return path
+
+
+def test_schematic_has_the_designed_devices(netlist_text, expected):
+    ports, found = cards_of(NETLIST)
+    print(f"netlist: {len(found)} cards, ports {' '.join(ports)}")
+    assert ports == PORTS
+    assert differences(expected, found) == []
+
+
+def test_child_cells_come_from_their_own_schematics(netlist_text):
+    assert child_differences(NETLIST, SPICE) == []
+    print(f"checked {', '.join(CHILDREN)} against their own netlists")
+
+
+CHANGES = {
+    "size": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=6",
+             "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=7"),
+    "resistor length": ("XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29 ",
+                        "XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29.1 "),
+    "drain and source": ("XMncp outp vbnc snp vss", "XMncp snp vbnc outp vss"),
+    "capacitor plates": ("XCcp gp inp ", "XCcp inp gp "),
+    "device": ("XMsa1 vss outp ta vdd sky130_fd_pr__pfet_01v8_lvt", "XMsa1 vss outp ta vdd sky130_fd_pr__pfet_01v8"),
+    "instance name": ("XMcmn snn", "XMcmn2 snn"),
+    "missing card": ("XMdpc ", "*XMdpc "),
+}
+
+
+@pytest.mark.parametrize("change", CHANGES)
+def test_a_changed_card_is_found(tmp_path, netlist_text, expected, change):
+    old, new = CHANGES[change]
+    text, count = re.subn(rf"(?m)^{re.escape(old)}", new, netlist_text)
+    assert count == 1, f"'{old}' is not one card of the netlist"
+    _, found = cards_of(write_copy(tmp_path, text))
+    found_differences = differences(expected, found)
+    print(f"{change}: {found_differences}")
+    assert found_differences
+
+
+def test_a_changed_child_cell_is_found(tmp_path, netlist_text):
+    text, count = re.subn(r"(?m)^(XM_out2 out2 in rail rail sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1) m=16$",
+                          r"\1 m=15", netlist_text)
+    assert count == 1
+    assert child_differences(write_copy(tmp_path, text), SPICE) == ["mirror_nb in lnta.spice is not the .subckt of "
+                                                                    "mirror_nb.spice"]
+
+
+def test_an_unknown_child_cell_is_found(tmp_path, netlist_text):
+    text = netlist_text + "\n.subckt stray a b\nR1 a b 1k\n.ends\n"
+    assert child_differences(write_copy(tmp_path, text), SPICE) == [
+        "lnta.spice defines stray besides the signed-off cells"]
+
+
+GARBLED = {
+    "no subckt": (".subckt lnta ", ".subckt other ", "no .subckt lnta"),
+    "no ends": (".ends\n", "\n", "no .ends"),
+    "card without a model": ("XMdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 m=1", "XMdpc vbpc",
+                             "cannot read"),
+    "size before a net": ("XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2",
+                          "XMdnc vbnc vbnc vss L=2 vss sky130_fd_pr__nfet_01v8", "cannot read"),
+    "size not a number": ("XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 ",
+                          "XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=one ", "not a number"),
+    "card twice": ("XMfbn ", "XMfbb ", "defined twice"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_netlist_is_refused(tmp_path, netlist_text, case):
+    old, new, word = GARBLED[case]
+    text = netlist_text.replace(old, new)
+    assert text != netlist_text, f"'{old}' is not in the netlist"
+    with pytest.raises(SpiceError, match=word):
+        cards_of(write_copy(tmp_path, text))
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(SpiceError, match="no netlist"):
+        cards_of(tmp_path / "lnta.spice")
+
+
+def test_missing_child_netlist_is_refused(tmp_path, netlist_text):
+    with pytest.raises(SpiceError, match="no netlist of ccpair_p160"):
+        child_differences(NETLIST, tmp_path)
