@@ -329,15 +329,18 @@ def disagreement(measured, terms, count):
 
 def markdown(design, corner, samples, reference, table, terms, cpu, commit, command, seed=SEED):
     count = len(samples)
-    children = ", ".join(f"`{path}`" for path in design.includes) or "none"
+    if design.includes:
+        children = (f"The child cells that `{design.path.name}` does not define are read from "
+                    + ", ".join(f"`{path}`" for path in design.includes) + ".")
+    else:
+        children = f"`{design.path.name}` defines every child cell itself."
     hand = formula_sigma(terms)
     lines = ["# LNTA mismatch", "",
              f"The LNTA (`.subckt {CELL}` in `{design.path}`) is simulated in ngspice as {count} copies in one run "
              f"of section {MISMATCH_SECTION} with seed {seed}, at the supply and temperature of corner {corner.name} "
              f"({corner.vdd:g} V, {corner.temp:g} C). Every copy draws its own mismatch and has its own supply meter. "
              "The outputs of a copy are held by voltage sources that follow its own vcm port, and both inputs sit "
-             f"at vdd/2 = {corner.vdd / 2:g} V. The child cells that `{design.path.name}` does not define are read "
-             f"from {children}.", "",
+             f"at vdd/2 = {corner.vdd / 2:g} V. {children}", "",
              "The offset current is I(outp) - I(outn), where each current flows out of the LNTA into its holding "
              "source at the DC point. The Gm imbalance is |I(outp)| / |I(outn)| - 1 at "
              f"{FREQUENCY / 1e6:g} MHz, with an ac input of +0.5 V on inp and -0.5 V on inn. The nominal column "
@@ -372,9 +375,9 @@ def markdown(design, corner, samples, reference, table, terms, cpu, commit, comm
         lines.append(f"| {term.name} | {term.cell} | {names} | {1e3 * gm:.4f} | {1e6 * current:.2f} | "
                      f"{gm / current:.2f} | {1e3 * sigma_vth:.3f} | {1e6 * term_sigma:.3f} | "
                      f"{'yes' if term.formula else 'no'} |")
-    lines += ["", f"The formula gives {1e6 * hand:.3f} uA against {1e6 * measured:.3f} uA over the samples, a "
-              f"ratio of {measured / hand:.2f}. A sigma taken from {count} samples is itself uncertain by about "
-              f"{100 * sigma_uncertainty(count):.0f}% (one sigma).", "",
+    lines += ["", f"The formula gives {1e6 * hand:.3f} uA against {1e6 * measured:.3f} uA over the samples, which "
+              f"is {measured / hand:.2f} times the formula. A sigma taken from {count} samples is itself uncertain "
+              f"by about {100 * sigma_uncertainty(count):.0f}% (one sigma).", "",
               "These terms are left out of the formula:", "",
               f"- The {left_out} carry output current as well. Added in quadrature they raise the formula to "
               f"{1e6 * formula_sigma(terms, every=True):.3f} uA.",
