@@ -114,8 +114,8 @@ def test_child_cells_come_from_their_own_schematics(netlist_text):
 
 
 CHANGES = {
-    "size": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=6",
-             "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=7"),
+    "size": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=4",
+             "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=5"),
     "resistor length": ("XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29 ",
                         "XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29.1 "),
     "drain and source": ("XMncp outp vbnc snp vss", "XMncp snp vbnc outp vss"),

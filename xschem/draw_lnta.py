@@ -85,8 +85,8 @@ GROUPS = [
         nfet("Mst3", 200, 620, "pb st vss vss", 0.42, 2, 1),
     ]),
     ("bias distribution", 500, [
-        pfet("Mfbb", 500, -200, "vbb pb vdd vdd", 4, 1, 7),
-        pfet("Mfbn", 700, -200, "vbn pb vdd vdd", 4, 1, 4),
+        pfet("Mfbb", 500, -200, "vbb pb vdd vdd", 4, 1, 8),
+        pfet("Mfbn", 700, -200, "vbn pb vdd vdd", 4, 1, 3),
         pfet("Mfbc", 900, -200, "vbnc pb vdd vdd", 4, 1, 2),
         pfet("Mdpc", 1100, -200, "vbpc vbpc vdd vdd", 1, 2, 1),
         nfet("Mdnc", 900, 0, "vbnc vbnc vss vss", 1, 2, 1),
@@ -94,7 +94,7 @@ GROUPS = [
     ]),
     ("input bias replica", 500, [
         pfet("Mrep1", 500, 220, "rp vbp vdd vdd", 5, 0.5, 2),
-        pfet("Mrep3", 500, 420, "vbp vbpc rp vdd", 2, 0.5, 1),
+        pfet("Mrep3", 500, 420, "vbp vbpc rp vdd", 1.5, 0.5, 1),
         nfet("Mrep4", 500, 620, "vbp vbn vss vss", 2, 1, 1),
         nfet("Mrep2", 700, 420, "rp vbb vss vss", 2, 2, 1),
     ]),
@@ -107,13 +107,13 @@ GROUPS = [
     ("input pair and output stacks", 1750, [
         block("pair", "ccpair_p160", "Xpair", 1820, 0, "dpp dpn gp gn vdd vdd"),
         block("mirror", "mirror_nb", "Xbleed", 1820, 260, "vbb dpp dpn vss"),
-        pfet("Mpcp", 2150, -340, "outp vbpc dpp vdd", 4, 0.5, 8),
+        pfet("Mpcp", 2150, -340, "outp vbpc dpp vdd", 4, 0.5, 6),
         nfet("Mncp", 2150, -140, "outp vbnc snp vss", 4, 0.5, 2),
-        pfet("Mpcn", 2150, 140, "outn vbpc dpn vdd", 4, 0.5, 8),
+        pfet("Mpcn", 2150, 140, "outn vbpc dpn vdd", 4, 0.5, 6),
         nfet("Mncn", 2150, 340, "outn vbnc snn vss", 4, 0.5, 2),
         block("mirror", "mirror_ns", "Xsink", 2480, 0, "vbn snp snn vss"),
-        nfet("Mcmp", 2480, -240, "snp cmfb vss vss", 1, 0.5, 6),
-        nfet("Mcmn", 2480, 240, "snn cmfb vss vss", 1, 0.5, 6),
+        nfet("Mcmp", 2480, -240, "snp cmfb vss vss", 1, 0.5, 4),
+        nfet("Mcmn", 2480, 240, "snn cmfb vss vss", 1, 0.5, 4),
     ]),
     ("common-mode feedback", 2800, [
         pfet("Mfta", 2930, -420, "ta pb vdd vdd", 4, 1, 4),

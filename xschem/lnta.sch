@@ -300,7 +300,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=Mfbb
 W=4
 L=1
 nf=1
-mult=7
+mult=8
 model=pfet_01v8
 spiceprefix=X
 }
@@ -308,7 +308,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mfbn
 W=4
 L=1
 nf=1
-mult=4
+mult=3
 model=pfet_01v8
 spiceprefix=X
 }
@@ -375,7 +375,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 420 0 0 {name=Mrep3
-W=2
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -453,7 +453,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2150 -340 0 0 {name=Mpcp
 W=4
 L=0.5
 nf=1
-mult=8
+mult=6
 model=pfet_01v8
 spiceprefix=X
 }
@@ -469,7 +469,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2150 140 0 0 {name=Mpcn
 W=4
 L=0.5
 nf=1
-mult=8
+mult=6
 model=pfet_01v8
 spiceprefix=X
 }
@@ -486,7 +486,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2480 -240 0 0 {name=Mcmp
 W=1
 L=0.5
 nf=1
-mult=6
+mult=4
 model=nfet_01v8
 spiceprefix=X
 }
@@ -494,7 +494,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2480 240 0 0 {name=Mcmn
 W=1
 L=0.5
 nf=1
-mult=6
+mult=4
 model=nfet_01v8
 spiceprefix=X
 }

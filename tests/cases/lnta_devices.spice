@@ -14,8 +14,8 @@ XMst1 st vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 m=1
 XMst2 st nb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=8
 XMst3 pb st vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 m=1
 * bias currents
-XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=7
-XMfbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4
+XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=8
+XMfbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=3
 XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=2
 XMfta ta pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4
 XMftb tb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4
@@ -26,7 +26,7 @@ XMdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=1
 * input bias replica at 1/16 of one side
 XMrep1 rp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2
 XMrep2 rp vbb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=1
-XMrep3 vbp vbpc rp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 m=1
+XMrep3 vbp vbpc rp vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 nf=1 m=1
 XMrep4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
 * input coupling, MIM top plate on the gate
 XCcp gp inp sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3
@@ -36,8 +36,8 @@ XRbn gn vbp vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
 * input pair, bleeders, cascodes and sinks
 Xpair dpp dpn gp gn vdd vdd ccpair_p160
 Xbleed vbb dpp dpn vss mirror_nb
-XMpcp outp vbpc dpp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=8
-XMpcn outn vbpc dpn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=8
+XMpcp outp vbpc dpp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=6
+XMpcn outn vbpc dpn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=6
 XMncp outp vbnc snp vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=2
 XMncn outn vbnc snn vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=2
 Xsink vbn snp snn vss mirror_ns
@@ -47,8 +47,8 @@ XMsa2 cmfb vcm ta vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 m=4
 XMsb1 vss outn tb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 m=4
 XMsb2 cmfb vcm tb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 m=4
 XMcmd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=3
-XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=6
-XMcmn snn cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=6
+XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=4
+XMcmn snn cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=4
 * reset level divider and decoupling
 XRtop vdd vcm vss sky130_fd_pr__res_high_po_0p35 L=70 mult=1 m=1
 XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29 mult=1 m=1
