@@ -1,0 +1,534 @@
+"""LNTA bench tests on the ideal netlist"""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from salve.benches import core, lnta
+from salve.spice import SpiceError, model_cards
+from salve.waveform import Waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+IDEAL = ROOT / "tests" / "cases" / "ideal_lnta.spice"
+VDD = 1.8
+TC = Waveform().tc
+
+# Hand value of C0 from the kit's area term: ten 15.7 um units at 2 fF/um2 with 0.15 um added to each side
+C0 = 10 * 2e-15 * (15.7 + 0.15) ** 2
+
+NAMES = ["gm_ms", "gm_flatness_db", "gout_us", "cout_ff", "gout600_us", "c0_pf", "leak_ns", "vcm_v", "current_ma",
+         "cm_error_mv", "cmfb_margin_deg", "cmfb_unity_mhz", "startup_us"]
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
+CASES = {
+    "base": {},
+    "swapped": {"swap": 1},
+    "negative": {"ra": "-300k", "rb": "-200k", "rdiff": "1e15"},
+    "state_plus": {"gstate": "5u"},
+    "state_minus": {"gstate": "-5u"},
+    "pole": {"gmpole": "400meg"},
+    "margin": {"gcm": "0.2", "gsink": "0.2"},
+    "offset_minus": {"cmoffset": "-20m"},
+}
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumkg])?", text.lower())
+    assert match, f"cannot read {text!r}"
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def parameters(changes=None):
+    """The ideal_* values of the netlist's .param card, with some changed."""
+    text = re.sub(r"\n\+", " ", IDEAL.read_text())
+    card = next(line for line in text.splitlines() if line.startswith(".param"))
+    found = {key: spice_value(value) for key, value in re.findall(r"ideal_(\w+)=(\S+)", card)}
+    for key, value in (changes or {}).items():
+        found[key] = spice_value(str(value))
+    return found
+
+
+def case_netlist(folder, name, changes):
+    text = IDEAL.read_text()
+    for key, value in changes.items():
+        text, count = re.subn(rf"\bideal_{key}=\S+", f"ideal_{key}={value}", text, count=1)
+        assert count == 1, f"the ideal netlist has no parameter ideal_{key}"
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def header(folder):
+    """tt models for the MIM units of the C0 array, and the ideal corner."""
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(["* kit models at tt, 27 C, 1.8 V", *model_cards("tt"), ".option seed=1", ".temp 27",
+                               f".param vdd={VDD:g}"]) + "\n")
+    return path
+
+
+def run_bench(folder, netlist, header_path, **changes):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header_path), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder))
+    for key, value in changes.items():
+        if value is None:
+            environment.pop(key, None)
+        else:
+            environment[key] = str(value)
+    return subprocess.run([sys.executable, "-m", "salve.benches.lnta"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def printed(done):
+    """{name: value} from the bench's standard output, every line of which must be 'name = number'."""
+    found = {}
+    for line in done.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"unparsed line {line!r}"
+        assert match[1] not in found, f"{match[1]} printed twice"
+        found[match[1]] = float(match[2])
+    return found
+
+
+# Hand values of the ideal netlist
+
+def sides(values):
+    """((R, C) of outp, (R, C) of outn)."""
+    side_a, side_b = (values["ra"], values["ca"]), (values["rb"], values["cb"])
+    return (side_b, side_a) if values["swap"] else (side_a, side_b)
+
+
+def hand_gm(values, frequency=core.GM_FREQUENCY):
+    """Half the gm of a side, times the divider and the pole of the drive."""
+    divider = values["cc"] / (values["cc"] + values["cgate"])
+    return values["gm"] / 2 * divider / abs(1 + 1j * frequency / values["gmpole"])
+
+
+def hand_admittance(values):
+    """(largest G, largest C) of the two sides over the three DC states, differential mode only."""
+    between = 2 / values["rdiff"] + 2 * abs(values["gstate"])
+    conductance = max(1 / resistance + between for resistance, _ in sides(values))
+    capacitance = max(capacitance for _, capacitance in sides(values))
+    return conductance, capacitance
+
+
+def hand_leak(values, c0):
+    conductance, capacitance = hand_admittance(values)
+    return c0 / ((capacitance + lnta.SWITCH_LOAD) / (TC / 2) + max(conductance, 0) / 2)
+
+
+def feedback_gain(values):
+    return values["gsense"] * values["rsense"] * values["gdrive"] * values["rcmfb"]
+
+
+def hand_cm_error(values):
+    """DC of (v(outp) + v(outn))/2 - vcm with the outputs free, from the two node equations."""
+    loop = values["gsink"] * feedback_gain(values)
+    common = (values["gcm"] + loop) / 2
+    (resistance_p, _), (resistance_n, _) = sides(values)
+    between = 1 / values["rdiff"]
+    matrix = np.array([[1 / resistance_p + between + common, common - between],
+                       [common - between, 1 / resistance_n + between + common]])
+    source = (values["gcm"] + loop) * values["vcm"] + loop * values["cmoffset"]
+    outp, outn = np.linalg.solve(matrix, [source, source])
+    return (outp + outn) / 2 - values["vcm"]
+
+
+def hand_margin(values):
+    """(margin, unity-gain frequency) of the load with the least margin, from T0 and three real poles.
+
+    The output pole takes the mean conductance and capacitance of the two sides.
+    """
+    (resistance_p, capacitance_p), (resistance_n, capacitance_n) = sides(values)
+    conductance = values["gcm"] + (1 / resistance_p + 1 / resistance_n) / 2
+    gain = values["gsink"] * feedback_gain(values) / conductance
+    side = (capacitance_p + capacitance_n) / 2 + lnta.SWITCH_LOAD
+    loads = {"c0": side + (lnta.WIRING_TOP + lnta.WIRING_BOTTOM) / 2, "cp": side}
+    found = []
+    for capacitance in loads.values():
+        poles = (values["fsense"], values["fcmfb"], conductance / (2 * math.pi * capacitance))
+        unity = brentq(lambda f: math.log(gain) - sum(math.log(math.hypot(1, f / pole)) for pole in poles), 1, 1e13)
+        found.append((180 - sum(math.degrees(math.atan(unity / pole)) for pole in poles), unity))
+    return min(found)
+
+
+def hand_startup(values):
+    """Last time outside 1% of the final supply current: the RC of the start-up current after the 1 us ramp."""
+    tau = values["tstart"]
+    final = VDD / values["rsupply"] + values["gstart"] * VDD
+    lag = values["gstart"] * VDD * tau / lnta.RAMP * (math.exp(lnta.RAMP / tau) - 1)
+    return tau * math.log(lag / (lnta.SETTLE_BAND * final))
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lnta")
+    header_path = header(folder)
+
+    def run(name):
+        netlist = case_netlist(folder, name, CASES[name])
+        done = run_bench(folder / name, netlist, header_path)
+        print(f"lnta on the {name} case: exit {done.returncode}\n{done.stderr}{done.stdout}")
+        assert done.returncode == 0, done.stderr
+        return name, printed(done)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(pool.map(run, CASES))
+
+
+def show(name, found, hand, unit):
+    print(f"{name}: {found:.6g} {unit}, hand {hand:.6g} {unit}")
+
+
+def test_every_figure_printed_once_in_order(runs):
+    for case, found in runs.items():
+        assert list(found) == NAMES, case
+
+
+@pytest.mark.parametrize("case", ["base", "swapped"])
+def test_base_figures(runs, case):
+    found = runs[case]
+    values = parameters(CASES[case])
+    conductance, capacitance = hand_admittance(values)
+    hands = {"gm_ms": hand_gm(values) * 1e3, "gout_us": conductance * 1e6, "cout_ff": capacitance * 1e15,
+             "gout600_us": conductance * 1e6, "c0_pf": C0 * 1e12, "leak_ns": hand_leak(values, C0) * 1e9,
+             "vcm_v": values["vcm"], "current_ma": (VDD / values["rsupply"] + values["gstart"] * VDD) * 1e3,
+             "cm_error_mv": hand_cm_error(values) * 1e3, "startup_us": hand_startup(values) * 1e6}
+    for name, hand in hands.items():
+        show(name, found[name], hand, case)
+        assert found[name] == pytest.approx(hand, rel=0.01), name
+    assert hands["gout_us"] == pytest.approx(25.0)
+    assert hands["cout_ff"] == pytest.approx(20.0)
+    print(f"gm_flatness_db: {found['gm_flatness_db']:.3g} dB, hand 0 dB")
+    assert found["gm_flatness_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_c0_is_the_sum_of_the_group_a_units(runs):
+    found = runs["base"]["c0_pf"]
+    show("c0_pf", found, C0 * 1e12, "pF")
+    assert found == pytest.approx(C0 * 1e12, rel=1e-3)
+
+
+def test_leak_uses_the_printed_c0(runs):
+    found = runs["base"]
+    hand = hand_leak(parameters(), found["c0_pf"] * 1e-12) * 1e9
+    show("leak_ns", found["leak_ns"], hand, "ns")
+    assert found["leak_ns"] == pytest.approx(hand, rel=1e-4)
+
+
+def test_readings_that_the_hand_values_refuse():
+    # Each wrong reading of the base case lies more than 1% from the differential-mode value
+    values = parameters()
+    conductance, capacitance = hand_admittance(values)
+    omega = 2 * math.pi * core.CARRIER
+    between = 1 / values["rdiff"]
+    wrong = {
+        "half of each current": conductance / 2,
+        "twice each current": conductance * 2,
+        "one side driven, the other held": max(1 / resistance + between + values["gcm"] / 2
+                                               for resistance, _ in sides(values)),
+        "the common-mode conductance added": conductance + values["gcm"],
+        "the series value 1/Re(1/Y)": 1 / (1 / complex(conductance, omega * capacitance)).real,
+        "the smaller side": min(1 / resistance + 2 * between for resistance, _ in sides(values)),
+    }
+    for name, value in wrong.items():
+        print(f"{name}: {value * 1e6:.3f} uS against {conductance * 1e6:.3f} uS")
+        assert abs(value / conductance - 1) > 0.01, name
+
+
+@pytest.mark.parametrize("case", ["state_plus", "state_minus"])
+def test_worst_dc_state(runs, case):
+    found = runs[case]
+    conductance, capacitance = hand_admittance(parameters(CASES[case]))
+    for name, hand in (("gout_us", conductance * 1e6), ("gout600_us", conductance * 1e6),
+                       ("cout_ff", capacitance * 1e15)):
+        show(name, found[name], hand, case)
+        assert found[name] == pytest.approx(hand, rel=0.01)
+    assert conductance == pytest.approx(35e-6)
+
+
+def test_negative_conductance_counts_as_zero_in_the_leak(runs):
+    found = runs["negative"]
+    values = parameters(CASES["negative"])
+    conductance, capacitance = hand_admittance(values)
+    show("gout_us", found["gout_us"], conductance * 1e6, "uS")
+    assert conductance < 0
+    assert found["gout_us"] == pytest.approx(conductance * 1e6, rel=0.01)
+    hand = found["c0_pf"] * 1e-12 / ((capacitance + lnta.SWITCH_LOAD) / (TC / 2)) * 1e9
+    show("leak_ns", found["leak_ns"], hand, "ns")
+    assert found["leak_ns"] == pytest.approx(hand, rel=1e-4)
+
+
+def test_flatness_of_a_pole_at_400_mhz(runs):
+    found = runs["pole"]
+    values = parameters(CASES["pole"])
+    hand = 20 * math.log10(hand_gm(values, core.CARRIER) / hand_gm(values))
+    show("gm_flatness_db", found["gm_flatness_db"], hand, "dB")
+    assert hand == pytest.approx(-0.966, abs=0.001)
+    assert found["gm_flatness_db"] == pytest.approx(hand, abs=0.01)
+    show("gm_ms", found["gm_ms"], hand_gm(values) * 1e3, "mS")
+    assert found["gm_ms"] == pytest.approx(hand_gm(values) * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["base", "margin"])
+def test_cmfb_margin(runs, case):
+    found = runs[case]
+    margin, unity = hand_margin(parameters(CASES[case]))
+    show("cmfb_margin_deg", found["cmfb_margin_deg"], margin, "degrees")
+    show("cmfb_unity_mhz", found["cmfb_unity_mhz"], unity / 1e6, "MHz")
+    assert found["cmfb_margin_deg"] == pytest.approx(margin, abs=1.0)
+    assert found["cmfb_unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+
+
+def test_two_pole_margin_by_hand():
+    # The margin case: T0 of 100 with poles at 1 MHz and 100 MHz, the output pole far above
+    margin, unity = hand_margin(parameters(CASES["margin"]))
+    print(f"hand margin {margin:.3f} degrees at {unity / 1e6:.3f} MHz")
+    assert margin == pytest.approx(52.5, abs=0.1)
+
+
+def test_margin_case_keeps_the_common_mode_out_of_gout(runs):
+    # A common-mode conductance of 0.2 S leaves the differential reading at 25 uS
+    found = runs["margin"]
+    show("gout_us", found["gout_us"], 25.0, "uS")
+    assert found["gout_us"] == pytest.approx(25.0, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["base", "offset_minus"])
+def test_cm_error_keeps_its_sign(runs, case):
+    found = runs[case]["cm_error_mv"]
+    hand = hand_cm_error(parameters(CASES[case])) * 1e3
+    show("cm_error_mv", found, hand, "mV")
+    assert found == pytest.approx(hand, rel=0.01)
+    assert math.copysign(1, found) == math.copysign(1, parameters(CASES[case])["cmoffset"])
+
+
+def test_gm_does_not_depend_on_the_source_level(tmp_path):
+    setup = core.Setup(header(tmp_path), IDEAL, tmp_path / "source")
+    found = {level: lnta.gm_at_source(setup, level) for level in (0.0, VDD / 2, VDD)}
+    print({level: value * 1e3 for level, value in found.items()})
+    for value in found.values():
+        assert value == pytest.approx(hand_gm(parameters()), rel=0.01)
+        assert value == pytest.approx(found[VDD / 2], rel=1e-6)
+
+
+# Arithmetic on synthetic values
+
+def two_pole(frequencies, gain, first, second):
+    return gain / ((1 + 1j * frequencies / first) * (1 + 1j * frequencies / second))
+
+
+def test_return_ratio_of_double_injection():
+    # Driver: -A v(load) into cmfb beside Yd; load: YL. The true return ratio is A/(Yd + YL).
+    frequencies = np.logspace(5, 10, 201)
+    omega = 2 * np.pi * frequencies
+    gain = 2e-3 / (1 + 1j * frequencies / 3e7)
+    driver_admittance = 1e-4 + 1j * omega * 1e-12
+    load_admittance = 1j * omega * 5e-15
+    load = np.ones_like(omega, dtype=complex)
+    driver = -(gain + load_admittance) / driver_admittance
+    node = 1 / (gain + driver_admittance + load_admittance)
+    loop_current = -load_admittance * node
+    found = lnta.return_ratio(driver, load, loop_current)
+    hand = gain / (driver_admittance + load_admittance)
+    print(f"T at 100 kHz {found[0]:.4f}, hand {hand[0]:.4f}; voltage injection alone {(-driver / load)[-1]:.4g} "
+          f"at 10 GHz against {hand[-1]:.4g}")
+    assert np.allclose(found, hand, rtol=1e-9)
+
+
+def test_margin_of_two_poles():
+    frequencies = np.logspace(5, 10, 201)
+    ratio = two_pole(frequencies, 100, 1e6, 1e8)
+    unity = brentq(lambda f: abs(two_pole(np.array(f), 100, 1e6, 1e8)) - 1, 1e6, 1e9)
+    hand = 180 + math.degrees(cmath.phase(two_pole(np.array(unity), 100, 1e6, 1e8)))
+    margin, found = lnta.loop_margin(frequencies, ratio, "two poles")
+    print(f"margin {margin:.4f} degrees at {found / 1e6:.4f} MHz, hand {hand:.4f} degrees at {unity / 1e6:.4f} MHz")
+    assert margin == pytest.approx(hand, abs=0.05)
+    assert found == pytest.approx(unity, rel=1e-3)
+
+
+def test_margin_past_180_degrees_unwraps():
+    # Three poles at 1 MHz with a gain of 30 cross unity beyond -180 degrees: a negative margin
+    frequencies = np.logspace(5, 10, 201)
+    ratio = 30 / (1 + 1j * frequencies / 1e6) ** 3
+    margin, unity = lnta.loop_margin(frequencies, ratio, "three poles")
+    print(f"margin {margin:.2f} degrees at {unity / 1e6:.3f} MHz")
+    assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(30 ** (2 / 3) - 1))), abs=0.1)
+    assert margin < 0
+
+
+def test_loop_that_never_falls_to_unity_fails():
+    frequencies = np.logspace(5, 10, 201)
+    with pytest.raises(SpiceError, match=r"\|T\| stays above 1 up to 1e\+10 Hz"):
+        lnta.loop_margin(frequencies, two_pole(frequencies, 1e6, 1e6, 1e9), "loop")
+
+
+@pytest.mark.parametrize("gain", [0.5, -100])
+def test_loop_without_gain_fails(gain):
+    frequencies = np.logspace(5, 10, 201)
+    with pytest.raises(SpiceError, match="not above 1"):
+        lnta.loop_margin(frequencies, two_pole(frequencies, gain, 1e6, 1e8), "loop")
+
+
+@pytest.mark.parametrize("first, second", [(60, 30), (30, 60)])
+def test_margin_of_the_worst_crossing(first, second):
+    # |T| falls through 1 at 10^5.67 Hz, rises and falls again at 10^7.67 Hz, with a flat phase around each
+    frequencies = np.logspace(5, 10, 201)
+    decades = np.log10(frequencies)
+    magnitude = np.interp(decades, [5, 6, 7, 8, 10], [1, -0.5, 1, -0.5, -2])
+    phase = np.interp(decades, [5, 5.5, 6, 7, 7.5, 8.5, 10],
+                      [-10, first - 180, first - 180, -90, second - 180, second - 180, -200])
+    ratio = 10 ** magnitude * np.exp(1j * np.radians(phase))
+    margin, unity = lnta.loop_margin(frequencies, ratio, "two crossings")
+    print(f"margin {margin:.2f} degrees at {unity / 1e6:.4f} MHz")
+    assert margin == pytest.approx(min(first, second), abs=1e-6)
+    assert unity == pytest.approx(10 ** (5 + 2 / 3 if first < second else 7 + 2 / 3), rel=1e-6)
+
+
+@pytest.mark.parametrize("loops, expected", [({"c0": (50.0, 1e8), "cp": (70.0, 2e8)}, (50.0, 1e8)),
+                                             ({"c0": (70.0, 1e8), "cp": (50.0, 2e8)}, (50.0, 2e8))])
+def test_worst_load(loops, expected):
+    assert lnta.worst_loop(loops) == expected
+
+
+@pytest.mark.parametrize("high, low, expected", [(0.02, -0.01, 0.02), (0.01, -0.02, -0.02), (-0.001, -0.03, -0.03),
+                                                 (0.03, 0.001, 0.03)])
+def test_cm_error_of_largest_magnitude(high, low, expected):
+    assert lnta.signed_largest(high, low) == expected
+
+
+def test_leak_counts_a_negative_conductance_as_zero():
+    assert lnta.leak_time(5e-12, -3e-6, 20e-15, TC) == pytest.approx(lnta.leak_time(5e-12, 0.0, 20e-15, TC))
+    assert lnta.leak_time(5e-12, 0.0, 20e-15, TC) == pytest.approx(5e-12 / (30e-15 / 2.5e-9))
+    assert lnta.leak_time(5e-12, 25e-6, 20e-15, TC) == pytest.approx(5e-12 / 24.5e-6)
+
+
+def test_settling_time_of_an_exponential():
+    times = np.linspace(0, 8e-6, 1601)
+    current = 1e-3 * (1 - 0.5 * np.exp(-times / 0.4e-6))
+    hand = 0.4e-6 * math.log(0.5 / 0.01)
+    found = lnta.settling_time(times, current, "start-up")
+    print(f"settled at {found * 1e6:.4f} us, hand {hand * 1e6:.4f} us")
+    assert found == pytest.approx(hand, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau, message", [(2e-6, "has not settled"), (None, "has not started")])
+def test_start_up_that_does_not_settle_fails(tau, message):
+    times = np.linspace(0, 8e-6, 1601)
+    current = np.zeros_like(times) if tau is None else 1e-3 * (1 - np.exp(-times / tau))
+    with pytest.raises(SpiceError, match=message):
+        lnta.settling_time(times, current, "start-up")
+
+
+def test_start_up_into_another_state_fails():
+    lnta.check_started(1.02e-3, 1.0e-3)
+    with pytest.raises(SpiceError, match="started into another state"):
+        lnta.check_started(0.02e-3, 1.0e-3)
+
+
+LOOP_CASE = """\
+.subckt other a b
+XMcmp a cmfb b b sky130_fd_pr__nfet_01v8
+.ends
+.subckt lnta vdd vss inp inn outp outn vcm
+* sinks
+XMcmp snp cmfb vss vss
++ sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=6
+xmcmn snn CMFB vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=6 ; sink
+XMcmd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=3
+.ends lnta
+"""
+
+
+def test_loop_break_moves_only_the_load_gates():
+    found = lnta.break_loop(LOOP_CASE, "case").splitlines()
+    print("\n".join(found))
+    assert found[1] == "XMcmp a cmfb b b sky130_fd_pr__nfet_01v8"
+    assert found[5] == "XMcmp snp cmfb_load vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=6"
+    assert found[6] == "xmcmn snn cmfb_load vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=6"
+    assert found[7] == "XMcmd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=3"
+    assert found[9:] == ["vloop cmfb_load cmfb dc 0 ac 1", "iloop vss cmfb dc 0 ac 0", ".ends lnta"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xmcmn snn", "xmcmx snn", "the CMFB load XMcmn is not a card of .subckt lnta"),
+    ("xmcmn snn CMFB", "xmcmn snn cmfb2", "the CMFB load XMcmn in case does not connect to net cmfb"),
+    (".subckt lnta", ".subckt lnta2", "case has no .subckt lnta"),
+])
+def test_loop_break_refuses(old, new, message):
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        lnta.break_loop(LOOP_CASE.replace(old, new), "case")
+
+
+def test_decks_keep_to_the_kit_rules(tmp_path):
+    setup = core.Setup(header(tmp_path), IDEAL, tmp_path)
+    array = lnta.read_array()
+    decks = [lnta.held_deck(setup, lnta.PORTS), lnta.free_deck(setup, lnta.PORTS, array),
+             lnta.startup_deck(setup, lnta.PORTS)]
+    decks += [lnta.loop_deck(setup, lnta.PORTS, IDEAL, load, array) for load in lnta.LOOP_LOADS]
+    for deck in decks:
+        lines = deck.splitlines()
+        print(lines[0])
+        assert lines[0].startswith("* lnta bench, ")
+        assert not any(line.lower().startswith((".if", ".option")) for line in lines)
+    assert "xarr outp outn vss vss vss vss mimarray_c0" in decks[1].splitlines()
+
+
+# Refusals of the whole bench
+
+def bench_fails(tmp_path, message, netlist=IDEAL, **changes):
+    done = run_bench(tmp_path / "run", netlist, header(tmp_path), **changes)
+    print(f"exit {done.returncode}: {done.stderr.strip()}")
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert re.search(message, done.stderr)
+
+
+def changed_netlist(tmp_path, old, new):
+    text = IDEAL.read_text()
+    assert old in text
+    path = tmp_path / "changed.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_missing_netlist_fails(tmp_path):
+    bench_fails(tmp_path, "SIGNOFF_NETLIST names .*nothere.spice, which is not a file",
+                SIGNOFF_NETLIST=tmp_path / "nothere.spice")
+    bench_fails(tmp_path, "SIGNOFF_HEADER is not set", SIGNOFF_HEADER=None)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt lnta ", ".subckt lnta_v2 ", r"has no \.subckt lnta \(subcircuits found: ideal_sink, lnta_v2\)"),
+    ("outp outn vcm\n", "outp outn\n", "lacks 'vcm' and has extra 'none'"),
+    ("outp outn vcm\n", "outp outn vcm vbias\n", "lacks 'none' and has extra 'vbias'"),
+    ("XMcmn outn", "XMsink outn", "the CMFB load XMcmn is not a card of .subckt lnta"),
+    ("rdiff outp outn {ideal_rdiff}", "rdiff outp outn {ideal_rdiff}\nxbroken outp outn nosuchcell",
+     "ngspice failed"),
+    ("ideal_gsink=5u", "ideal_gsink=1n", r"CMFB loop with C0 and its wiring: T at 100000 Hz is .*not above 1"),
+])
+def test_netlist_that_cannot_be_read_fails(tmp_path, old, new, message):
+    bench_fails(tmp_path, message, netlist=changed_netlist(tmp_path, old, new))
+
+
+def test_missing_array_netlist_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(lnta, "ARRAY", tmp_path / "mimarray_c0.spice")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(IDEAL))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert core.main("lnta", lnta.measure) == 1
+    captured = capsys.readouterr()
+    print(captured.err)
+    assert captured.out == ""
+    assert re.search(r"error: lnta: no C0 array netlist at .*mimarray_c0.spice; build it with make views",
+                     captured.err)
