@@ -25,7 +25,8 @@ TC = Waveform().tc
 # Hand value of C0 from the kit's area term: ten 15.7 um units at 2 fF/um2 with 0.15 um added to each side
 C0 = 10 * 2e-15 * (15.7 + 0.15) ** 2
 
-NAMES = ["gm_ms", "gm_flatness_db", "gout_us", "cout_ff", "gout600_us", "c0_pf", "leak_ns", "vcm_v", "current_ma",
+NAMES = ["gm_ms", "gm_flatness_db", "gout_us", "cout_ff", "gout600_us", "c0_pf", "leak_ns", "block_gain", "vcm_v",
+         "current_ma",
          "cm_error_mv", "cmfb_margin_deg", "cmfb_unity_mhz", "startup_us"]
 SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 
@@ -167,7 +168,7 @@ def hand_startup(values):
     tau = values["tstart"]
     final = VDD / values["rsupply"] + values["gstart"] * VDD
     lag = values["gstart"] * VDD * tau / lnta.RAMP * (math.exp(lnta.RAMP / tau) - 1)
-    return tau * math.log(lag / (lnta.SETTLE_BAND * final))
+    return tau * math.log(lag / (lnta.SETTLE_BAND * final)) - lnta.RAMP
 
 
 @pytest.fixture(scope="module")
@@ -202,6 +203,7 @@ def test_base_figures(runs, case):
     conductance, capacitance = hand_admittance(values)
     hands = {"gm_ms": hand_gm(values) * 1e3, "gout_us": conductance * 1e6, "cout_ff": capacitance * 1e15,
              "gout600_us": conductance * 1e6, "c0_pf": C0 * 1e12, "leak_ns": hand_leak(values, C0) * 1e9,
+             "block_gain": hand_gm(values) / C0 * 2 / math.pi * Waveform().ti,
              "vcm_v": values["vcm"], "current_ma": (VDD / values["rsupply"] + values["gstart"] * VDD) * 1e3,
              "cm_error_mv": hand_cm_error(values) * 1e3, "startup_us": hand_startup(values) * 1e6}
     for name, hand in hands.items():

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from salve import transfer
 from salve.benches import core
 from salve.spice import (ROOT, SpiceError, capacitors_between, number, read_values, run_ngspice, subcircuit,
                          subcircuits)
@@ -500,7 +501,10 @@ def startup(setup, ports):
     context = "start-up"
     text = simulate(setup, startup_deck(setup, ports), "startup", "start-up")
     found = read_series(text, "start", ("time", "supply"), context)
-    return settling_time(found["time"], found["supply"], context), float(found["supply"][-1])
+
+    # Count from the end of the supply ramp
+    settled = settling_time(found["time"], found["supply"], context)
+    return max(settled - RAMP, 0.0), float(found["supply"][-1])
 
 
 def figures(values, free_values, loops, start, tc):
@@ -511,16 +515,19 @@ def figures(values, free_values, loops, start, tc):
     cout = max(value.imag for value in y200) / (2 * math.pi * core.CARRIER)
     c0 = sum(value for name, value in free_values.items() if name.startswith("c0_"))
     margin, unity = worst_loop(loops)
+    gm = transconductance(values)
+    block_gain = gm / c0 * float(transfer.magnitude(Waveform(), core.CARRIER))
     settle, settled_current = start
     check_started(settled_current, values["supply"])
     return [
-        ("gm_ms", transconductance(values) * 1e3),
+        ("gm_ms", gm * 1e3),
         ("gm_flatness_db", flatness_db(values)),
         ("gout_us", gout * 1e6),
         ("cout_ff", cout * 1e15),
         ("gout600_us", max(value.real for value in y600) * 1e6),
         ("c0_pf", c0 * 1e12),
         ("leak_ns", leak_time(c0, gout, cout, tc) * 1e9),
+        ("block_gain", block_gain),
         ("vcm_v", values["vcm_dc"]),
         ("current_ma", values["supply"] * 1e3),
         ("cm_error_mv", signed_largest(free_values["cm_high"], free_values["cm_low"]) * 1e3),
