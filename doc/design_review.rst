@@ -227,10 +227,11 @@ The severity is judged from the failing case:
        every corner from Cp and the output conductance at 200 MHz (see
        finding 17), with Gm, C0 (5 pF to 10 pF) and gain-boosted cascodes as
        the levers and Gm/C0·\|H\| at least 2.
-     - Not built yet: the LNTA cell and its bench. The pending list has no
-       row of its own for the LNTA, which is part of the block
-       (``cell:cs_filter``), and the leak shows first in
-       ``salve:spec:rejection_150mhz``.
+     - Built on the schematic: the LNTA bleeds most of its input current
+       under the p cascode, so only about 50 µA flows through the output node,
+       and C0 stays at 5 pF. ``signoff run`` judges the rows ``lnta_*`` of ``signoff/salve.toml`` on the schematic at the six corners (``doc/lnta.md``): ``lnta_leak`` reads 303 ns to 408 ns and
+       ``lnta_block_gain`` 2.75 to 4.66. The extracted cell is not built yet
+       (``salve:spec:lnta_*``).
    * - 14
      - The CMFB is never closed in a bench
      - The ``lnta`` bench holds both outputs at ``vcm``, so the common-mode
@@ -241,8 +242,13 @@ The severity is judged from the failing case:
      - The bench adds a run with the outputs free, loaded by a floating C0 and
        its plate parasitics, and prints the common-mode error and the CMFB
        phase margin with that load and with Cp alone.
-     - Not built yet: the LNTA cell and its bench, part of the block
-       (``cell:cs_filter``).
+     - Built: the ``lnta`` bench runs the outputs free on the C0 array and
+       its extracted wiring, and breaks the loop at ``cmfb`` for Middlebrook's
+       double injection with that load and with 10 fF alone.
+       ``tests/test_lnta_bench.py::test_cmfb_margin`` and
+       ``test_two_pole_margin_by_hand`` hold the margin against hand values on
+       the ideal netlist. ``signoff run`` judges the rows ``lnta_*`` of ``signoff/salve.toml`` on the schematic at the six corners (``doc/lnta.md``): ``lnta_cm_error`` -17.0 mV to 23.3 mV and
+       ``lnta_cmfb_margin`` 52.9° to 72.3°.
    * - 15
      - The Gm correction of finding 12 is short by a factor of 2
      - The current into C0 from one plate is jωC0·(v1 - v2) = 2jωC0·v1. With
@@ -295,10 +301,11 @@ The severity is judged from the failing case:
        tau = C0/(Cp/(Tc/2) + gout/2). A test holds both figures against a
        netlist of known R and C in parallel, with unequal values on the two
        sides.
-     - Not built yet: the LNTA cell, its bench and the test with known R and C.
-       The pending list has no row of its own for the LNTA, which is part of
-       the block (``cell:cs_filter``), and the leak shows first in
-       ``salve:spec:rejection_150mhz``.
+     - Built: ``tests/test_lnta_bench.py::test_base_figures`` reads
+       300 kΩ with 15 fF and 200 kΩ with 20 fF in both orders within 1%, and
+       ``test_readings_that_the_hand_values_refuse`` shows that Re(1/Y), a
+       one-sided reading or the smaller side would miss by more than 1%. The
+       ``lnta_leak`` row uses the conductance.
    * - 18
      - A gain-boosted cascode can leak less at 200 MHz and still ring at its
        harmonics
@@ -319,10 +326,12 @@ The severity is judged from the failing case:
        the output loaded by Cp alone and by C0 (``cmfb_margin_deg``,
        ``boost_margin_deg``), and the block transient must show no growing
        oscillation.
-     - Not built yet: the LNTA cell, its bench and the block transient
-       (``cell:cs_filter``). The benches that exist (``gain``, ``rejection``
-       and ``match``) run only on the ideal netlist and read the output at the
-       sample instants, so none of them looks for a growing oscillation.
+     - Partly built: the LNTA has no booster, so its only local loop is the
+       CMFB, held by ``lnta_cmfb_margin`` with both loads. The bench prints
+       ``gout600_us`` (1.35 µS to 8.46 µS, never negative) and
+       ``tests/test_lnta_bench.py::test_negative_conductance_counts_as_zero_in_the_leak``
+       holds the leak with a negative conductance. The block transient is not
+       built (``cell:cs_filter``).
    * - 19
      - The study's Gm is the gm of one device, twice the plan's Gm
      - The plan defines Gm = (I(outp) - I(outn))/(2·vid), and each input device
@@ -349,8 +358,10 @@ The severity is judged from the failing case:
        On its extracted netlist at 0.22 mA per side, the gm of one device is
        2.167 mS to 3.053 mS over the six corners, so Gm is at least 1.08 mS
        (``make characterize`` at commit 78c4746, ``doc/matched.md``). The LNTA,
-       its bench and their ideal netlist with one VCCS per half of vid are not
-       built yet (``cell:cs_filter``).
+       its bench and their ideal netlist with one VCCS per half of vid are
+       built: ``tests/test_lnta_bench.py::test_base_figures`` reads 1 mS times
+       the coupling divider within 1%, and ``lnta_gm`` reads 1.225 mS to
+       1.615 mS on the schematic at the six corners.
    * - 20
      - One output driven with the other held reads the CMFB into the leak
      - Driving ``outp`` with ``outn`` held reads (Y_dm + Y_cm)/2, but the signal
@@ -364,8 +375,13 @@ The severity is judged from the failing case:
      - The bench drives ``outp`` and ``outn`` with equal and opposite AC sources
        and reports the differential-mode admittance (Y11 - Y12) of each side.
        The common-mode admittance is read only for the CMFB.
-     - Not built yet: the LNTA cell and its bench (``cell:cs_filter``). The
-       leak shows first in ``salve:spec:rejection_150mhz``.
+     - Built: the ``lnta`` bench drives the outputs with +1 and -1.
+       ``tests/test_lnta_bench.py::test_base_figures`` and
+       ``test_margin_case_keeps_the_common_mode_out_of_gout`` read the
+       differential value with a 40 µS common-mode-only conductance and a
+       100 kΩ resistor between the outputs, and
+       ``test_readings_that_the_hand_values_refuse`` shows that a one-sided
+       reading misses.
    * - 21
      - A common-mode shift of the held outputs fights the CMFB
      - Holding both outputs at ``vcm`` + 50 mV gives the CMFB an error it
@@ -378,7 +394,9 @@ The severity is judged from the failing case:
      - The ±50 mV states are differential offsets between the outputs with
        their common mode held at ``vcm``, as the signal moves them in the
        block.
-     - Not built yet: the LNTA cell and its bench (``cell:cs_filter``).
+     - Built: the bench holds the common mode at ``vcm`` and offsets the
+       outputs by ±25 mV each. ``tests/test_lnta_bench.py::test_worst_dc_state``
+       picks the worst of the three states in every order.
    * - 22
      - The LNTA targets at their limits use up the gain-error row
      - At a corner where Gm droops by the allowed 0.5 dB at 200 MHz and the leak
@@ -393,8 +411,9 @@ The severity is judged from the failing case:
      - Partly built: ``tests/test_benches.py::test_gain_error_with_the_bench_load``
        holds the load term on the ideal netlist with 100 fF per side within
        0.02 dB of the hand value (-0.0903 dB against -0.0864 dB for path A in
-       ``doc/transfer.md``). The LNTA and its flatness figure are not built
-       yet, and the sum of the terms is measured only on the block
+       ``doc/transfer.md``). ``lnta_gm_flatness`` holds ±0.2 dB on the LNTA's
+       schematic (-0.080 dB to -0.157 dB at the six corners, ``doc/lnta.md``).
+       The sum of the terms is measured only on the block
        (``salve:spec:gain_error``, ``cell:cs_filter``).
    * - 23
      - The gain-error budget leaves out the wiring between the plates

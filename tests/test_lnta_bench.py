@@ -324,6 +324,17 @@ def test_gm_does_not_depend_on_the_source_level(tmp_path):
         assert value == pytest.approx(found[VDD / 2], rel=1e-6)
 
 
+
+def test_lnta_gain_at_every_source_level(tmp_path):
+    netlist = ROOT / "build" / "spice" / "lnta.spice"
+    assert netlist.is_file(), f"{netlist} is missing; make test builds it with make views"
+    setup = core.Setup(header(tmp_path), netlist, tmp_path / "schematic")
+    found = {level: lnta.gm_at_source(setup, level) for level in (0.0, VDD / 2, VDD)}
+    print({level: f"{value * 1e3:.5f} mS" for level, value in found.items()})
+    for value in found.values():
+        assert abs(20 * math.log10(value / found[VDD / 2])) < 0.1
+
+
 # Arithmetic on synthetic values
 
 def two_pole(frequencies, gain, first, second):

@@ -95,7 +95,7 @@ The bench itself is held against the ideal netlist `tests/cases/ideal_lnta.spice
 
 ### Mismatch
 
-`make characterize` runs 40 copies of the schematic at tt in one `tt_mm` deck with seed 1 (`salve/characterize/lnta.py`, report in `build/characterize/lnta/mismatch.md`). At commit 2788709, before the last change of the output stack, the output offset current I(outp) - I(outn) with the outputs held at `vcm` had a mean of +0.27 µA and a sigma of 15.0 µA, against 17.6 µA from the kit's threshold mismatch of the pair, the bleeder and the sinks. The Gm imbalance of the two sides at 10 MHz had a sigma of 3.3%. The pair dominates, because the schematic writes each side of the pair as one device with m=32, which the kit's model treats as a single threshold draw. The offset current is integrated on C0 through the commutator and leaves with the offset run of the block's benches, and the two sides share one C0, so the Gm imbalance moves the gain of both paths alike.
+`make characterize` runs 40 copies of the schematic at tt in one `tt_mm` deck with seed 1 (`salve/characterize/lnta.py`, report in `build/characterize/lnta/mismatch.md`). At commit bdc8285 the output offset current I(outp) - I(outn), with the outputs held at `vcm`, had a mean of +0.20 µA and a sigma of 15.1 µA (worst sample -35.6 µA), against 18.2 µA from the kit's threshold mismatch of the pair, the bleeder and the sinks. The Gm imbalance of the two sides at 10 MHz, |I(outp)|/|I(outn)| - 1, had a mean of +0.02% and a sigma of 4.1% (worst sample -12.7%), and `vcm` a sigma of 2.5 mV. The pair dominates the offset, because the schematic writes each side of the pair as one device with m=32, which the kit's model treats as a single threshold draw. The offset current is comparable with the 51 µA of each output stack, so one side's cascodes run at a different current in such a sample, which is where the Gm imbalance comes from. The offset current is integrated on C0 through the commutator and leaves with the offset run of the block's benches, and the two sides share one C0, so the Gm imbalance moves the gain of both paths alike.
 
 ## Status
 
