@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from netlists import parameter_copy, run_bench
 
 from salve import transfer
 from salve.benches import core, gain, match, rejection
@@ -30,33 +31,13 @@ SUPPLY_MA = 1.8 / 1.8e3 * 1e3
 
 def case_netlist(folder, name, **values):
     """A copy of the ideal netlist with some of its ideal_* parameters changed."""
-    text = IDEAL.read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"\bideal_{key}=\S+", f"ideal_{key}={value}", text)
-        assert count == 1, f"the ideal netlist has no parameter ideal_{key}"
-    path = Path(folder) / f"{name}.spice"
-    path.write_text(text)
-    return path
+    return parameter_copy(IDEAL, folder, name, values)
 
 
 def header(folder):
     path = Path(folder) / "header.spice"
     path.write_text(response.ideal_header())
     return path
-
-
-def run_bench(bench, folder, netlist, header_path, **changes):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header_path), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder))
-    for key, value in changes.items():
-        if value is None:
-            environment.pop(key, None)
-        else:
-            environment[key] = str(value)
-    return subprocess.run([sys.executable, "-m", f"salve.benches.{bench}"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
 
 
 def figures(done):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import netlists
+from netlists import parameter_copy
 from scipy.optimize import brentq
 
 from salve.benches import core, lnta
@@ -59,13 +61,7 @@ def parameters(changes=None):
 
 
 def case_netlist(folder, name, changes):
-    text = IDEAL.read_text()
-    for key, value in changes.items():
-        text, count = re.subn(rf"\bideal_{key}=\S+", f"ideal_{key}={value}", text, count=1)
-        assert count == 1, f"the ideal netlist has no parameter ideal_{key}"
-    path = Path(folder) / f"{name}.spice"
-    path.write_text(text)
-    return path
+    return parameter_copy(IDEAL, folder, name, changes)
 
 
 def header(folder):
@@ -77,17 +73,7 @@ def header(folder):
 
 
 def run_bench(folder, netlist, header_path, **changes):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header_path), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_DIR=str(folder))
-    for key, value in changes.items():
-        if value is None:
-            environment.pop(key, None)
-        else:
-            environment[key] = str(value)
-    return subprocess.run([sys.executable, "-m", "salve.benches.lnta"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return netlists.run_bench("lnta", folder, netlist, header_path, **changes)
 
 
 def printed(done):

@@ -83,15 +83,20 @@ class Setup:
         return cls(paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"])
 
 
-def block_ports(netlist):
-    """The port order of cs_filter in a netlist, which must hold exactly the block's ports."""
-    ports, _ = subcircuit(netlist, BLOCK, BLOCK)
-    missing = [port for port in PORTS if port not in ports]
-    extra = [port for port in ports if port not in PORTS]
+def cell_ports(netlist, cell, expected):
+    """The port order of cell in a netlist, which must hold exactly the expected ports."""
+    ports, _ = subcircuit(netlist, cell, cell)
+    missing = [port for port in expected if port not in ports]
+    extra = [port for port in ports if port not in expected]
     if missing or extra or len(set(ports)) != len(ports):
-        raise SpiceError(f"{BLOCK}: .subckt {BLOCK} in {netlist} has ports '{' '.join(ports)}'; it lacks "
+        raise SpiceError(f"{cell}: .subckt {cell} in {netlist} has ports '{' '.join(ports)}'; it lacks "
                          f"'{' '.join(missing) or 'none'}' and has extra '{' '.join(extra) or 'none'}'")
     return ports
+
+
+def block_ports(netlist):
+    """The port order of cs_filter in a netlist."""
+    return cell_ports(netlist, BLOCK, PORTS)
 
 
 def capacitors(netlist, path):

@@ -56,14 +56,8 @@ STARTUP_AGREEMENT = 0.05
 
 
 def block_ports(netlist):
-    """The port order of lnta in a netlist, which must hold exactly its ports."""
-    ports, _ = subcircuit(netlist, BLOCK, "netlist")
-    missing = [port for port in PORTS if port not in ports]
-    extra = [port for port in ports if port not in PORTS]
-    if missing or extra or len(set(ports)) != len(ports):
-        raise SpiceError(f".subckt {BLOCK} in {netlist} has ports '{' '.join(ports)}'; it lacks "
-                         f"'{' '.join(missing) or 'none'}' and has extra '{' '.join(extra) or 'none'}'")
-    return ports
+    """The port order of lnta in a netlist."""
+    return core.cell_ports(netlist, BLOCK, PORTS)
 
 
 def read_array(path=None):
