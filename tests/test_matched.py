@@ -268,10 +268,10 @@ def test_command_fails_on_a_missing_netlist(tmp_path):
 # Extracted cells
 @pytest.fixture(scope="module")
 def netlists(extracted):
-    return extracted("mirror_n2", "mirror_pcas", "ccpair_p160")
+    return extracted("mirror_n2", "mirror_nb", "mirror_ns", "mirror_pcas", "ccpair_p160")
 
 
-@pytest.mark.parametrize("cell", ["mirror_n2", "mirror_pcas"])
+@pytest.mark.parametrize("cell", ["mirror_n2", "mirror_nb", "mirror_ns", "mirror_pcas"])
 def test_extracted_mirror_ratio_at_tt(tmp_path, netlists, cell):
     path, roles, nets = matched.load(netlists, cell)
     figures = matched.mirror_ratio(cell, path, roles, nets, TT, tmp_path)

@@ -85,6 +85,16 @@ MIRRORS = {
         "out1": Device(NFET, "in", ("out1", "rail"), "rail", 2.0, 1.0, 8),
         "out2": Device(NFET, "in", ("out2", "rail"), "rail", 2.0, 1.0, 8),
     }),
+    "mirror_nb": Mirror(("in", "out1", "out2", "rail"), 8, 35e-6, "vss", {
+        "ref": Device(NFET, "in", ("in", "rail"), "rail", 2.0, 2.0, 2),
+        "out1": Device(NFET, "in", ("out1", "rail"), "rail", 2.0, 2.0, 16),
+        "out2": Device(NFET, "in", ("out2", "rail"), "rail", 2.0, 2.0, 16),
+    }),
+    "mirror_ns": Mirror(("in", "out1", "out2", "rail"), 3, 13e-6, "vss", {
+        "ref": Device(NFET, "in", ("in", "rail"), "rail", 2.0, 1.0, 4),
+        "out1": Device(NFET, "in", ("out1", "rail"), "rail", 2.0, 1.0, 12),
+        "out2": Device(NFET, "in", ("out2", "rail"), "rail", 2.0, 1.0, 12),
+    }),
     "mirror_pcas": Mirror(("in", "out1", "out2", "cas", "rail"), 1, 10e-6, "vdd", {
         "ref": Device(PFET, "in", ("nin", "rail"), "rail", 2.0, 1.0, 4),
         "out1": Device(PFET, "in", ("nout1", "rail"), "rail", 2.0, 1.0, 4),

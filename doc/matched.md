@@ -78,11 +78,11 @@ The generator refuses a pattern that is not two rows of A and B, rows of differe
 
 ## Measured figures
 
-The figures below were made by `make characterize` at commit 78c4746 on 2026-12-20. It runs `signoff extract` on the three cells and then `python -m salve.characterize.matched`, which simulates the extracted netlists (every finger with its wiring R and C) in ngspice at the six sign-off corners, with each corner's resistor and capacitor files, and writes `build/characterize/matched/matched.md`. The run fails rather than write a figure it cannot read, and it checks at every corner that every mirror and cascode transistor keeps |vds| at least 50 mV above its vdsat. `mirror_nb` and `mirror_ns` have no figures here yet, because `salve/characterize/matched.py` does not list them.
+The figures below were made by `make characterize` at commit 78c4746 on 2026-12-20, and those of `mirror_nb` and `mirror_ns` by the same `signoff extract` and `python -m salve.characterize.matched` at commit a1d4b1d, where the other cells gave the same figures. It runs `signoff extract` on the cells and then `python -m salve.characterize.matched`, which simulates the extracted netlists (every finger with its wiring R and C) in ngspice at the six sign-off corners, with each corner's resistor and capacitor files, and writes `build/characterize/matched/matched.md`. The run fails rather than write a figure it cannot read, and it checks at every corner that every mirror and cascode transistor keeps |vds| at least 50 mV above its vdsat.
 
 ### Mirror current ratio
 
-The reference current is 20 µA into `in` for `mirror_n2` and 10 µA out of `in` for `mirror_pcas`. Each output is held by a voltage source at v(in), which gives the ratio of the layout alone, or at vdd/2. `cas` follows v(in) - 0.35 V.
+The reference current is 20 µA into `in` for `mirror_n2`, 35 µA for `mirror_nb` and 13 µA for `mirror_ns` (their currents in the LNTA at tt), and 10 µA out of `in` for `mirror_pcas`. Each output is held by a voltage source at v(in), which gives the ratio of the layout alone, or at vdd/2. `cas` follows v(in) - 0.35 V.
 
 | Cell | Corner | out1 / in, at v(in) | out2 / in, at v(in) | out1 / in, at vdd/2 | out2 / in, at vdd/2 |
 |---|---|---:|---:|---:|---:|
@@ -92,6 +92,18 @@ The reference current is 20 µA into `in` for `mirror_n2` and 10 µA out of `in`
 | `mirror_n2` | ff_1v98_m40c | 2.0024 | 2.0011 | 2.0532 | 2.0519 |
 | `mirror_n2` | sf_1v62_125c | 2.0017 | 2.0008 | 2.0308 | 2.0298 |
 | `mirror_n2` | fs_1v62_m40c | 2.0024 | 2.0011 | 2.0076 | 2.0063 |
+| `mirror_nb` | tt | 7.9511 | 7.9549 | 7.9337 | 7.9374 |
+| `mirror_nb` | ss_1v62_m40c | 7.9422 | 7.9467 | 7.8851 | 7.8894 |
+| `mirror_nb` | ss_1v62_125c | 7.9614 | 7.9644 | 7.9008 | 7.9037 |
+| `mirror_nb` | ff_1v98_m40c | 7.9402 | 7.9448 | 7.9614 | 7.9661 |
+| `mirror_nb` | sf_1v62_125c | 7.9604 | 7.9634 | 7.9176 | 7.9206 |
+| `mirror_nb` | fs_1v62_m40c | 7.9415 | 7.9460 | 7.8811 | 7.8855 |
+| `mirror_ns` | tt | 3.0030 | 3.0028 | 3.0663 | 3.0662 |
+| `mirror_ns` | ss_1v62_m40c | 3.0034 | 3.0033 | 3.0251 | 3.0249 |
+| `mirror_ns` | ss_1v62_125c | 3.0025 | 3.0024 | 3.0432 | 3.0431 |
+| `mirror_ns` | ff_1v98_m40c | 3.0035 | 3.0034 | 3.0968 | 3.0966 |
+| `mirror_ns` | sf_1v62_125c | 3.0025 | 3.0024 | 3.0602 | 3.0601 |
+| `mirror_ns` | fs_1v62_m40c | 3.0035 | 3.0033 | 3.0212 | 3.0210 |
 | `mirror_pcas` | tt | 1.0021 | 0.9999 | 1.0019 | 0.9997 |
 | `mirror_pcas` | ss_1v62_m40c | 1.0023 | 0.9999 | 1.0020 | 0.9996 |
 | `mirror_pcas` | ss_1v62_125c | 1.0018 | 0.9999 | 1.0015 | 0.9997 |
@@ -99,7 +111,7 @@ The reference current is 20 µA into `in` for `mirror_n2` and 10 µA out of `in`
 | `mirror_pcas` | sf_1v62_125c | 1.0018 | 0.9999 | 1.0015 | 0.9997 |
 | `mirror_pcas` | fs_1v62_m40c | 1.0024 | 0.9999 | 1.0021 | 0.9996 |
 
-With the outputs at v(in) every ratio lies within 0.24% of m (2 and 1), the hand value; the run fails at tt beyond 2%. The plain n mirror gains up to 2.7% at vdd/2 (ff, 1.98 V, -40 °C) from the higher drain voltage of its outputs, and the cascode holds the p mirror within 0.25% there. The least saturation margin of `mirror_pcas` is 154 mV, at the two 125 °C corners.
+With the outputs at v(in) every ratio of `mirror_n2`, `mirror_ns` and `mirror_pcas` lies within 0.24% of m (2, 3 and 1), the hand value, and `mirror_nb` reads 0.5% to 0.75% low (7.94 to 7.96 against 8); the run fails at tt beyond 2%. The plain n mirror gains up to 2.7% at vdd/2 (ff, 1.98 V, -40 °C) from the higher drain voltage of its outputs, and the cascode holds the p mirror within 0.25% there. The least saturation margin of `mirror_pcas` is 154 mV, at the two 125 °C corners.
 
 In both cells out1 reads 0.1% to 0.2% more than out2 at every corner. out1 holds the units at the ends of the row. With the pattern drawn with out2 at the ends instead, in a scratch copy at tt (not kept), out2 read 1.0021 and out1 0.9999, so the step comes from the row ends and not from the routing. The likely cause is that the source column between an end unit and the dummies carries the current of one finger where every other source column carries two, so the end units see less source resistance. It is small beside the random mismatch below.
 
@@ -111,10 +123,14 @@ Over 40 copies of each extracted cell in one ngspice run of the kit's `tt_mm` se
 |---|---|---:|---:|---:|
 | `mirror_n2` | out1 | +0.443% | 2.241% | 2.139% |
 | `mirror_n2` | out2 | +0.286% | 2.251% | 2.139% |
+| `mirror_nb` | out1 | -0.602% | 0.787% | 0.675% |
+| `mirror_nb` | out2 | -0.554% | 0.726% | 0.675% |
+| `mirror_ns` | out1 | +0.427% | 2.578% | 2.330% |
+| `mirror_ns` | out2 | +0.183% | 2.225% | 2.330% |
 | `mirror_pcas` | out1 | +0.488% | 2.549% | 2.737% |
 | `mirror_pcas` | out2 | +0.679% | 2.539% | 2.737% |
 
-The hand value is (gm/Id)·sqrt(sigma_vth(in)² + sigma_vth(out)²), with sigma_vth from the kit's own expression for the threshold shift of each extracted finger (1.399 mV for the reference and 0.990 mV for each output of `mirror_n2`, 2.070 mV for each device of `mirror_pcas`) and gm/Id from the same run (12.48 /V and 9.35 /V). The cascodes of `mirror_pcas` add their own small share, which the hand value leaves out. The means lie within 2 standard errors (0.35% to 0.40% for 40 samples) of the systematic step above.
+The hand value is (gm/Id)·sqrt(sigma_vth(in)² + sigma_vth(out)²), with sigma_vth from the kit's own expression for the threshold shift of each extracted finger (1.399 mV for the reference and 0.990 mV for each output of `mirror_n2`, 1.338 mV and 0.473 mV for `mirror_nb`, 1.399 mV and 0.808 mV for `mirror_ns`, 2.070 mV for each device of `mirror_pcas`) and gm/Id from the same run (12.48 /V, 4.76 /V, 14.42 /V and 9.35 /V). The cascodes of `mirror_pcas` add their own small share, which the hand value leaves out. The means lie within 2 standard errors (0.35% to 0.40% for 40 samples) of the systematic step above.
 
 ### Input pair offset
 
