@@ -6,7 +6,7 @@ The LNTA exists as a schematic, `xschem/lnta.sch`, and is held to its targets on
 
 ![LNTA schematic](figures/lnta_sch.png)
 
-The picture is rendered from `xschem/lnta.sch` by xschem.
+The schematic, its symbol and this picture are written by `python3 xschem/draw_lnta.py --png doc/figures/lnta_sch.png`, which draws the sheet from a table of devices and renders it with xschem.
 
 ## Ports
 
@@ -46,15 +46,19 @@ Each input is coupled through 5.05 pF of MIM (three 29 × 29 µm units) onto the
 
 ### Common-mode feedback
 
-Two pairs of low-threshold pfets (`XMsa1`/`XMsa2` and `XMsb1`/`XMsb2`, 4 × 2/0.5 µm of `pfet_01v8_lvt`) compare `outp` and `outn` with `vcm`. The drains of the `vcm` side meet in the diode `XMcmd` on net `cmfb`, which mirrors into the CMFB sinks beside the fixed sinks. When the outputs rise, more tail current flows to the `vcm` side, the sinks draw more and the outputs fall. The loop has one high-impedance node, the output, so it needs no compensation capacitor. Its unity-gain frequency is 240 MHz to 350 MHz with only Cp on the outputs at the hot corners and at tt and ff, and its phase margin is at least 52° (see [Figures](#figures)).
+Two pairs of low-threshold pfets (`XMsa1`/`XMsa2` and `XMsb1`/`XMsb2`, 4 × 2/0.5 µm of `pfet_01v8_lvt`) compare `outp` and `outn` with `vcm`. The drains of the `vcm` side meet in the diode `XMcmd` on net `cmfb`, which mirrors into the CMFB sinks beside the fixed sinks. When the outputs rise, more tail current flows to the `vcm` side, the sinks draw more and the outputs fall. The loop has one high-impedance node, the output, so it needs no compensation capacitor. With only Cp on the outputs its unity-gain frequency is 238 MHz to 350 MHz at tt, ff and the two 125 °C corners, and the phase margin is at least 52° at every corner with either load (see [Figures](#figures)).
 
-The standard pfet cannot sense a 0.48 V output from a 1.62 V supply. Its threshold is about 1 V at tt and more at ss, -40 °C, so the tail source is left with 0.09 V and the sense pair starves. With standard pfets in the same place the outputs settle 0.49 V above `vcm` at tt and 0.94 V above it at ss, -40 °C. The sense pair is therefore the only low-threshold device of the cell, and the layout issue of the LNTA adds `pfet_01v8_lvt` to the device generators. The nfet inputs that would avoid it do not conduct at a 0.48 V gate at the cold corners.
+The standard pfet cannot sense a 0.48 V output from a 1.62 V supply at the cold corners. Its threshold is about 1 V at tt and more at -40 °C, so the tail source runs out of drain voltage and the sense pair starves. With standard pfets of the same size in place of the low-threshold ones, the tail source keeps 19 mV at ss, 1.62 V, -40 °C and 48 mV at fs, 1.62 V, -40 °C, and with the outputs free the common mode settles 849 mV and 70 mV above `vcm` there, against the 50 mV target. The other four corners hold it within 25 mV. These figures are from an operating point of the final schematic with the device names changed, in the same scratch study as below. The sense pair is therefore the only low-threshold device of the cell, and the layout issue of the LNTA adds `pfet_01v8_lvt` to the device generators. The nfet inputs that would avoid it do not conduct at a 0.48 V gate at the cold corners.
 
 ### Reset level
 
 `vcm` comes from a divider of `res_high_po_0p35` (70 µm over 29 µm) across the supply, so `vcm` = 0.297·`vdd`: 0.481 V at 1.62 V and 0.588 V at 1.98 V, inside 0.45 V to 0.6 V at every supply because both resistors move together over the corners. The divider draws about 18 µA.
 
 The C0 plates float, so a reset of a path's two plates to `vcm` draws charge only through the plate parasitics, by the common-mode error of the plates. `mimarray_c0` extracts about 102 fF from each plate to `vss` and to the dummy units (`doc/mimarray.md`). At the common-mode limit of 50 mV the two plates draw 2 × 102 fF × 50 mV = 10.2 fC, so a move of less than 1 mV needs at least 10.2 pF. `XCdec` is seven 29 × 29 µm units, 11.9 pF at the nominal corner and 10.5 pF at the low capacitor corner, which holds the 1 mV at the limit at every corner.
+
+### Area
+
+The cell has no layout yet, so its area is an estimate. Its 13 MIM units of 29 × 29 µm (six for the coupling, seven for `XCdec`) take about 12,100 µm² at a pitch of about 30.5 µm, and the transistors, taken from the signed-off cells (`ccpair_p160` 597 µm², `mirror_nb` 469 µm², `mirror_ns` 228 µm²) and about 1,500 µm² for the other 35 devices with their rings, about 2,800 µm². With the C0 array (19,609 µm²), the switches of the block (eight `tgate_n2`, six `tgate_n25` and four `tgate_n5`, 2,080 µm² by `doc/switch.md`), the resistors and a quarter more for routing, the block comes to about 46,000 µm², against the 50,000 µm² of the specification. `XCdec` is sized for the 50 mV limit of the common-mode error. Sized for the largest error that the schematic shows (23.3 mV at ff) with the same 1 mV, it would need 4.8 pF at the low capacitor corner, four units in place of seven, and save about 2,800 µm², which is the first place to look if the layout runs short.
 
 ## Current, Gm and C0
 
@@ -66,11 +70,11 @@ C0 stays at 5 pF per path. The plain cascode of the earlier study reached only a
 | 0.25 mA input, 0.15 mA bled, output at 0.5 V | 279 ns | ss, 1.62 V, 125 °C |
 | 0.25 mA input, 0.15 mA bled, output at 0.55 V | 377 ns | ss, 1.62 V, 125 °C |
 
-The n side carried nearly all of the output conductance (34 µS of 35 µS at 125 °C without the bleeder). The bleeder costs Gm, because part of the signal current flows into the bleeder's and the input device's conductance at the cascode source, and it costs flatness, because the cascode runs at a lower gm into the capacitance of that node. Both stay well inside their targets. With a Gm of at least 1.2 mS and C0 of 5.02 pF, the block gain Gm/C0·|H(200 MHz)| is at least 2.75 at every corner (at ss it uses the 5.67 pF of the high capacitor corner).
+The n side carried nearly all of the output conductance (34 µS of 35 µS at ss, 1.62 V, 125 °C, with 0.22 mA and no bleeder). The bleeder costs Gm, because part of the signal current flows into the bleeder's and the input device's conductance at the cascode source, and it costs flatness, because the cascode runs at a lower gm into the capacitance of that node. Both stay well inside their targets. With a Gm of at least 1.2 mS and C0 of 5.02 pF, the block gain Gm/C0·|H(200 MHz)| is at least 2.75 at every corner (at ss it uses the 5.67 pF of the high capacitor corner).
 
 ## Figures
 
-The figures below were printed by `signoff sim signoff/salve.toml lnta --schematic` at commit 0532d36 (schematic) with the bench of this commit, and `signoff run` judges the same rows on every landing. The bench reads Gm and the output admittance with the outputs held at `vcm`, the common-mode error and the CMFB margin with the outputs free, and the start-up from a 1 µs supply ramp (see `salve/benches/lnta.py`).
+The figures below were printed by `signoff run signoff/salve.toml` in `.ci/run` on a clean clone at commit a1d4b1d, where every `lnta_*/schematic` item passes (`build/signoff/salve/spec/values.csv`), and `signoff sim signoff/salve.toml lnta --schematic` prints the same. The bench reads Gm and the output admittance with the outputs held at `vcm`, the common-mode error and the CMFB margin with the outputs free, and the start-up from a 1 µs supply ramp (see `salve/benches/lnta.py`).
 
 | Figure | Target | tt | ss, -40 °C | ss, 125 °C | ff, -40 °C | sf, 125 °C | fs, -40 °C |
 |---|---|---:|---:|---:|---:|---:|---:|
@@ -89,7 +93,7 @@ The figures below were printed by `signoff sim signoff/salve.toml lnta --schemat
 | `current_ma` | at most 1.2 | 0.827 | 0.615 | 0.865 | 0.853 | 0.959 | 0.688 |
 | `startup_us` | at most 2 | 0.93 | 1.14 | 1.20 | 0.71 | 0.96 | 0.91 |
 
-`gout_us` and `cout_ff` are the largest over both sides and over differential offsets of 0 mV and ±50 mV between the outputs, and `leak_ns` uses the C0 of the array's MIM units at the corner, so it is lowest at ff, where the capacitor corner is low. The smaller CMFB margin is the one with Cp alone on the outputs at every corner except ss and fs at -40 °C, where the C0 load sets it (the unity-gain frequency in the table belongs to the smaller margin). The start-up time is counted from the end of the supply ramp, and the bench also requires the supply current to settle within 5% of the held operating point, so a reference that starts into another state fails. One bench run takes about 8 s of CPU at one corner.
+`gout_us` and `cout_ff` are the largest over both sides and over differential offsets of 0 mV and ±50 mV between the outputs, and `leak_ns` uses the C0 of the array's MIM units at the corner, so it is lowest at ff, where the capacitor corner is low. The smaller CMFB margin is the one with Cp alone on the outputs at every corner except ss and fs at -40 °C, where the C0 load sets it (the unity-gain frequency in the table belongs to the smaller margin). The start-up time is counted from the end of the supply ramp, and the bench also requires the supply current to settle within 5% of the held operating point, so a reference that starts into another state fails. One bench run takes 7.6 s of ngspice CPU at tt (0.8 s held, 2.1 s free, 1.3 s and 1.1 s for the two loop loads, 2.3 s start-up).
 
 The bench itself is held against the ideal netlist `tests/cases/ideal_lnta.spice` in `tests/test_lnta_bench.py`, with each side an ideal VCCS of 2 mS on its own half of the input, unequal output loads in both orders, a resistor between the outputs and a common-mode-only conductance. Every figure lies within 1% of its hand value there.
 
