@@ -35,6 +35,7 @@ SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
 CASES = {
     "base": {},
     "swapped": {"swap": 1},
+    "cm20": {"gcm": "20u"},
     "negative": {"ra": "-300k", "rb": "-200k", "rdiff": "1e15"},
     "state_plus": {"gstate": "5u"},
     "state_minus": {"gstate": "-5u"},
@@ -182,7 +183,9 @@ def test_every_figure_printed_once_in_order(runs):
         assert list(found) == NAMES, case
 
 
-@pytest.mark.parametrize("case", ["base", "swapped"])
+# The 20 uS common-mode conductance of the plan's case, and 40 uS in the others, because with
+# 20 uS and 100 kOhm between the outputs a one-sided reading happens to equal the differential one
+@pytest.mark.parametrize("case", ["base", "swapped", "cm20"])
 def test_base_figures(runs, case):
     found = runs[case]
     values = parameters(CASES[case])
