@@ -26,7 +26,7 @@ make test       # run the tests
 
 The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, from the formula of the kit's model and in ngspice. `doc/matched.md` describes the current mirror and the common-centroid pair, with the mirrors' current ratio at every corner and the pair's input offset over mismatch samples. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
-`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`, where `lnta` has a netlist and no GDS yet. `make characterize` extracts the switches, the resistors, the arrays, the mirrors and the pair, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/`, the capacitance of each array group to `build/characterize/mimarray/`, and the mirrors' current ratio and the pair's input offset to `build/characterize/matched/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
+`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`, where `lnta` has a netlist and no GDS yet. `make characterize` extracts the switches, the resistors, the arrays, the mirrors and the pair, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/`, the capacitance of each array group to `build/characterize/mimarray/`, the mirrors' current ratio and the pair's input offset to `build/characterize/matched/`, and the LNTA's output offset current and Gm imbalance over 40 mismatch samples to `build/characterize/lnta/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
 
 A generator is called with sizes in micrometres and returns the shapes of one cell:
 
