@@ -38,7 +38,9 @@ The currents are from an operating point of the schematic at tt with the outputs
 
 A beta-multiplier reference (`XMref1` to `XMref4`, 8 µm of `res_high_po_0p35` in the source of the wide device) sets a current of about 9 µA that rises with temperature and falls with the resistor. This partly offsets the loss of mobility at 125 °C, so the reference current is 6.6 µA at ss, -40 °C and 10.4 µA at sf, 125 °C. A start-up branch (`XMst1` to `XMst3`) pulls the gate of the pfet mirror down while the reference current is low. Its weak pull-up (0.42/4 µm) is overpowered by a copy of twice the reference current once the reference runs. The start-up device pulls `pb` to `vss` instead of joining `pb` to `nb1`, because a link between the two gates holds the reference in a second state at about 0.2 µA at ss and fs, -40 °C.
 
-The gates of the input pair are biased from `vbp`, the gate of a replica of one side at 1/16 scale: two input fingers (2 × 5/0.5 µm), one bleeder finger, a p cascode of 1.5/0.5 µm and one sink finger of `vbn`, with the replica's cascode drain tied back to `vbp`. The replica's output current is exactly the sink finger's, so each main side delivers 16 times it to the output node, which matches the fixed sinks from the same gate `vbn`. Without the replica's bleeder and cascode, the current ratio of the input devices moved by ±3% over the corners, and the output current, as a difference of two large currents, by ±14%.
+The reference's pfet gate `pb` feeds five branches of different sizes (8, 3, 2, 4 and 4 units of 4/1 µm for `vbb`, `vbn`, `vbnc` and the two CMFB tails) and its nfet gate `nb1` two more, so these are drawn as single transistors and not as `mirror` cells, whose outputs are all of one size. The bleeders and the fixed sinks are the two places where a mirror with two equal outputs fits, and they are `mirror_nb` and `mirror_ns`.
+
+The gates of the input pair are biased from `vbp`, the gate of a replica of one side at 1/16 scale: two input fingers (2 × 5/0.5 µm), one bleeder finger, a p cascode of 1.5/0.5 µm and one sink finger of `vbn`, with the replica's cascode drain tied back to `vbp`. The replica's output current is exactly the sink finger's, so each main side delivers 16 finger currents to the output node. The fixed sinks on the same gate `vbn` take 12 of them and the CMFB sinks the rest, so the CMFB only trims what the two sides' mirrors disagree on. Without the replica's bleeder and cascode, the current ratio of the input devices moved by ±3% over the corners, and the output current, as a difference of two large currents, by ±14%.
 
 ### Input coupling
 
