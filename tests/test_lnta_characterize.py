@@ -99,7 +99,7 @@ def test_missing_child_netlist_is_refused(tmp_path):
     ("XMcmp snp cmfb", "XMcmp snp vbn", "no transistor with its gate on cmfb between snp and vss"),
     ("Xsink vbn snp snn vss mirror_ns", "Xsink vbn snp snn vss mirror_ns\nXsink2 vbn snp snn vss mirror_ns",
      "instances mirror_ns 2 times, expected once"),
-    ("L=0.5 W=1 nf=1 m=6\nXMcmn", "L=0.5 W=1u nf=1 m=6\nXMcmn", "xmcmp gives w=1u, which is no number"),
+    ("L=0.5 W=1 nf=1 m=6\nXMcmn", "L=0.5 W=1u nf=1 m=6\nXMcmn", "cannot read w=1u"),
     ("Xbleed vbb dpp dpn vss mirror_nb\n", "", "instances no mirror_nb"),
 ])
 def test_netlist_that_differs_from_the_design_is_refused(tmp_path, old, new, message):

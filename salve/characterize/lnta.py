@@ -9,14 +9,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from salve.benches.lnta import PORTS
 from salve.characterize import chosen_corners, command_line
-from salve.characterize.matched import (MISMATCH_SECTION, SAMPLES, SEED, Instance, Readings, deck, device_sigma,
-                                        kit_laws, say, spread, timed)
+from salve.characterize.matched import (MISMATCH_SECTION, SAMPLES, SEED, Readings, deck, device_sigma, kit_laws,
+                                        say, spread, timed, transistor_card)
 from salve.characterize.mimarray import cpu_seconds
 from salve.spice import SpiceError, corner_cards, model_cards, number, read_values, run_ngspice, subcircuit, subcircuits
 
 CELL = "lnta"
-PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm")
 TYPICAL = "tt"
 FREQUENCY = 10e6
 KIT = "sky130_fd_pr__"
@@ -63,21 +63,6 @@ class Design:
 
 # Netlist
 
-def split_card(words):
-    """(positional words, {parameter: value}) of one card."""
-    positional, parameters = [], {}
-    for word in words:
-        if "=" not in word:
-            positional.append(word)
-            continue
-        key, value = word.split("=", 1)
-        try:
-            parameters[key] = float(value)
-        except ValueError:
-            parameters[key] = value
-    return positional, parameters
-
-
 def joined(cards):
     return [re.sub(r"\s*=\s*", "=", " ".join(words)).split() for words in cards]
 
@@ -86,10 +71,8 @@ def children(cards):
     """(instance, cell, pins) of every card that instances a cell outside the kit."""
     found = []
     for words in joined(cards):
-        if words[0][0] != "x":
-            continue
-        positional, _ = split_card(words)
-        if not positional[-1].startswith(KIT):
+        positional = [word for word in words if "=" not in word]
+        if words[0][0] == "x" and not positional[-1].startswith(KIT):
             found.append((words[0], positional[-1], positional[1:-1]))
     return found
 
@@ -98,20 +81,11 @@ def transistors(cards, where):
     """[(Instance, drain, gate, source)] of the kit transistors among cards, with extracted net pieces joined."""
     found = []
     for words in joined(cards):
-        positional, parameters = split_card(words)
+        positional = [word for word in words if "=" not in word]
         if words[0][0] != "x" or not positional[-1].startswith(KIT) or "fet" not in positional[-1]:
             continue
-        if len(positional) != 6:
-            raise SpiceError(f"{where}: {words[0]} has {len(positional) - 2} terminals, expected 4")
-        values = {}
-        for key, default in (("w", None), ("l", None), ("m", 1.0), ("mult", 1.0)):
-            value = parameters.get(key, default)
-            if not isinstance(value, float):
-                shown = f"{key}={value}, which is no number" if value else f"no {key}"
-                raise SpiceError(f"{where}: {words[0]} gives {shown}")
-            values[key] = value
-        drain, gate, source = (net.split("__", 1)[0] for net in positional[1:4])
-        instance = Instance(words[0], positional[-1], values["w"], values["l"], values["m"], values["mult"])
+        instance, terminals = transistor_card(words, where)
+        drain, gate, source, _ = (net.split("__", 1)[0] for net in terminals)
         found.append((instance, drain, gate, source))
     return found
 

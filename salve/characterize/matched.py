@@ -128,6 +128,20 @@ def _parameters(words, where):
     return values
 
 
+def transistor_card(words, where):
+    """(Instance, [drain, gate, source, body]) of one kit transistor card, nets as written."""
+    words = re.sub(r"\s*=\s*", "=", " ".join(words)).split()
+    card = words[0]
+    positional = [word for word in words if "=" not in word]
+    if len(positional) != 6:
+        raise SpiceError(f"{where}: {card} has {len(positional) - 2} terminals, expected 4")
+    params = _parameters([word for word in words if "=" in word], f"{where}, {card}")
+    if "w" not in params or "l" not in params:
+        raise SpiceError(f"{where}: {card} gives no w or no l")
+    instance = Instance(card, positional[-1], params["w"], params["l"], params.get("m", 1.0), params.get("mult", 1.0))
+    return instance, positional[1:5]
+
+
 def read_devices(path, cell):
     """{role: [Instance]} of the cell in a netlist, after checking its ports and devices."""
     design = DESIGNS[cell]
@@ -151,17 +165,11 @@ def read_devices(path, cell):
             if positional[-1].startswith("sky130_fd_pr__"):
                 continue
             raise SpiceError(f"{where}: {card} instances {positional[-1]}, but the netlist must be flat")
-        if len(positional) != 6:
-            raise SpiceError(f"{where}: {card} has {len(positional) - 2} terminals, expected 4")
 
         # Sort each transistor into its role by its nets, drain and source either way round
-        params = _parameters([word for word in words if "=" in word], f"{where}, {card}")
-        if "w" not in params or "l" not in params:
-            raise SpiceError(f"{where}: {card} gives no w or no l")
-        nets.update(positional[1:5])
-        drain, gate, source, body = (net.split("__", 1)[0] for net in positional[1:5])
-        instance = Instance(card, positional[-1], params["w"], params["l"], params.get("m", 1.0),
-                            params.get("mult", 1.0))
+        instance, terminals = transistor_card(words, where)
+        nets.update(terminals)
+        drain, gate, source, body = (net.split("__", 1)[0] for net in terminals)
         found = [role for role, device in design.devices.items()
                  if (device.model, device.gate, device.body) == (instance.model, gate, body)
                  and {drain, source} == set(device.channel)]
