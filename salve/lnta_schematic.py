@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-VERSION = "v {xschem version=3.4.7 file_version=1.2\n* written by xschem/draw_lnta.py\n}"
+VERSION = "v {xschem version=3.4.7 file_version=1.2\n* written by salve/lnta_schematic.py\n}"
 STUB = 20
 JOIN = 160
 SPREAD = 300
@@ -180,7 +180,7 @@ def buses(wires):
 def schematic():
     lines = [VERSION, "G {}", "K {}", "V {}", "S {}", "E {}",
              "T {lnta} -380 -280 0 0 0.6 0.6 {}",
-             "T {written by xschem/draw_lnta.py} -380 -230 0 0 0.3 0.3 {}"]
+             "T {written by salve/lnta_schematic.py} -380 -230 0 0 0.3 0.3 {}"]
     parts = []
     for title, left, devices in GROUPS:
         top = min(device[4] for device in devices) - 140 if title in SUBGROUPS else TITLES

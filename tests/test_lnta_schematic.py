@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+from salve import lnta_schematic
 from salve.spice import SpiceError, subcircuit, subcircuits
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -181,3 +182,9 @@ def test_missing_netlist_is_refused(tmp_path):
 def test_missing_child_netlist_is_refused(tmp_path, netlist_text):
     with pytest.raises(SpiceError, match="no netlist of ccpair_p160"):
         child_differences(NETLIST, tmp_path)
+
+
+def test_committed_views_are_the_writer_output():
+    for file, text in (("lnta.sch", lnta_schematic.schematic()), ("lnta.sym", lnta_schematic.symbol())):
+        committed = (ROOT / "xschem" / file).read_text()
+        assert committed == text, f"xschem/{file} differs from salve/lnta_schematic.py: run python -m salve.lnta_schematic"

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* written by xschem/draw_lnta.py
+* written by salve/lnta_schematic.py
 }
 G {}
 K {}
@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {lnta} -380 -280 0 0 0.6 0.6 {}
-T {written by xschem/draw_lnta.py} -380 -230 0 0 0.3 0.3 {}
+T {written by salve/lnta_schematic.py} -380 -230 0 0 0.3 0.3 {}
 T {bias reference} -40 -560 0 0 0.4 0.4 {}
 N 20 -170 20 -150 {lab=nb1}
 N -20 -200 -40 -200 {lab=pb}

@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* written by xschem/draw_lnta.py
+* written by salve/lnta_schematic.py
 }
 G {}
 K {type=subcircuit

@@ -6,7 +6,7 @@ The LNTA exists as a schematic, `xschem/lnta.sch`, and is held to its targets on
 
 ![LNTA schematic](figures/lnta_sch.png)
 
-The schematic, its symbol and this picture are written by `python3 xschem/draw_lnta.py --png doc/figures/lnta_sch.png`, which draws the sheet from a table of devices and renders it with xschem.
+The schematic, its symbol and this picture are written by `python -m salve.lnta_schematic --png doc/figures/lnta_sch.png`, which draws the sheet from a table of devices and renders it with xschem.
 
 ## Ports
 
