@@ -1,17 +1,13 @@
 """LNTA schematic writer"""
 
 import argparse
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-VERSION = "v {xschem version=3.4.7 file_version=1.2\n* written by salve/lnta_schematic.py\n}"
-STUB = 20
-JOIN = 160
-SPREAD = 300
-TITLES = -560
+from salve import sheet
+from salve.sheet import block, number
+
+WRITER = "salve/lnta_schematic.py"
 SUBGROUPS = ("start-up", "input bias replica")
 PORTS = (("vdd", "iopin"), ("vss", "iopin"), ("inp", "ipin"), ("inn", "ipin"),
          ("outp", "opin"), ("outn", "opin"), ("vcm", "iopin"))
@@ -21,25 +17,6 @@ SYMBOL_PINS = (("vdd", 0, -100, "inout"), ("vss", 0, 100, "inout"), ("inp", -100
 # Picture of the whole sheet, in schematic units and pixels
 AREA = (-420, -620, 3880, 780)
 IMAGE = (3600, 1200)
-
-# Pin offsets and stub directions of each symbol, unrotated
-PINS = {
-    "nfet": {"d": (20, -30, 0, -1), "g": (-20, 0, -1, 0), "s": (20, 30, 0, 1), "b": (20, 0, 1, 0)},
-    "pfet": {"d": (20, 30, 0, 1), "g": (-20, 0, -1, 0), "s": (20, -30, 0, -1), "b": (20, 0, 1, 0)},
-    "res": {"m": (0, 30, 0, 1), "p": (0, -30, 0, -1), "b": (-20, 0, -1, 0)},
-    "cap": {"top": (0, -30, 0, -1), "bot": (0, 30, 0, 1)},
-    "pair": {"da": (80, -20, 1, 0), "db": (80, 20, 1, 0), "ga": (-80, -20, -1, 0), "gb": (-80, 20, -1, 0),
-             "s": (0, -80, 0, -1), "body": (0, 80, 0, 1)},
-    "mirror": {"in": (-80, 0, -1, 0), "out1": (80, -20, 1, 0), "out2": (80, 20, 1, 0), "rail": (0, 80, 0, 1)},
-}
-
-# Pin order of each reference card
-ORDER = {"nfet": "d g s b", "pfet": "d g s b", "res": "m p b", "cap": "top bot",
-         "pair": "da db ga gb s body", "mirror": "in out1 out2 rail"}
-
-
-def number(value):
-    return f"{value:g}"
 
 
 def fet(kind, model, name, x, y, nets, w, l, m, flip=0):
@@ -64,10 +41,6 @@ def resistor(name, x, y, nets, length):
 def capacitor(name, x, y, nets, w, l, m, rotation=0):
     props = f"name={name}\nmodel=cap_mim_m3_1\nW={number(w)}\nL={number(l)}\nMF={m}\nspiceprefix=X\n"
     return ("cap", "sky130_fd_pr/cap_mim_m3_1.sym", name, x, y, rotation, 0, nets, props)
-
-
-def block(kind, cell, name, x, y, nets):
-    return (kind, f"{cell}.sym", name, x, y, 0, 0, nets, f"name={name}")
 
 
 # Device placement by group
@@ -132,125 +105,12 @@ GROUPS = [
 ]
 
 
-def place(rotation, flip, dx, dy):
-    """A symbol offset turned by the instance's flip and rotation, as xschem does."""
-    if flip:
-        dx = -dx
-    return {0: (dx, dy), 1: (-dy, dx), 2: (-dx, -dy), 3: (dy, -dx)}[rotation]
-
-
-def label(x, y, direction, net):
-    """A lab_pin whose text runs along direction, away from the device."""
-    rotation, flip = {(-1, 0): (0, 0), (1, 0): (0, 1), (0, -1): (1, 0), (0, 1): (3, 0)}[direction]
-    return f"C {{devices/lab_pin.sym}} {x} {y} {rotation} {flip} {{name=l# lab={net}}}"
-
-
-def stubs(devices):
-    """(net, start, end, direction) of the short wire out of every pin."""
-    out = []
-    for kind, _, _, x, y, rotation, flip, nets, _ in devices:
-        for pin, net in zip(ORDER[kind].split(), nets.split()):
-            px, py, sx, sy = PINS[kind][pin]
-            px, py = place(rotation, flip, px, py)
-            sx, sy = place(rotation, flip, sx, sy)
-
-            # Keep a body label clear of the kit symbol's size text
-            length = 2 * STUB if pin == "b" and kind in ("nfet", "pfet") else STUB
-            start = (x + px, y + py)
-            out.append((net, start, (start[0] + sx * length, start[1] + sy * length), (sx, sy)))
-    return out
-
-
-def buses(wires):
-    """{net: stubs} of the nets whose stubs meet from above and below, close enough to draw as wires."""
-    out = {}
-    for net in sorted({wire[0] for wire in wires}):
-        down = [wire for wire in wires if wire[0] == net and wire[3] == (0, 1)]
-        up = [wire for wire in wires if wire[0] == net and wire[3] == (0, -1)]
-        if not down or not up:
-            continue
-        xs = [wire[2][0] for wire in down + up]
-        ys = [wire[2][1] for wire in down + up]
-        facing = max(wire[2][1] for wire in down) < min(wire[2][1] for wire in up)
-        if facing and max(ys) - min(ys) <= JOIN and max(xs) - min(xs) <= SPREAD:
-            out[net] = down + up
-    return out
-
-
 def schematic():
-    lines = [VERSION, "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {lnta} -380 -280 0 0 0.6 0.6 {}",
-             "T {written by salve/lnta_schematic.py} -380 -230 0 0 0.3 0.3 {}"]
-    parts = []
-    for title, left, devices in GROUPS:
-        top = min(device[4] for device in devices) - 140 if title in SUBGROUPS else TITLES
-        lines.append(f"T {{{title}}} {left - 40} {top} 0 0 0.4 0.4 {{}}")
-        parts += [f"C {{{symbol}}} {x} {y} {rotation} {flip} {{{props}}}"
-                  for _, symbol, _, x, y, rotation, flip, _, props in devices]
-        wires = stubs(devices)
-        lines += [f"N {start[0]} {start[1]} {end[0]} {end[1]} {{lab={net}}}" for net, start, end, _ in wires]
-
-        # Draw the stubs that meet as wires, with one label at the right end
-        joined = buses(wires)
-        for net, members in joined.items():
-            lowest = max(wire[2][1] for wire in members if wire[3] == (0, 1))
-            highest = min(wire[2][1] for wire in members if wire[3] == (0, -1))
-            level = (lowest + highest) // 20 * 10
-            xs = sorted({wire[2][0] for wire in members})
-            lines += [f"N {x} {y} {x} {level} {{lab={net}}}" for _, _, (x, y), _ in members]
-            lines += [f"N {first} {level} {second} {level} {{lab={net}}}" for first, second in zip(xs, xs[1:])]
-            parts.append(label(xs[-1], level, (1, 0), net))
-        drawn = {wire for members in joined.values() for wire in members}
-        for wire in wires:
-            if wire not in drawn:
-                net, _, (x, y), direction = wire
-                parts.append(label(x, y, direction, net))
-
-    # Number the labels
-    numbers = iter(range(1, len(parts) + 1))
-    parts = [re.sub("name=l#", lambda _: f"name=l{next(numbers)}", part) for part in parts]
-
-    # Add the ports in subckt order
-    for index, (port, kind) in enumerate(PORTS):
-        x = -300 if kind == "ipin" else -360
-        parts.append(f"C {{devices/{kind}.sym}} {x} {-160 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
-    return "\n".join(lines + parts) + "\n"
+    return sheet.schematic("lnta", WRITER, GROUPS, PORTS, SUBGROUPS)
 
 
 def symbol():
-    lines = [VERSION, "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
-             "V {}", "S {}", "E {}",
-             "L 4 -80 -80 80 -80 {}", "L 4 80 -80 80 80 {}", "L 4 -80 80 80 80 {}", "L 4 -80 -80 -80 80 {}"]
-    for port, x, y, direction in SYMBOL_PINS:
-        if x:
-            edge = 80 if x > 0 else -80
-            lines.append(f"L 4 {edge} {y} {x} {y} {{}}")
-            text = f"T {{{port}}} {edge - 5} {y - 5} 0 1 0.2 0.2 {{}}" if x > 0 else \
-                f"T {{{port}}} {edge + 5} {y - 5} 0 0 0.2 0.2 {{}}"
-        else:
-            edge = 80 if y > 0 else -80
-            lines.append(f"L 4 0 {edge} 0 {y} {{}}")
-            text = f"T {{{port}}} 5 {edge - 20 if y > 0 else edge + 5} 0 0 0.2 0.2 {{}}"
-        lines += [f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}", text]
-    lines += ["T {@name} 85 -100 0 0 0.2 0.2 {}", "T {@symname} 85 85 0 0 0.2 0.2 {}",
-              "T {LNTA} 0 -60 0 0 0.3 0.3 {hcenter=true}"]
-    return "\n".join(lines) + "\n"
-
-
-def render(schematic_path, png, root):
-    """Print the schematic to a PNG with xschem under a virtual display."""
-    for tool in ("xvfb-run", "xschem"):
-        if not shutil.which(tool):
-            raise SystemExit(f"error: {tool} is not on the PATH, so {png} cannot be rendered")
-    left, top, right, bottom = AREA
-    command = (f"xschem build_colors; xschem print png {png} {IMAGE[0]} {IMAGE[1]} {left} {top} {right} {bottom}; "
-               "exit")
-    done = subprocess.run(["xvfb-run", "-a", "xschem", "--rcfile", "xschem/xschemrc", "-q",
-                           "--tcl", "set undo_type memory; set bespice_listen_port {}; set dark_colorscheme 0",
-                           "--command", command, str(schematic_path)],
-                          cwd=root, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    if done.returncode or not Path(png).is_file():
-        raise SystemExit(f"error: xschem did not render {png}\n{done.stdout}{done.stderr}")
+    return sheet.symbol(WRITER, SYMBOL_PINS, "LNTA")
 
 
 def main(argv=None):
@@ -259,16 +119,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=str(root / "xschem"))
     parser.add_argument("--png", help="also render the schematic to this PNG file")
     args = parser.parse_args(argv)
-    for file, text in (("lnta.sch", schematic()), ("lnta.sym", symbol())):
-        path = Path(args.folder) / file
-        path.write_text(text)
-        print(f"wrote {path}")
-
-    if args.png:
-        png = Path(args.png).resolve()
-        png.unlink(missing_ok=True)
-        render(Path(args.folder).resolve() / "lnta.sch", png, root)
-        print(f"rendered {png}")
+    sheet.write(args.folder, "lnta", schematic(), symbol(), args.png, root, AREA, IMAGE)
     return 0
 
 

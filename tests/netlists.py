@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from salve.spice import SpiceError, subcircuit, subcircuits
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -33,3 +35,69 @@ def run_bench(bench, folder, netlist, header_path, **changes):
             environment[key] = str(value)
     return subprocess.run([sys.executable, "-m", f"salve.benches.{bench}"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
+
+
+def cards_of(path, cell):
+    """(ports, {name: (model, nets, sizes)}) of the .subckt cell of a netlist file."""
+    ports, cards = subcircuit(path, cell, f"{cell} schematic")
+    found = {}
+    for words in cards:
+        card = " ".join(words)
+        first_size = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        nodes = words[1:first_size]
+        if words[0].startswith(".") or len(nodes) < 3 or any("=" not in word for word in words[first_size:]):
+            raise SpiceError(f"{path}: cannot read the card '{card}'")
+        sizes = {}
+        for word in words[first_size:]:
+            key, _, value = word.partition("=")
+            try:
+                sizes[key] = float(value)
+            except ValueError:
+                raise SpiceError(f"{path}: {key} of '{card}' is not a number") from None
+        if words[0] in found:
+            raise SpiceError(f"{path}: {words[0]} is defined twice")
+        found[words[0]] = (nodes[-1], tuple(nodes[:-1]), tuple(sorted(sizes.items())))
+    return ports, found
+
+
+def differences(expected, found):
+    """One line for every card that is missing, extra or unlike its expected card."""
+    out = []
+    for name in sorted(expected.keys() | found.keys()):
+        if name not in found:
+            out.append(f"{name}: missing")
+        elif name not in expected:
+            out.append(f"{name}: not in the device list")
+        else:
+            for field, want, have in zip(("device", "nets", "sizes"), expected[name], found[name]):
+                if want != have:
+                    out.append(f"{name}: {field} {have}, expected {want}")
+    return out
+
+
+def block(text, cell, where):
+    """The lines of the one .subckt cell of a netlist, up to its .ends."""
+    starts = [index for index, line in enumerate(text) if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)]
+    if len(starts) != 1:
+        raise SpiceError(f"{where}: {len(starts)} definitions of .subckt {cell}")
+    for index in range(starts[0], len(text)):
+        if re.match(r"\.ends\b", text[index], re.IGNORECASE):
+            return text[starts[0]:index + 1]
+    raise SpiceError(f"{where}: .subckt {cell} has no .ends")
+
+
+def child_differences(path, folder, cell, children):
+    """Child subcircuits of the netlist that are not those of the cells' own netlists."""
+    text = [line.rstrip() for line in path.read_text().splitlines()]
+    out = []
+    extra = set(subcircuits("\n".join(text))) - {cell, *children}
+    if extra:
+        out.append(f"{path.name} defines {', '.join(sorted(extra))} besides the signed-off cells")
+    for child in children:
+        own = folder / f"{child}.spice"
+        if not own.is_file():
+            raise SpiceError(f"no netlist of {child} at {own}: build the views first (make views)")
+        wanted = block([line.rstrip() for line in own.read_text().splitlines()], child, own.name)
+        if block(text, child, path.name) != wanted:
+            out.append(f"{child} in {path.name} is not the .subckt of {own.name}")
+    return out

@@ -32,4 +32,4 @@ T {vdd} 5 -55 0 0 0.2 0.2 {}
 T {vss} 5 45 0 0 0.2 0.2 {}
 T {@name} 65 -80 0 0 0.2 0.2 {}
 T {@symname} 65 65 0 0 0.2 0.2 {}
-T {n 20} 0 -40 0 0 0.2 0.2 {hcenter=true}
+T {n 25} 0 -40 0 0 0.2 0.2 {hcenter=true}

@@ -13,7 +13,7 @@ SPICE_CELLS = guardring_p guardring_n tgate_n2 tgate_n5 tgate_n25 tgate_np mimar
 SPICE_NETLISTS = $(SPICE_CELLS:%=$(SPICE_DIR)/%.spice)
 
 # Cells drawn only as schematics, so far without a layout
-SCHEMATIC_CELLS = lnta
+SCHEMATIC_CELLS = lnta cs_filter
 SCHEMATIC_NETLISTS = $(SCHEMATIC_CELLS:%=$(SPICE_DIR)/%.spice)
 
 # Several xschem runs started in the same second can clash on their undo
@@ -55,4 +55,4 @@ $(SPICE_DIR)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_RC)
 	@rm -f $@.tmp
 
 # Netlist a schematic-only cell again when a cell it instances changes
-$(SCHEMATIC_NETLISTS): $(SPICE_CELLS:%=xschem/%.sch) $(SPICE_CELLS:%=xschem/%.sym)
+$(SCHEMATIC_NETLISTS): $(SPICE_CELLS:%=xschem/%.sch) $(SPICE_CELLS:%=xschem/%.sym) xschem/lnta.sch xschem/lnta.sym
