@@ -104,3 +104,81 @@ def test_model_matches_ngspice(sweeps, label):
     assert compared >= 10
     if label == "working":
         assert zeros == 2 * 7
+
+
+# Leak of the charge on C0
+OFFSETS = (100e6, 150e6, 250e6, 300e6)
+
+
+def leaky_figures(tau):
+    """(worst offset, its rejection in dB, gain loss at 200 MHz in dB) of the working point with a leak."""
+    waveform = Waveform()
+    carrier = transfer.magnitude(waveform, 200e6, tau)
+    rejections = {frequency: 20 * math.log10(carrier / transfer.magnitude(waveform, frequency, tau))
+                  for frequency in OFFSETS}
+    worst = min(rejections, key=rejections.get)
+    loss = 20 * math.log10(transfer.magnitude(waveform, 200e6) / carrier)
+    return worst, rejections[worst], loss
+
+
+@pytest.mark.parametrize("tau, rejection, loss", [(94 * NS, 27.4, 0.91), (250 * NS, 35.9, 0.35),
+                                                  (400 * NS, 39.9, 0.22)])
+def test_leak_hand_values(tau, rejection, loss):
+    worst, found, lost = leaky_figures(tau)
+    print(f"tau {tau / NS:g} ns: worst offset {worst / 1e6:g} MHz at {found:.3f} dB, gain loss {lost:.4f} dB")
+    assert worst == 150e6
+    assert round(found, 1) == rejection
+    assert round(lost, 2) == loss
+
+
+def test_leak_lowers_every_rejection_as_tau_falls():
+    waveform = Waveform()
+    rejections = []
+    for tau in (1000 * NS, 400 * NS, 94 * NS):
+        carrier = transfer.magnitude(waveform, 200e6, tau)
+        rejections.append([carrier / transfer.magnitude(waveform, frequency, tau) for frequency in OFFSETS])
+    print("rejection ratios:", [[f"{value:.1f}" for value in row] for row in rejections])
+    for longer, shorter in zip(rejections, rejections[1:]):
+        assert all(a > b for a, b in zip(longer, shorter))
+
+
+def test_infinite_leak_gives_exactly_the_plain_response():
+    waveform = Waveform.integrating(5 * NS, 19 * NS)
+    frequencies = np.linspace(0, 400e6, 81)
+    plain = transfer.response(waveform, frequencies)
+    assert np.array_equal(transfer.response(waveform, frequencies, math.inf), plain)
+    assert np.array_equal(transfer.response(waveform, frequencies, None), plain)
+
+
+@pytest.mark.parametrize("tau", [1.0, 1e300])
+def test_very_long_leak_tends_to_the_plain_response(tau):
+    frequencies = np.linspace(0, 400e6, 81)
+    for waveform in (Waveform(), Waveform.integrating(5 * NS, 19 * NS)):
+        plain = transfer.response(waveform, frequencies)
+        leaky = transfer.response(waveform, frequencies, tau)
+        worst = np.max(np.abs(leaky - plain)) / np.max(np.abs(plain))
+        print(f"Ti = {waveform.ti / NS:g} ns, tau = {tau:g} s: worst difference {worst:.2e} of the peak")
+        assert np.isfinite(leaky).all()
+        assert worst < 1e-7
+
+
+@pytest.mark.parametrize("ti, tau", [(2.5 * NS, 20 * NS), (1.7 * NS, 5 * NS), (20 * NS, 94 * NS),
+                                     (19.7 * NS, 30 * NS)])
+def test_leaky_model_matches_a_numerical_transform(ti, tau):
+    waveform = Waveform(ti=ti)
+    frequencies = np.linspace(0, 400e6, 81)
+    step = 1e-13
+    times = np.arange(0, waveform.ti, step) + step / 2
+    h = waveform.h(times) * np.exp(-times / tau)
+    numerical = np.array([np.sum(h * np.exp(-2j * np.pi * f * times)) * step for f in frequencies])
+    model = transfer.response(waveform, frequencies, tau)
+    worst = np.max(np.abs(numerical - model)) / np.max(np.abs(model))
+    print(f"Ti = {ti / NS:g} ns ({len(waveform.pulses())} pulses), tau = {tau / NS:g} ns: "
+          f"worst difference {worst:.2e} of the peak")
+    assert worst < 1e-4
+
+
+@pytest.mark.parametrize("tau", [0.0, 0, -94 * NS, -math.inf, math.nan, "94e-9", True, [94 * NS]])
+def test_leak_that_is_not_a_time_is_refused(tau):
+    with pytest.raises(ValueError, match="leak time constant"):
+        transfer.response(Waveform(), 200e6, tau)
