@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from salve.characterize import response
 from salve.spice import SpiceError, subcircuit, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,13 @@ def parameter_copy(source, folder, name, changes):
         assert count == 1, f"{Path(source).name} has no parameter ideal_{key}"
     path = Path(folder) / f"{name}.spice"
     path.write_text(text)
+    return path
+
+
+def ideal_header(folder):
+    """A header file with no kit models, for the ideal netlists."""
+    path = Path(folder) / "header.spice"
+    path.write_text(response.ideal_header())
     return path
 
 
@@ -56,6 +64,10 @@ def cards_of(path, cell):
                 raise SpiceError(f"{path}: {key} of '{card}' is not a number") from None
         if words[0] in found:
             raise SpiceError(f"{path}: {words[0]} is defined twice")
+
+        # mult only scales the kit's mismatch, so it must repeat m
+        if "mult" in sizes and sizes.pop("mult") != sizes.get("m"):
+            raise SpiceError(f"{path}: mult of '{card}' differs from its m")
         found[words[0]] = (nodes[-1], tuple(nodes[:-1]), tuple(sorted(sizes.items())))
     return ports, found
 
@@ -86,6 +98,11 @@ def block(text, cell, where):
     raise SpiceError(f"{where}: .subckt {cell} has no .ends")
 
 
+def bare(line):
+    """A netlist line without the mult that only a simulated schematic carries."""
+    return re.sub(r" mult=\d+$", "", line.rstrip())
+
+
 def child_differences(path, folder, cell, children):
     """Child subcircuits of the netlist that are not those of the cells' own netlists."""
     text = [line.rstrip() for line in path.read_text().splitlines()]
@@ -97,7 +114,7 @@ def child_differences(path, folder, cell, children):
         own = folder / f"{child}.spice"
         if not own.is_file():
             raise SpiceError(f"no netlist of {child} at {own}: build the views first (make views)")
-        wanted = block([line.rstrip() for line in own.read_text().splitlines()], child, own.name)
-        if block(text, child, path.name) != wanted:
+        wanted = block([bare(line) for line in own.read_text().splitlines()], child, own.name)
+        if [bare(line) for line in block(text, child, path.name)] != wanted:
             out.append(f"{child} in {path.name} is not the .subckt of {own.name}")
     return out

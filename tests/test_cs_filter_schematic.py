@@ -86,11 +86,20 @@ def test_a_changed_card_is_found(tmp_path, netlist_text, expected, change):
 
 
 def test_a_changed_child_cell_is_found(tmp_path, netlist_text):
-    text, count = re.subn(r"(?m)^(XM_sw_n a gn b vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1) m=2$", r"\1 m=3",
+    text, count = re.subn(r"(?m)^(XM_sw_n a gn b vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1) m=2 mult=2$",
+                          r"\1 m=3 mult=3",
                           netlist_text)
     assert count == 1
     assert child_differences(write_copy(tmp_path, text), SPICE, "cs_filter", CHILDREN) == [
         "tgate_n2 in cs_filter.spice is not the .subckt of tgate_n2.spice"]
+
+
+def test_every_transistor_carries_its_mult(netlist_text):
+    # The kit scales mismatch by mult, so the sampled schematic must carry it beside m
+    cards = [line for line in netlist_text.splitlines() if re.match(r"X\S+ .* sky130_fd_pr__[np]fet_01v8", line)]
+    unscaled = [line for line in cards if not re.search(r" m=(\d+) mult=\1$", line)]
+    print(f"{len(cards)} transistor cards, {len(unscaled)} without a matching mult")
+    assert cards and unscaled == []
 
 
 def test_missing_netlist_is_refused(tmp_path):

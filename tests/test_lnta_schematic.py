@@ -58,8 +58,8 @@ def test_child_cells_come_from_their_own_schematics(netlist_text):
 
 
 CHANGES = {
-    "size": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=4",
-             "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=5"),
+    "size": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=4 mult=4",
+             "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=5 mult=5"),
     "resistor length": ("XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29 ",
                         "XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29.1 "),
     "drain and source": ("XMncp outp vbnc snp vss", "XMncp snp vbnc outp vss"),
@@ -82,8 +82,8 @@ def test_a_changed_card_is_found(tmp_path, netlist_text, expected, change):
 
 
 def test_a_changed_child_cell_is_found(tmp_path, netlist_text):
-    text, count = re.subn(r"(?m)^(XM_out2 out2 in rail rail sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1) m=16$",
-                          r"\1 m=15", netlist_text)
+    text, count = re.subn(r"(?m)^(XM_out2 out2 in rail rail sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1) m=16 mult=16$",
+                          r"\1 m=15 mult=15", netlist_text)
     assert count == 1
     assert child_differences(write_copy(tmp_path, text), SPICE) == ["mirror_nb in lnta.spice is not the .subckt of "
                                                                     "mirror_nb.spice"]
@@ -105,6 +105,8 @@ GARBLED = {
     "size not a number": ("XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 ",
                           "XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=one ", "not a number"),
     "card twice": ("XMfbn ", "XMfbb ", "defined twice"),
+    "mult unlike m": ("XMfbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=3 mult=3",
+                      "XMfbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=3 mult=1", "differs from its m"),
 }
 
 

@@ -16,6 +16,11 @@ SPICE_NETLISTS = $(SPICE_CELLS:%=$(SPICE_DIR)/%.spice)
 SCHEMATIC_CELLS = lnta cs_filter
 SCHEMATIC_NETLISTS = $(SCHEMATIC_CELLS:%=$(SPICE_DIR)/%.spice)
 
+# The LVS format gives a transistor its multiplier as m alone, and the kit's models
+# scale mismatch by their own mult parameter, so a schematic that is simulated
+# with mismatch gets mult as well, as in the kit's simulation format
+MULT_SED := -E -e 's/^(X[^ ]+ .* sky130_fd_pr__[np]fet_01v8[a-z_]* .* m=([0-9]+))$$/\1 mult=\2/'
+
 # Several xschem runs started in the same second can clash on their undo
 # files and exit 1 or cut a netlist short. Keep undo in memory and let
 # flock run them one after another, also under make -j. The kit rc also
@@ -51,7 +56,7 @@ $(SPICE_DIR)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_RC)
 	@grep -q '^\.ends' $@.tmp || { echo "error: $@.tmp has no .ends line" >&2; exit 1; }
 
 # Drop the absolute schematic and symbol paths, so the netlist does not depend on the checkout
-	@sed -e '/^\*\* sch_path:/d' -e '/^\*\* sym_path:/d' $@.tmp > $@
+	@sed -e '/^\*\* sch_path:/d' -e '/^\*\* sym_path:/d' $(if $(filter $*,$(SCHEMATIC_CELLS)),$(MULT_SED)) $@.tmp > $@
 	@rm -f $@.tmp
 
 # Netlist a schematic-only cell again when a cell it instances changes
