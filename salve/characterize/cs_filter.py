@@ -14,7 +14,8 @@ from pathlib import Path
 from salve import transfer
 from salve.benches import core, gain, rejection
 from salve.characterize.mimarray import cpu_seconds
-from salve.spice import LIMITS, SpiceError, corner_cards, number, read_corners, read_values, run_ngspice, subcircuit
+from salve.characterize.response import corner_header
+from salve.spice import LIMITS, SpiceError, number, read_corners, read_values, run_ngspice, subcircuit
 from salve.waveform import INPUTS, PATHS
 
 NETLIST = Path("build/spice/cs_filter.spice")
@@ -43,11 +44,6 @@ class Nodes:
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def corner_header(corner):
-    return "\n".join([f"* {corner}", *corner_cards(corner), ".option seed=1", f".temp {corner.temp:g}",
-                      f".param vdd={corner.vdd:g}"]) + "\n"
 
 
 # Output nodes

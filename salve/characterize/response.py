@@ -10,7 +10,7 @@ import numpy as np
 
 from salve import transfer
 from salve.benches import core
-from salve.spice import SpiceError, model_cards, read_corners
+from salve.spice import SpiceError, corner_cards, read_corners
 from salve.waveform import PATHS, Waveform, WaveformError
 
 FREQUENCIES = tuple(value * 1e6 for value in (10, 25, 40, 50, 60, 75, 100, 125, 150, 175, 190, 200, 210, 225, 250,
@@ -27,8 +27,8 @@ def ideal_header(vdd=1.8, temp=27):
 
 
 def corner_header(corner):
-    cards = model_cards(corner.process)
-    return "\n".join([f"* {corner}", *cards, ".option seed=1", f".temp {corner.temp:g}",
+    """A header with the kit's models at a corner, its resistor and capacitor corner included."""
+    return "\n".join([f"* {corner}", *corner_cards(corner), ".option seed=1", f".temp {corner.temp:g}",
                       f".param vdd={corner.vdd:g}"]) + "\n"
 
 
