@@ -204,3 +204,12 @@ class Waveform:
             points.insert(0, (0.0, low))
         words = " ".join(f"{time:.12g} {level}" for time, level in points)
         return f"pwl({words})"
+
+
+# Phase inputs of the block, with a break-before-make gap
+# With no gap the drivers bench on the schematic netlist reads a smallest gate gap of -12.4 ps at
+# ss_1v62_m40c, the worst corner, because the falling edge of en reaches gn later than the rising one.
+# 50 ps leaves 37.8 ps there. The gap is kept short, since the LNTA output nodes hold the signal
+# charge of each gap. The H(f) model has ideal edges, so Waveform() itself stays gap-free.
+GAP = 50e-12
+BLOCK = Waveform(gap=GAP)

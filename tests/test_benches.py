@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from netlists import parameter_copy, run_bench
+from netlists import ideal_header, parameter_copy, run_bench
 
 from salve import transfer
 from salve.benches import core, gain, match, rejection
@@ -27,17 +27,12 @@ C0 = {"a": 5e-12, "b": 4.5e-12}
 COUPLING = 2e-12
 GATE = 0.2e-12
 SUPPLY_MA = 1.8 / 1.8e3 * 1e3
+HANDOVER_CP = 50e-15
 
 
 def case_netlist(folder, name, **values):
     """A copy of the ideal netlist with some of its ideal_* parameters changed."""
     return parameter_copy(IDEAL, folder, name, values)
-
-
-def header(folder):
-    path = Path(folder) / "header.spice"
-    path.write_text(response.ideal_header())
-    return path
 
 
 def figures(done):
@@ -58,16 +53,18 @@ def charge_shared(c0, load):
 @pytest.fixture(scope="module")
 def ideal_runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
-    header_path = header(folder)
+    header_path = ideal_header(folder)
     netlists = {
         "base": IDEAL,
         "load": case_netlist(folder, "load", cload="0.9p"),
         "coupled": case_netlist(folder, "coupled", coupled=1),
         "read300": case_netlist(folder, "read300", coupled=1, rread=300),
         "read800": case_netlist(folder, "read800", coupled=1, rread=800),
+        "handover": case_netlist(folder, "handover", c0b="5p", cp=f"{HANDOVER_CP * 1e15:g}f"),
     }
     jobs = [("base", "gain"), ("base", "rejection"), ("base", "match"), ("load", "gain"),
-            ("coupled", "gain"), ("coupled", "rejection"), ("read300", "gain"), ("read800", "gain")]
+            ("coupled", "gain"), ("coupled", "rejection"), ("read300", "gain"), ("read800", "gain"),
+            ("handover", "match")]
 
     def run(job):
         case, bench = job
@@ -131,7 +128,7 @@ def test_mismatch_with_the_bench_load(ideal_runs):
 
 
 def test_mismatch_without_load_is_minus_ten(tmp_path):
-    setup = core.Setup(header(tmp_path), IDEAL, tmp_path / "match")
+    setup = core.Setup(ideal_header(tmp_path), IDEAL, tmp_path / "match")
     found = dict(match.measure(setup, match.plan(load=0.0)))
     print(found)
     assert found["path_mismatch_pct"] == pytest.approx(-10.0, abs=0.05)
@@ -147,6 +144,33 @@ def test_sample_at_the_chosen_phase_is_the_magnitude(ideal_runs):
         assert sample_mv == pytest.approx(magnitude_mv, rel=1e-3)
 
 
+def test_equal_paths_match_with_50ff_on_the_lnta_outputs(ideal_runs):
+    # Each measured window takes over the charge of a full-tone window of the other path on the output nodes
+    found = ideal_runs[("handover", "match")]
+    print(f"C0 5 pF in both paths, {HANDOVER_CP * 1e15:g} fF on op and on: {found}")
+    assert found["path_mismatch_pct"] == [pytest.approx(0.0, abs=0.02)]
+
+
+def test_hand_over_from_a_quiet_window_reads_as_mismatch(tmp_path):
+    # Sample the windows that start with the tone instead: B follows a quiet window of A, A a window of B with the tone
+    netlist = case_netlist(tmp_path, "handover", c0b="5p", cp=f"{HANDOVER_CP * 1e15:g}f")
+    fair = match.plan()
+    waveform = fair.waveform
+    tone = fair.runs[0].tone
+    samples = {label: spot for label, spot in fair.runs[0].samples.items() if label.startswith("offset")}
+    samples |= {path: (path, waveform.first_window(path, tone.start)) for path in PATHS}
+    assert waveform.window_start("b", samples["b"][1]) == pytest.approx(tone.start)
+    assert waveform.window_start("a", samples["offset_a"][1]) + waveform.ti == pytest.approx(tone.start)
+    assert waveform.window_start("a", samples["a"][1]) == pytest.approx(tone.start + waveform.path_delay)
+    fault = core.Plan([core.Run("tone", tone, samples)], waveform, load=fair.load)
+
+    # A starts from the charge of B's last phase on op and on, which opposes its own, so A reads low by Cp/(2 C0)
+    found = dict(match.measure(core.Setup(ideal_header(tmp_path), netlist, tmp_path / "match"), fault))
+    hand = 100 * HANDOVER_CP / (2 * 5e-12)
+    print(f"tone at {tone.start * 1e9:g} ns, windows {samples}: {found}, hand magnitude {hand:.2f} %")
+    assert 0.3 < -found["path_mismatch_pct"] < 0.7
+
+
 @pytest.mark.parametrize("case", ["coupled", "read300", "read800"])
 def test_gm_recovered_through_readout_and_coupling(ideal_runs, case):
     found = ideal_runs[(case, "gain")]["gm_ms"][0]
@@ -157,7 +181,7 @@ def test_gm_recovered_through_readout_and_coupling(ideal_runs, case):
 
 def test_uncorrected_gm_would_read_low(tmp_path):
     netlist = case_netlist(tmp_path, "read800", coupled=1, rread=800)
-    setup = core.Setup(header(tmp_path), netlist, tmp_path / "gain")
+    setup = core.Setup(ideal_header(tmp_path), netlist, tmp_path / "gain")
     bench_plan = gain.plan()
     values = core.simulate("gain", setup, bench_plan, core.block_capacitors(netlist)[0])
     corrected = core.transconductance(values, C0["a"])
@@ -179,7 +203,7 @@ PLANS = {
 def test_timing_of_every_run(tmp_path, name):
     bench_plan = PLANS[name]()
     waveform = bench_plan.waveform
-    setup = core.Setup(header(tmp_path), IDEAL, tmp_path)
+    setup = core.Setup(ideal_header(tmp_path), IDEAL, tmp_path)
     deck = core.write_deck(setup, core.PORTS, bench_plan, ["@c.xdut.ca[capacitance]"])
 
     # Each tone is a sine with no phase, so it starts at its zero crossing
@@ -290,7 +314,7 @@ def test_capacitor_with_a_multiplier_is_refused(tmp_path):
 
 
 def bench_fails(tmp_path, message, bench="gain", netlist=IDEAL, **changes):
-    done = run_bench(bench, tmp_path / "run", netlist, header(tmp_path), **changes)
+    done = run_bench(bench, tmp_path / "run", netlist, ideal_header(tmp_path), **changes)
     print(f"exit {done.returncode}: {done.stderr.strip()}")
     assert done.returncode != 0
     assert done.stdout == ""
@@ -314,7 +338,8 @@ def test_missing_netlist_fails(tmp_path, bench):
 @pytest.mark.parametrize("old, new, message", [
     ("phb_n rsta rstb rda rdb outp outn\n", "phb_n rsta rstb rda rd_b outp outn\n", "lacks 'rdb' and has extra 'rd_b'"),
     ("phb_n rsta rstb rda rdb outp outn\n", "phb_n rsta rstb rda rdb outp\n", "lacks 'outn'"),
-    (".subckt cs_filter ", ".subckt cs_filter_v2 ", r"has no \.subckt cs_filter \(subcircuits found: ideal_switch, cs_filter_v2\)"),
+    (".subckt cs_filter ", ".subckt cs_filter_v2 ",
+     r"has no \.subckt cs_filter \(subcircuits found: ideal_switch, ideal_commutator, ideal_lnta, cs_filter_v2\)"),
 ])
 def test_netlist_without_the_ports_fails(tmp_path, old, new, message):
     netlist = tmp_path / "changed.spice"
@@ -339,7 +364,7 @@ def test_netlist_without_c0_fails(tmp_path):
 def test_sample_that_cannot_be_found_fails(tmp_path, monkeypatch, capsys):
     # End every transient 1 ns before its last sample instant
     monkeypatch.setattr(core, "TAIL", -1e-9)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(ideal_header(tmp_path)))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(IDEAL))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert core.main("match", match.measure) == 1

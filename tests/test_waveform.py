@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from salve.waveform import Waveform, WaveformError, half_periods
+from salve.waveform import BLOCK, GAP, Waveform, WaveformError, half_periods
 
 NS = 1e-9
 PS = 1e-12
@@ -162,3 +162,25 @@ def test_windows_follow_a_full_reset():
     assert waveform.first_window("b", 0.0) == 0
     assert waveform.first_window("b", 21 * NS) == 0
     assert waveform.first_window("b", 21 * NS + 1 * PS) == 1
+
+
+def test_block_gap_is_centred_on_the_ideal_edges():
+    # The model's waveform stays gap-free, the block's keeps each phase off for GAP around each edge
+    assert Waveform().gap == 0
+    assert BLOCK == Waveform(gap=GAP)
+    assert 0 < GAP <= 100 * PS
+    stop = 100 * NS
+    phases = sorted((interval, name) for name in ("pha_p", "pha_n", "phb_p", "phb_n")
+                    for interval in high_intervals(pwl_points(BLOCK.pwl(name, stop, "H", "L"))))
+    ideal = sorted((begin, name) for name in ("pha_p", "pha_n", "phb_p", "phb_n")
+                   for begin, _ in high_intervals(pwl_points(Waveform().pwl(name, stop, "H", "L"))))
+
+    # Each gap between one phase pulse and the next is centred on the ideal edge between them
+    centres = []
+    for ((_, end), name), ((begin, _), next_name) in zip(phases, phases[1:]):
+        assert begin - end == pytest.approx(GAP, abs=1e-6 * PS), (name, next_name)
+        centres.append((begin + end) / 2)
+    print(f"gap {GAP / PS:g} ps: {len(centres)} hand-overs, first centred at {centres[0] / NS:.4f} ns")
+    assert len(centres) >= 30
+    assert centres == pytest.approx([begin for begin, _ in ideal[1:]], abs=1e-6 * PS)
+    assert [name for _, name in phases] == [name for _, name in ideal]

@@ -17,7 +17,7 @@ BLOCK = "cs_filter"
 # Nets of the block that the benches read, so its schematic must name them so
 PORTS = ("vdd", "vss", "inp", "inn", "pha_p", "pha_n", "phb_p", "phb_n", "rsta", "rstb", "rda", "rdb", "outp", "outn")
 PLATES = {"a": ("pa1", "pa2"), "b": ("pb1", "pb2")}
-GATES = ("gp", "gn")
+GATES = ("xlnta.gp", "xlnta.gn")
 
 
 LOAD = 100e-15

@@ -3,11 +3,11 @@
 import sys
 
 from salve.benches import core
-from salve.waveform import PATHS, Waveform
+from salve.waveform import BLOCK, PATHS
 
 
 def plan(waveform=None, load=core.LOAD):
-    waveform = waveform or Waveform()
+    waveform = waveform or BLOCK
     runs = core.two_phase_runs(waveform, [core.CARRIER], current_at=core.CARRIER)
     return core.Plan(runs, waveform, gm=True, load=load)
 

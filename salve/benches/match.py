@@ -3,11 +3,11 @@
 import sys
 
 from salve.benches import core
-from salve.waveform import PATHS, Waveform
+from salve.waveform import BLOCK, PATHS
 
 
 def plan(waveform=None, load=core.LOAD):
-    waveform = waveform or Waveform()
+    waveform = waveform or BLOCK
 
     # Windows with no input first, then the tone at the phase of the largest sample
     quiet = {path: waveform.first_window(path, 0.0) for path in PATHS}

@@ -3,13 +3,13 @@
 import sys
 
 from salve.benches import core
-from salve.waveform import PATHS, Waveform
+from salve.waveform import BLOCK, PATHS
 
 OFFSETS = (150e6, 250e6, 100e6, 300e6)
 
 
 def plan(waveform=None, load=core.LOAD):
-    waveform = waveform or Waveform()
+    waveform = waveform or BLOCK
     return core.Plan(core.two_phase_runs(waveform, [core.CARRIER, *OFFSETS]), waveform, load=load)
 
 

@@ -1,25 +1,45 @@
-* Ideal charge sampler with the ports of cs_filter
-* A test input of the H(f) model and the benches, never signed off. The transconductor and
-* both commutators are voltage-controlled current sources whose sign follows the phase
-* inputs, so each commutation falls at the 50% point of its edges. Readout and reset are
-* ideal switches (voltage-controlled conductances), C0 is an ideal capacitor. The tests
-* change the values of the .param card below in a copy.
+* Ideal charge sampler with the ports and structure of cs_filter
+* A test input of the H(f) model and the benches, never signed off. The LNTA (xlnta) is a
+* voltage-controlled current source from its gates gp, gn into the output nodes op, on,
+* each loaded by ideal_cp to vss, and it gives the reset level vcm. The eight commutators
+* carry the instance names and nets of the block, and each switch gate gn follows its en
+* input, directly or through an ideal delay line. A commutator conducts only while gn is
+* above 0.52 of the supply, so with gap-free phase inputs the two phases are both off for
+* about 2 ps around each 50% point. Readout and reset are ideal switches (voltage-controlled
+* conductances), C0 is an ideal capacitor. The tests change the values of the .param card
+* below in a copy.
 
 .param ideal_gm=2m ideal_c0a=5p ideal_c0b=4.5p ideal_cload=0 ideal_coupled=0 ideal_cc=2p ideal_rbias=40k
-+ ideal_cgate=0.2p ideal_rread=1 ideal_rreset=1 ideal_vcm=0.5 ideal_rsupply=1.8k
++ ideal_cgate=0.2p ideal_rread=1 ideal_rreset=1 ideal_vcm=0.5 ideal_rsupply=1.8k ideal_cp=1f
++ ideal_delay_p=0 ideal_delay_n=0
 
 * ideal switch, on above half the supply
 .subckt ideal_switch a b ctl vdd vss r=1
 bswitch a b i = v(a, b) * (1e-12 + min(max(2 * v(ctl, vss) / v(vdd, vss) - 0.5, 0), 1) / r)
 .ends ideal_switch
 
-.subckt cs_filter vdd vss inp inn pha_p pha_n phb_p phb_n rsta rstb rda rdb outp outn
+* commutator switch, on from 0.52 to 0.54 of the supply at its gate gn
+.subckt ideal_commutator a b en vdd vss delay=0
+* gate drive, through matched delay lines when either delay is set
+.if (ideal_delay_p + ideal_delay_n > 0)
+ebuffer drive vss en vss 1
+tline drive vss gn vss z0=50 td={delay}
+rmatch gn vss 50
+.else
+egate gn vss en vss 1
+.endif
 
-* supply load and reset level
-rsupply vdd vss {ideal_rsupply}
-vcm vcm vss {ideal_vcm}
+* Closed fraction of the switch, on a capacitor so that ngspice's step control puts time points at
+* every switching instant. A step across an instant would average the currents of both phases.
+bclosed closed vss v = min(max((v(gn, vss) / v(vdd, vss) - 0.52) / 0.02, 0), 1)
+cclosed closed vss 100f
+bswitch a b i = v(a, b) * (1e-12 + v(closed, vss) / 10)
+.ends ideal_commutator
 
-* input, direct or through the coupling network
+* LNTA with its reset level and optional coupling network
+.subckt ideal_lnta vdd vss inp inn outp outn vcm
+vlevel vcm vss {ideal_vcm}
+
 .if (ideal_coupled == 1)
 ccouplep inp gp {ideal_cc}
 ccouplen inn gn {ideal_cc}
@@ -32,9 +52,29 @@ vlinkp inp gp 0
 vlinkn inn gn 0
 .endif
 
-* transconductor and commutators: Gm*v(gp,gn) into plate 1 while the plus phase is high
-bsteera pa2 pa1 i = {ideal_gm} * v(gp, gn) * v(pha_p, pha_n) / v(vdd, vss)
-bsteerb pb2 pb1 i = {ideal_gm} * v(gp, gn) * v(phb_p, phb_n) / v(vdd, vss)
+* Gm*v(gp,gn) into outp and out of outn
+gout outn outp gp gn {ideal_gm}
+cpp outp vss {ideal_cp}
+cpn outn vss {ideal_cp}
+.ends ideal_lnta
+
+.subckt cs_filter vdd vss inp inn pha_p pha_n phb_p phb_n rsta rstb rda rdb outp outn
+
+* supply load and LNTA
+rsupply vdd vss {ideal_rsupply}
+xlnta vdd vss inp inn op on vcm ideal_lnta
+
+* commutators of path A
+xca1 op pa1 pha_p vdd vss ideal_commutator delay={ideal_delay_p}
+xca2 on pa2 pha_p vdd vss ideal_commutator delay={ideal_delay_p}
+xca3 op pa2 pha_n vdd vss ideal_commutator delay={ideal_delay_n}
+xca4 on pa1 pha_n vdd vss ideal_commutator delay={ideal_delay_n}
+
+* commutators of path B
+xcb1 op pb1 phb_p vdd vss ideal_commutator delay={ideal_delay_p}
+xcb2 on pb2 phb_p vdd vss ideal_commutator delay={ideal_delay_p}
+xcb3 op pb2 phb_n vdd vss ideal_commutator delay={ideal_delay_n}
+xcb4 on pb1 phb_n vdd vss ideal_commutator delay={ideal_delay_n}
 
 * sampling capacitors
 ca pa1 pa2 {ideal_c0a}
