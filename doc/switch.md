@@ -79,7 +79,7 @@ The p half of `tgate_np` adds nothing at 0.5 V, where the pfet has only 0.5 V of
 
 The reset switch must keep 2*Ron*C0 at most 1.45 ns with C0 = 5 pF, so Ron must stay under 145 Ω at every corner. A first version with 20 µm of nfet read 159 Ω at ss, 1.62 V, 125 °C (the same command at commit 8c13771), so the reset switch was widened to 25 µm (`tgate_n25`), which reads at most 128 Ω.
 
-The delay from `en` to `gn` spreads from 82 ps (ff, -40 °C) to 344 ps (ss, -40 °C) across the n-only cells, and the falling edge of `en` is always the slower one. The break-before-make gap of the commutator phases must cover this spread at the switch gates. It is set from the schematic-level driver bench of the block, which is not built yet.
+The delay from `en` to `gn` spreads from 82 ps (ff, -40 °C) to 344 ps (ss, -40 °C) across the n-only cells, and the falling edge of `en` is always the slower one. The break-before-make gap of the commutator phases must cover the difference between the two edges at the switch gates. It is set from the driver bench of the block (`salve/benches/drivers.py`), and `doc/cs_filter.md` gives its figures.
 
 Before the pass gate was added, `tgate_np` had its p gate one inverter later than its n gate, with a skew from 78 ps to 192 ps over the six corners on the extracted cell (the same command at commit fb59b56, without wire resistance). The pass gate brings the skew within ±33 ps at the cost of about 60 ps more delay from `en` to `gn`.
 
