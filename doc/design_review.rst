@@ -59,9 +59,10 @@ The severity is judged from the failing case:
        ``make signoff`` depends on it, and every ``[[fault]]`` has
        ``build = "make views"``.
      - The ``Makefile`` targets are built: ``views`` builds only views, and
-       ``signoff`` depends on it. No ``[[fault]]`` entry exists yet
-       (``fault:drop_unit_cap_path_b``, ``fault:swap_path_phases``,
-       ``fault:delete_guard_ring``).
+       ``signoff`` depends on it. The faults ``drop_unit_cap_path_b`` and
+       ``swap_path_phases`` have ``build = "make views"``, and ``signoff run``
+       at commit e02a91c reports both caught on the rebuilt schematic. The
+       guard-ring fault has no entry yet (``fault:delete_guard_ring``).
    * - 3
      - Mid-rail switches stop conducting at 1.62 V and -40 °C
      - A transmission gate at vdd/2 has 10.2 kΩ at tt and 379 kΩ at ss,
@@ -93,9 +94,11 @@ The severity is judged from the failing case:
        after its tone. ``tests/test_benches.py::test_timing_of_every_run``
        checks this for every run of ``gain``, ``rejection``, ``match`` and the
        response sweep, and ``test_rejection_above_60_db[coupled]`` runs the
-       ideal netlist with its coupling network. The block's own rejection is
-       not measured yet (``salve:spec:rejection_100mhz`` to
-       ``salve:spec:rejection_300mhz``).
+       ideal netlist with its coupling network. On the block's schematic the
+       ``rejection`` bench reads at least 39.2 dB (150 MHz, sf, 1.62 V,
+       125 °C) in ``signoff run`` at commit e02a91c, with both paths within
+       0.07 dB of each other at every corner (``doc/cs_filter.md``). The
+       extracted block is not measured yet (``salve:spec:rejection_150mhz``).
    * - 5
      - The ideal-netlist checks sat at zero
      - With equal paths and no load the expected mismatch is 0% and the gain
@@ -114,7 +117,10 @@ The severity is judged from the failing case:
        side), the gain error with 1 pF per side to the charge-sharing hand
        value of -0.83 dB within 0.02 dB, and the sample at the chosen phase to
        the two-phase magnitude within 0.1%
-       (``test_sample_at_the_chosen_phase_is_the_magnitude``).
+       (``test_sample_at_the_chosen_phase_is_the_magnitude``). These cases
+       run through the block's own timing, with the 50 ps phase gap, since the
+       ideal netlist holds the LNTA output nodes and the eight commutators of
+       the block.
    * - 6
      - CI did not fit 60 minutes on two cores
      - The budget summed to 115 CPU-minutes with perfect use of two cores
@@ -154,9 +160,13 @@ The severity is judged from the failing case:
        corner without mismatch, ``make characterize`` runs the 40 samples at
        ss, 1.62 V, -40 °C too, and the dropped-capacitor fault fails
        ``spec:path_mismatch_nominal``.
-     - The row is in ``signoff/salve.limits.toml``. The block and its
-       ``match`` bench are not built yet
-       (``salve:spec:path_mismatch_nominal``, ``fault:drop_unit_cap_path_b``).
+     - On the block's schematic ``signoff run`` at commit e02a91c reads
+       -0.012% to +0.011% at the six corners, and mean ± 3σ of -0.60% to
+       +0.55% over the 40 samples at tt. The fault
+       ``drop_unit_cap_path_b`` turns path_mismatch_nominal/schematic into
+       -9.6% to -9.7% in the same run. The 40 samples at ss, 1.62 V, -40 °C
+       are not run yet (``range:grid``), and the extracted block is not
+       measured (``salve:spec:path_mismatch_nominal``).
    * - 9
      - The capacitor array area was underestimated
      - Twenty active 16 µm units need a ring of dummies, at least 42 units and
@@ -194,10 +204,15 @@ The severity is judged from the failing case:
      - The gap is held at the switch gates at every corner. A schematic-level
        bench of the drivers prints the smallest gap, and the input gap is set
        from it.
-     - ``doc/switch.md`` gives the delay from ``en`` to the switch gate on both
-       edges at the six corners (82 ps to 344 ps for the n-only cells) and the
-       gate skew of ``tgate_np`` (within ±33 ps), from ``make characterize`` at
-       commit d0a80ef. The driver bench is not built yet (``cell:cs_filter``).
+     - The drivers bench (``salve/benches/drivers.py``) reads the gaps at the
+       commutator gates of the block's schematic. With no gap at the phase
+       inputs the gates overlap by up to 12.4 ps (ss, 1.62 V, -40 °C), so
+       ``salve/waveform.py`` sets a 50 ps gap centred on the ideal edges,
+       which leaves at least 37.8 ps at every corner.
+       ``tests/test_cs_filter_drivers.py`` holds every gap above zero at the
+       six corners in CI, and ``tests/test_drivers_bench.py`` checks the
+       bench on the ideal netlist with known delays. The extracted block is
+       not measured (``cell:cs_filter``).
    * - 12
      - Gm is read too low at 10 MHz
      - The ``gain`` bench reads Gm through the readout switches while C0 shunts
@@ -212,9 +227,10 @@ The severity is judged from the failing case:
      - Built in the ``gain`` bench (``salve/benches/core.py``,
        ``transconductance``) and held by
        ``tests/test_benches.py::test_gm_recovered_through_readout_and_coupling``,
-       with the corrections of finding 15. The block's gain error is not
-       measured yet (``salve:spec:gain_error``). The size of the error is
-       worked out below.
+       with the corrections of finding 15. On the block's schematic the gain
+       error reads -0.41 dB to -0.47 dB at the six corners in ``signoff run``
+       at commit e02a91c. The extracted block is not measured
+       (``salve:spec:gain_error``). The size of the error is worked out below.
    * - 13
      - A plain cascode cannot give both the rout and the Cp of the budget
      - The n-side cascode sink at 0.5 V, 0.55 mA, ss, 1.62 V, 125 °C, swept over
@@ -231,7 +247,7 @@ The severity is judged from the failing case:
        under the p cascode, so only about 50 µA flows through the output node,
        and C0 stays at 5 pF. ``signoff run`` judges the rows ``lnta_*`` of ``signoff/salve.toml`` on the schematic at the six corners (``doc/lnta.md``): ``lnta_leak`` reads 303 ns to 408 ns and
        ``lnta_block_gain`` 2.75 to 4.66. The extracted cell is not built yet
-       (``salve:spec:lnta_*``).
+       (``salve:spec:lnta_leak``).
    * - 14
      - The CMFB is never closed in a bench
      - The ``lnta`` bench holds both outputs at ``vcm``, so the common-mode
@@ -267,7 +283,9 @@ The severity is judged from the failing case:
        recovers 2 mS·2/2.2 within 0.1% with 300 Ω and 800 Ω readout resistors,
        the coupling network and 0.2 pF of gate load, and
        ``test_uncorrected_gm_would_read_low`` shows that the 800 Ω case reads
-       more than 0.5 dB low without the correction.
+       more than 0.5 dB low without the correction. The block's gain error in
+       ``signoff run`` at commit e02a91c is -0.41 dB to -0.47 dB, and its
+       figures are in ``doc/cs_filter.md``.
    * - 16
      - Cp carries a sample into the other path and biases the match bench
      - At each hand-over the LNTA nodes add -Cp/(2·C0) of the finished path's
@@ -279,14 +297,16 @@ The severity is judged from the failing case:
      - Every measured window starts at least one 40 ns cycle after its tone,
        and an ideal-netlist case with equal C0 and 50 fF on each LNTA output
        must read the mismatch within 0.02% of zero.
-     - Partly built: every measured window of the ``match`` bench starts at
-       least one cycle after its tone
-       (``tests/test_benches.py::test_timing_of_every_run[match]``). The
-       ideal-netlist case with 50 fF on each LNTA output is not built, because
-       the ideal netlist steers the LNTA current onto the plates with no node
-       in between, and a node with Cp needs the phase gap that the driver
-       bench of the block will set (``salve:spec:path_mismatch``,
-       ``salve:spec:path_mismatch_nominal``).
+     - Built: every measured window of the ``match`` bench starts at least
+       one cycle after its tone
+       (``tests/test_benches.py::test_timing_of_every_run[match]``). The ideal
+       netlist now has LNTA output nodes, and with equal C0 and 50 fF on each
+       of them the ``match`` bench reads the mismatch within 0.02% of zero
+       (``test_equal_paths_match_with_50ff_on_the_lnta_outputs``), where a
+       plan that measures the windows next to the tone's start reads about
+       -0.47% (``test_hand_over_from_a_quiet_window_reads_as_mismatch``, hand
+       value 0.5% in size). On the block's schematic the nominal mismatch is
+       within ±0.012% at the six corners (``signoff run`` at commit e02a91c).
    * - 17
      - rout read as Re(1/Y) falls as the real output resistance rises
      - With Y = G + jωC, Re(1/Y) = G/(G² + ω²C²) is a series value that can
