@@ -364,10 +364,15 @@ def markdown(design, corner, samples, reference, table, terms, cpu, commit, comm
     explained = disagreement(measured, terms, count)
     if explained:
         lines += ["", " ".join(explained)]
-    if any(instance.m > 1 for _, instances in design.devices.values() for instance in instances):
+    multiplied = [instance for _, instances in design.devices.values() for instance in instances if instance.m > 1]
+    if any(instance.mult != instance.m for instance in multiplied):
         lines += ["", "A netlist line with m > 1 draws one threshold shift for all its copies, as ngspice expands "
                   "it. The figures of such a netlist hold for a device whose fingers all move together, and a "
                   "netlist in which every finger draws its own shift gives less spread."]
+    elif multiplied:
+        lines += ["", "A netlist line with m > 1 draws one threshold shift for all its copies, and the kit divides "
+                  "that shift by the square root of the line's mult. Every such line here has mult equal to m, so "
+                  "it spreads like m fingers that draw their own shifts."]
     lines += ["", "## Run", "",
               f"The figures were written by `{command}` at commit {commit} on {datetime.date.today().isoformat()}. "
               f"The nominal run took {cpu['nominal']:.1f} s and the mismatch run {cpu['mismatch']:.1f} s of CPU."]

@@ -13,7 +13,7 @@ SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, wri
 | Current mirror | `salve/mirror.py` | `mirror_n2`, `mirror_pcas`, `mirror_nb`, `mirror_ns` |
 | Common-centroid pair | `salve/ccpair.py` | `ccpair_p160` |
 
-The mirror and the pair draw their fingers with the row generator `devices.row`. The LNTA, the transconductor of the block, exists as a transistor-level schematic (`xschem/lnta.sch`) built from `ccpair_p160`, `mirror_nb` and `mirror_ns`, and its bench `lnta` (`salve/benches/lnta.py`) holds it to its targets on that schematic at every sign-off corner. It has no layout yet, and the block `cs_filter` is not drawn yet. `doc/lnta.md` describes the LNTA and gives its figures. The control waveform of the block (`salve/waveform.py`), its transfer function H(f) (`salve/transfer.py`) and its benches `gain`, `rejection` and `match` (`salve/benches/`) exist, and are tested against an ideal netlist until the block is drawn. `signoff/pending` lists everything that is still open.
+The mirror and the pair draw their fingers with the row generator `devices.row`. The LNTA, the transconductor of the block, exists as a transistor-level schematic (`xschem/lnta.sch`) built from `ccpair_p160`, `mirror_nb` and `mirror_ns`, and its bench `lnta` (`salve/benches/lnta.py`) holds it to its targets on that schematic at every sign-off corner. The block `cs_filter`, the two-path charge-sampling filter, exists as a schematic (`xschem/cs_filter.sch`) built from `lnta`, the switches and `mimarray_c0`, and `signoff run` holds it to every row of the specification on that schematic with the benches `gain`, `rejection` and `match` (`salve/benches/`). Neither has a layout yet. `doc/lnta.md` and `doc/cs_filter.md` describe them and give their figures. The control waveform (`salve/waveform.py`) and the transfer function H(f) with its leak (`salve/transfer.py`) are shared by the benches, and the benches are also tested against an ideal netlist. `signoff/pending` lists everything that is still open.
 
 ## Using it
 
@@ -24,9 +24,9 @@ make            # build every layout and netlist, then run the sign-off
 make test       # run the tests
 ```
 
-The documents are in `doc/`. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, from the formula of the kit's model and in ngspice. `doc/matched.md` describes the current mirror and the common-centroid pair, with the mirrors' current ratio at every corner and the pair's input offset over mismatch samples. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The documents are in `doc/`. `doc/cs_filter.md` describes the block, its ports, its timing and its figures at every sign-off corner. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, from the formula of the kit's model and in ngspice. `doc/matched.md` describes the current mirror and the common-centroid pair, with the mirrors' current ratio at every corner and the pair's input offset over mismatch samples. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
-`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`, where `lnta` has a netlist and no GDS yet. `make characterize` extracts the switches, the resistors, the arrays, the mirrors and the pair, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/`, the capacitance of each array group to `build/characterize/mimarray/`, the mirrors' current ratio and the pair's input offset to `build/characterize/matched/`, and the LNTA's output offset current and Gm imbalance over 40 mismatch samples to `build/characterize/lnta/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
+`make views` builds only the views: GDS in `build/gds/` and LVS netlists from the xschem schematics in `build/spice/`, where `lnta` and `cs_filter` have a netlist and no GDS yet. Their netlists also carry the kit's `mult` beside `m` on every transistor, so that mismatch samples scale with the device size. `make characterize` extracts the switches, the resistors, the arrays, the mirrors and the pair, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/`, the capacitance of each array group to `build/characterize/mimarray/`, the mirrors' current ratio and the pair's input offset to `build/characterize/matched/`, the LNTA's output offset current and Gm imbalance over 40 mismatch samples to `build/characterize/lnta/`, and the block's gain and rejection beside the H(f) model with the leak of its LNTA outputs to `build/characterize/cs_filter/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
 
 A generator is called with sizes in micrometres and returns the shapes of one cell:
 

@@ -101,8 +101,16 @@ The bench itself is held against the ideal netlist `tests/cases/ideal_lnta.spice
 
 ### Mismatch
 
-`make characterize` runs 40 copies of the schematic at tt in one `tt_mm` deck with seed 1 (`salve/characterize/lnta.py`, report in `build/characterize/lnta/mismatch.md`). At commit bdc8285 the output offset current I(outp) - I(outn), with the outputs held at `vcm`, had a mean of +0.20 µA and a sigma of 15.1 µA (worst sample -35.6 µA), against 18.2 µA from the kit's threshold mismatch of the pair, the bleeder and the sinks. The Gm imbalance of the two sides at 10 MHz, |I(outp)|/|I(outn)| - 1, had a mean of +0.02% and a sigma of 4.1% (worst sample -12.7%), and `vcm` a sigma of 2.5 mV. The pair dominates the offset, because the schematic writes each side of the pair as one device with m=32, which the kit's model treats as a single threshold draw. The offset current is comparable with the 51 µA of each output stack, so one side's cascodes run at a different current in such a sample, which is where the Gm imbalance comes from. The offset current is integrated on C0 through the commutator and leaves with the offset run of the block's benches, and the two sides share one C0, so the Gm imbalance moves the gain of both paths alike.
+`make characterize` runs 40 copies of the schematic at tt in one `tt_mm` deck with seed 1 (`salve/characterize/lnta.py`, report in `build/characterize/lnta/mismatch.md`). At commit c8604b6 the output offset current I(outp) - I(outn), with the outputs held at `vcm`, had a mean of +0.05 µA and a sigma of 2.94 µA (worst sample -7.6 µA), against 3.31 µA from the kit's threshold mismatch of the pair, the bleeder and the sinks. The Gm imbalance of the two sides at 10 MHz, |I(outp)|/|I(outn)| - 1, had a mean of -0.01% and a sigma of 0.67% (worst sample -1.72%), and `vcm` a sigma of 2.5 mV. The pair gives the largest term of the offset (2.2 µA per side).
+
+The kit's models divide a device's threshold mismatch by the square root of their `mult` parameter, and the LVS form of the netlist gives a multiplier as `m` alone. The netlist of the LNTA therefore carries `mult` equal to `m` on every transistor (see `xschem/views.mk`). Before that, at commit bdc8285, each side of the pair drew the mismatch of a single 5/0.5 µm finger, and the same run read an offset sigma of 15.1 µA and a Gm imbalance sigma of 4.1%.
+
+The offset current is integrated on C0 through the commutator and leaves with the offset run of the block's benches, and the two sides share one C0, so the Gm imbalance moves the gain of both paths alike.
+
+The CMFB holds the output common mode against the mismatch of the bias replica only within a limited range. In a scratch DC study at tt with the outputs of the LNTA tied together and left free, 40 mismatch samples put the output common mode 236 mV below to 928 mV above `vcm` (sigma 213 mV), because the replica's small devices set the current of the large input pair and bleeder, and the CMFB sinks carry only about 16 µA of each side's 51 µA. Inside the block this does not show, because each window starts from plates reset to `vcm`, and the 40 mismatch samples of the block keep their gain (`doc/cs_filter.md`). A larger replica or a CMFB that acts on the whole n-side current would widen the range. The study was made in scratch ngspice decks and is not in the repository.
 
 ## Status
 
-The LNTA has no layout yet. Its rows `lnta_*` in `signoff/salve.toml` are judged on the schematic (the items `lnta_*/schematic`), and their extracted items stay open in `signoff/pending` under `salve:spec:lnta_*` until the cell is laid out and extracted.
+The LNTA has no layout yet. Its rows `lnta_*` in `signoff/salve.toml` are judged on the schematic (the items `lnta_*/schematic`), and their extracted items stay open in `signoff/pending` under one row each (`salve:spec:lnta_gm` and so on) until the cell is laid out and extracted.
+
+The schematic netlist carries no source and drain areas, since it is written in the LVS form, so the figures above leave out the junction capacitance of every device. With the kit's simulation form, which estimates the areas from W (xschem with `lvs_netlist 0`, in a scratch run that is not in the repository), the bench reads a flatness of -0.32 dB at tt and -0.37 dB at sf, 1.62 V, 125 °C, and a leak of 243 ns there, against the targets of ±0.2 dB and 250 ns. The drain junctions of the input pair and the bleeder on `dpp` and `dpn` make a pole with the p cascode, which carries only about 51 µA. The layout must keep those junctions small, for example by sharing drains between fingers, or the extracted cell will miss both targets.
