@@ -1,8 +1,6 @@
 """cs_filter schematic writer"""
 
-import argparse
 import sys
-from pathlib import Path
 
 from salve import sheet
 from salve.sheet import block
@@ -72,13 +70,7 @@ def symbol():
 
 
 def main(argv=None):
-    root = Path(__file__).resolve().parent.parent
-    parser = argparse.ArgumentParser(description="write the xschem schematic and symbol of cs_filter")
-    parser.add_argument("folder", nargs="?", default=str(root / "xschem"))
-    parser.add_argument("--png", help="also render the schematic to this PNG file")
-    args = parser.parse_args(argv)
-    sheet.write(args.folder, "cs_filter", schematic(), symbol(), args.png, root, AREA, IMAGE)
-    return 0
+    return sheet.main("cs_filter", schematic(), symbol(), AREA, IMAGE, argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """LNTA schematic writer"""
 
-import argparse
 import sys
-from pathlib import Path
 
 from salve import sheet
 from salve.sheet import block, number
@@ -114,13 +112,7 @@ def symbol():
 
 
 def main(argv=None):
-    root = Path(__file__).resolve().parent.parent
-    parser = argparse.ArgumentParser(description="write the xschem schematic and symbol of the LNTA")
-    parser.add_argument("folder", nargs="?", default=str(root / "xschem"))
-    parser.add_argument("--png", help="also render the schematic to this PNG file")
-    args = parser.parse_args(argv)
-    sheet.write(args.folder, "lnta", schematic(), symbol(), args.png, root, AREA, IMAGE)
-    return 0
+    return sheet.main("lnta", schematic(), symbol(), AREA, IMAGE, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """xschem sheet drawing"""
 
+import argparse
 import re
 import shutil
 import subprocess
@@ -187,3 +188,14 @@ def write(folder, name, schematic_text, symbol_text, png=None, root=None, area=N
         png.unlink(missing_ok=True)
         render(Path(folder).resolve() / f"{name}.sch", png, root, area, image)
         print(f"rendered {png}")
+
+
+def main(name, schematic_text, symbol_text, area, image, argv=None):
+    """Command line of a cell's writer: the folder of the views and an optional picture."""
+    root = Path(__file__).resolve().parent.parent
+    parser = argparse.ArgumentParser(description=f"write the xschem schematic and symbol of {name}")
+    parser.add_argument("folder", nargs="?", default=str(root / "xschem"))
+    parser.add_argument("--png", help="also render the schematic to this PNG file")
+    args = parser.parse_args(argv)
+    write(args.folder, name, schematic_text, symbol_text, args.png, root, area, image)
+    return 0

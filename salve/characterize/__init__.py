@@ -20,7 +20,7 @@ def command_line(name, description, cells, out):
 
 def chosen_corners(parser, args, cells):
     """The corners that args name, after refusing unknown cells and corners."""
-    unknown = [cell for cell in args.cells if cell not in cells]
+    unknown = [cell for cell in getattr(args, "cells", ()) if cell not in cells]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)} (choose from {', '.join(cells)})")
     corners = read_corners(args.limits)

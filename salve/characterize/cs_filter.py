@@ -13,6 +13,7 @@ from pathlib import Path
 
 from salve import transfer
 from salve.benches import core, gain, rejection
+from salve.characterize import chosen_corners
 from salve.characterize.mimarray import cpu_seconds
 from salve.characterize.response import corner_header
 from salve.spice import LIMITS, SpiceError, number, read_corners, read_values, run_ngspice, subcircuit
@@ -350,17 +351,6 @@ def run(netlist, corners, out, commit="(not given)", command="", jobs=JOBS):
     return rows, report
 
 
-def chosen_corners(parser, args):
-    corners = read_corners(args.limits)
-    if not args.corners:
-        return corners
-    known = {corner.name: corner for corner in corners}
-    unknown = [name for name in args.corners if name not in known]
-    if unknown:
-        parser.error(f"unknown corner {', '.join(unknown)} (choose from {', '.join(known)})")
-    return [known[name] for name in args.corners]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m salve.characterize.cs_filter",
                                      description="Cp and gout of the LNTA outputs in cs_filter, and the block's "
@@ -375,7 +365,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     command = shlex.join(["python", "-m", "salve.characterize.cs_filter", *(sys.argv[1:] if argv is None else argv)])
     try:
-        corners = chosen_corners(parser, args)
+        corners = chosen_corners(parser, args, ())
         _, report = run(args.netlist, corners, args.out, args.commit, command, args.jobs)
     except (SpiceError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
