@@ -8,7 +8,7 @@ The block exists as a schematic only. Its layout is not drawn yet, so `signoff r
 
 ![cs_filter schematic](figures/cs_filter_sch.png)
 
-The schematic, its symbol and this picture are written by `python -m salve.cs_filter_schematic --png doc/figures/cs_filter_sch.png`, and a test requires the committed views to equal its output. Every part is a signed-off cell of the library, and the block holds no ideal element.
+The schematic, its symbol and this picture are written by `python -m salve.cs_filter_schematic --png doc/figures/cs_filter_sch.png`, and a test requires the committed views to equal its output. Every part is a cell of the library, the switches and the array signed off with their layouts and the LNTA so far on its schematic, and the block holds no ideal element.
 
 ## Ports
 
@@ -51,7 +51,7 @@ Times run from the start t0 of a path's window. Path B is path A delayed by 20 n
 
 The gap is 50 ps, centred on the ideal edges, and every edge takes 50 ps in the benches. The readout and the reset overlap for 2.5 ns, so the reset also clears `outp` and `outn` before the other path reads out.
 
-The gap comes from the drivers bench (`salve/benches/drivers.py`). It drives the phase inputs for one 40 ns cycle and reads, at vdd/2, when the switch gate (`gn`) of each commutator falls and when the next one rises. In each `tgate_n2` the falling edge of `en` reaches the gate later than the rising edge, so with no gap at the inputs the gates of two phases overlap by up to 12.4 ps (ss, 1.62 V, -40 °C). With the 50 ps gap every gap at the gates stays above 37 ps. The table was printed by `python -m pytest -s tests/test_cs_filter_drivers.py` on the schematic at commit e02a91c, and CI holds every gap above zero at the six corners.
+The gap comes from the drivers bench (`salve/benches/drivers.py`). It drives the phase inputs for one 40 ns cycle and reads, at vdd/2, when the switch gate (`gn`) of each commutator falls and when the next one rises. In each `tgate_n2` the falling edge of `en` reaches the gate later than the rising edge, so with no gap at the inputs the gates of two phases overlap by up to 12.4 ps (ss, 1.62 V, -40 °C). With the 50 ps gap every gap at the gates stays above 37 ps. The table was printed by `python -m pytest -s tests/test_cs_filter_drivers.py` on the schematic at commit c8604b6, and CI holds every gap above zero at the six corners.
 
 | Corner | Smallest gap within path A (ps) | Within path B (ps) | Path A to B (ps) | Path B to A (ps) |
 |---|---:|---:|---:|---:|
