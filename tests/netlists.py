@@ -118,3 +118,13 @@ def child_differences(path, folder, cell, children):
         if [bare(line) for line in block(text, child, path.name)] != wanted:
             out.append(f"{child} in {path.name} is not the .subckt of {own.name}")
     return out
+
+
+def changed_card_differences(folder, text, old, new, cell, expected):
+    """The differences from expected of a copy of a netlist with one card changed, which must exist once."""
+    changed, count = re.subn(rf"(?m)^{re.escape(old)}", new, text)
+    assert count == 1, f"'{old}' is not one card of the netlist"
+    path = Path(folder) / f"{cell}.spice"
+    path.write_text(changed)
+    _, found = cards_of(path, cell)
+    return differences(expected, found)

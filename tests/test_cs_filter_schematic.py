@@ -4,7 +4,7 @@ import pathlib
 import re
 
 import pytest
-from netlists import cards_of, child_differences, differences
+from netlists import cards_of, changed_card_differences, child_differences, differences
 
 from salve import cs_filter_schematic
 from salve.benches import core
@@ -76,11 +76,7 @@ CHANGES = {
 
 @pytest.mark.parametrize("change", CHANGES)
 def test_a_changed_card_is_found(tmp_path, netlist_text, expected, change):
-    old, new = CHANGES[change]
-    text, count = re.subn(rf"(?m)^{re.escape(old)}", new, netlist_text)
-    assert count == 1, f"'{old}' is not one card of the netlist"
-    _, found = cards_of(write_copy(tmp_path, text), "cs_filter")
-    found_differences = differences(expected, found)
+    found_differences = changed_card_differences(tmp_path, netlist_text, *CHANGES[change], "cs_filter", expected)
     print(f"{change}: {found_differences}")
     assert found_differences
 

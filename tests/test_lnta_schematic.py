@@ -4,7 +4,8 @@ import pathlib
 import re
 
 import pytest
-from netlists import cards_of as cell_cards, child_differences as cell_child_differences, differences
+from netlists import cards_of as cell_cards, changed_card_differences, differences
+from netlists import child_differences as cell_child_differences
 
 from salve import lnta_schematic
 from salve.spice import SpiceError
@@ -72,11 +73,7 @@ CHANGES = {
 
 @pytest.mark.parametrize("change", CHANGES)
 def test_a_changed_card_is_found(tmp_path, netlist_text, expected, change):
-    old, new = CHANGES[change]
-    text, count = re.subn(rf"(?m)^{re.escape(old)}", new, netlist_text)
-    assert count == 1, f"'{old}' is not one card of the netlist"
-    _, found = cards_of(write_copy(tmp_path, text))
-    found_differences = differences(expected, found)
+    found_differences = changed_card_differences(tmp_path, netlist_text, *CHANGES[change], "lnta", expected)
     print(f"{change}: {found_differences}")
     assert found_differences
 

@@ -139,6 +139,24 @@ def input_levels(name, gm):
     return "{vdd*(1-gm_mode)}", "0"
 
 
+def control_sources(waveform, stop, gm=False):
+    """The PWL source of every control input of the block, static in the Gm run."""
+    lines = ["* control inputs"]
+    for path in PATHS:
+        for name in INPUTS[path].values():
+            high, low = input_levels(name, gm)
+            lines.append(f"v{name} {name} 0 {waveform.pwl(name, stop, high, low)}")
+    return lines
+
+
+def block_and_load(ports, load):
+    """The block as xdut, and its output load on each side."""
+    lines = ["* block and output load", f"xdut {' '.join(ports)} {BLOCK}"]
+    if load:
+        lines += [f"cloadp outp 0 {number(load)}", f"cloadn outn 0 {number(load)}"]
+    return lines
+
+
 def tone_parameters(tone):
     if tone is None:
         return {"tone_amp": 0.0, "tone_freq": CARRIER, "tone_start": 0.0}
@@ -161,15 +179,10 @@ def write_deck(setup, ports, plan, capacitor_names=()):
         "vinp inp 0 dc {vdd/2} ac 0.5 sin({vdd/2} {tone_amp/2} {tone_freq} {tone_start})",
         "vinn inn 0 dc {vdd/2} ac 0.5 180 sin({vdd/2} {-tone_amp/2} {tone_freq} {tone_start})",
         "",
-        "* control inputs",
+        *control_sources(waveform, stop, plan.gm),
+        "",
+        *block_and_load(ports, plan.load),
     ]
-    for path in PATHS:
-        for name in INPUTS[path].values():
-            high, low = input_levels(name, plan.gm)
-            lines.append(f"v{name} {name} 0 {waveform.pwl(name, stop, high, low)}")
-    lines += ["", "* block and output load", f"xdut {' '.join(ports)} {BLOCK}"]
-    if plan.load:
-        lines += [f"cloadp outp 0 {number(plan.load)}", f"cloadn outn 0 {number(plan.load)}"]
     if plan.gm:
         lines += ["", "* outputs held for the Gm run",
                   "vholdp outp holdp 0", "choldp holdp 0 {1e-18+gm_mode}",

@@ -121,15 +121,14 @@ def write_deck(setup, ports, waveform, cycle, members):
         "vinp inp 0 {vdd/2}",
         "vinn inn 0 {vdd/2}",
         "",
-        "* control inputs",
+        *core.control_sources(waveform, stop),
+        "",
+        *core.block_and_load(ports, core.LOAD),
+        "",
+        ".control",
+        "save vdd " + " ".join(expression[2:-1] for expression in signals.values()),
+        f"tran {number(STEP)} {number(stop)} 0 {number(MAX_STEP)}",
     ]
-    for path in PATHS:
-        for name in INPUTS[path].values():
-            lines.append(f"v{name} {name} 0 {waveform.pwl(name, stop, '{vdd}', '0')}")
-    lines += ["", "* block and output load", f"xdut {' '.join(ports)} {core.BLOCK}",
-              f"cloadp outp 0 {number(core.LOAD)}", f"cloadn outn 0 {number(core.LOAD)}", "", ".control",
-              "save vdd " + " ".join(expression[2:-1] for expression in signals.values()),
-              f"tran {number(STEP)} {number(stop)} 0 {number(MAX_STEP)}"]
     lines += [f"let level_{signal} = {expression} / v(vdd)" for signal, expression in signals.items()]
 
     # Look for each crossing within a quarter of Tc of its ideal edge
