@@ -85,6 +85,14 @@ def test_gain_reads_gm_c0_and_current(ideal_runs):
     assert found["supply_current_ma"] == [pytest.approx(SUPPLY_MA, rel=1e-3)]
 
 
+def test_gain_reads_the_bleeders_of_its_gm_run(ideal_runs):
+    # Level-1 stand-ins at 0.4 V of overdrive: kp/2 * W/L * 0.4^2
+    hand = 100e-6 / 2 * 16 * 0.4 ** 2 * 1e6
+    found = ideal_runs[("base", "gain")]["bleeder_held_ua"]
+    print(f"bleeders {found} uA, hand {hand:.4g} uA")
+    assert found == [pytest.approx(hand, rel=1e-3)] * 2
+
+
 def test_gain_error_with_the_bench_load(ideal_runs):
     found = ideal_runs[("base", "gain")]["gain_error_db"]
     hand = [20 * math.log10(charge_shared(C0[path], core.LOAD)) for path in PATHS]
@@ -339,7 +347,8 @@ def test_missing_netlist_fails(tmp_path, bench):
     ("phb_n rsta rstb rda rdb outp outn\n", "phb_n rsta rstb rda rd_b outp outn\n", "lacks 'rdb' and has extra 'rd_b'"),
     ("phb_n rsta rstb rda rdb outp outn\n", "phb_n rsta rstb rda rdb outp\n", "lacks 'outn'"),
     (".subckt cs_filter ", ".subckt cs_filter_v2 ",
-     r"has no \.subckt cs_filter \(subcircuits found: ideal_switch, ideal_commutator, ideal_lnta, cs_filter_v2\)"),
+     r"has no \.subckt cs_filter \(subcircuits found: ideal_switch, ideal_commutator, ideal_nfet, ideal_bleeder, "
+     r"ideal_lnta, cs_filter_v2\)"),
 ])
 def test_netlist_without_the_ports_fails(tmp_path, old, new, message):
     netlist = tmp_path / "changed.spice"
@@ -395,7 +404,9 @@ def test_rejection_names_each_offset_and_path():
 
 def test_gain_figures_keep_each_path_and_sign():
     values = {"c0_0": 5e-12, "c0_1": 4.5e-12, "offset_a": 0.001, "offset_b": -0.001, "tone0_i_current": -1.5e-3,
-              "tone0_i_a": 0.001 + 0.03, "tone0_q_a": 0.001 - 0.04, "tone0_i_b": -0.001 + 0.06, "tone0_q_b": -0.001}
+              "tone0_i_a": 0.001 + 0.03, "tone0_q_a": 0.001 - 0.04, "tone0_i_b": -0.001 + 0.06, "tone0_q_b": -0.001,
+              "gm_bleed_0": 1.0e-4, "gm_bleed_1": 1.1e-4, "offset_bleed_0_low": 0.99e-4, "offset_bleed_0_high": 1.0e-4,
+              "offset_bleed_1_low": 1.1e-4, "offset_bleed_1_high": 1.11e-4}
     for name, value in (("gm_vid", 1), ("gm_ip", GM), ("gm_in", -GM), ("gm_plate", 0), ("gm_gate", 1),
                         ("ref_vid", 1), ("ref_gate", 1)):
         values[f"{name}_re"], values[f"{name}_im"] = complex(value).real, complex(value).imag
@@ -409,3 +420,4 @@ def test_gain_figures_keep_each_path_and_sign():
     assert [value for name, value in found if name == "gain_error_db"] == pytest.approx(
         [20 * math.log10(5.0 / (GM / 5e-12 * peak)), 20 * math.log10(6.0 / (GM / 4.5e-12 * peak))])
     assert dict(found)["supply_current_ma"] == pytest.approx(1.5)
+    assert [value for name, value in found if name == "bleeder_held_ua"] == pytest.approx([100.0, 110.0])

@@ -16,7 +16,7 @@ from netlists import parameter_copy
 from scipy.optimize import brentq
 
 from salve.benches import core, lnta
-from salve.spice import SpiceError, model_cards
+from salve.spice import SpiceError, model_cards, read_values, run_ngspice
 from salve.waveform import Waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,9 +27,10 @@ TC = Waveform().tc
 # Hand value of C0 from the kit's area term: ten 15.7 um units at 2 fF/um2 with 0.15 um added to each side
 C0 = 10 * 2e-15 * (15.7 + 0.15) ** 2
 
-NAMES = ["gm_ms", "gm_flatness_db", "gout_us", "cout_ff", "gout600_us", "c0_pf", "leak_ns", "block_gain", "vcm_v",
-         "current_ma",
-         "cm_error_mv", "cmfb_margin_deg", "cmfb_unity_mhz", "startup_us"]
+NAMES = ["gm_ms", "gm_balance_pct", "gm_flatness_db", "gout_us", "cout_ff", "gout600_us", "c0_pf", "leak_ns",
+         "block_gain", "vcm_v", "current_ma", "cm_error_mv", "cm_inject_mv", "cmfb_margin_deg", "cmfb_unity_mhz",
+         "startup_us", "bleeder_held_ua"]
+COUNTS = {"cm_inject_mv": 2, "bleeder_held_ua": 6}
 SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 
 CASES = {
@@ -42,6 +43,10 @@ CASES = {
     "pole": {"gmpole": "400meg"},
     "margin": {"gcm": "0.2", "gsink": "0.2"},
     "offset_minus": {"cmoffset": "-20m"},
+    "high_gain": {"gdrive": "100m", "fcmfb": "10k"},
+    "inject": {"gcm": "0.1m", "gsink": "19u", "cmoffset": "0", "ra": "1e12", "rb": "1e12"},
+    "balance_up": {"gm": "2m", "gmn": "1.9m"},
+    "balance_down": {"gm": "1.9m", "gmn": "2m"},
 }
 
 
@@ -78,14 +83,16 @@ def run_bench(folder, netlist, header_path, **changes):
 
 
 def printed(done):
-    """{name: value} from the bench's standard output, every line of which must be 'name = number'."""
+    """{name: value, or list of values where a name is printed more than once} from the bench's standard output,
+    every line of which must be 'name = number'."""
     found = {}
     for line in done.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line)
         assert match, f"unparsed line {line!r}"
-        assert match[1] not in found, f"{match[1]} printed twice"
-        found[match[1]] = float(match[2])
-    return found
+        found.setdefault(match[1], []).append(float(match[2]))
+    for name, values in found.items():
+        assert len(values) == COUNTS.get(name, 1), f"{name} printed {len(values)} times"
+    return {name: values if len(values) > 1 else values[0] for name, values in found.items()}
 
 
 # Hand values of the ideal netlist
@@ -119,16 +126,22 @@ def feedback_gain(values):
     return values["gsense"] * values["rsense"] * values["gdrive"] * values["rcmfb"]
 
 
-def hand_cm_error(values):
-    """DC of (v(outp) + v(outn))/2 - vcm with the outputs free, from the two node equations."""
+def free_outputs(values, inject=0.0, reset=True):
+    """DC of outp and outn with the outputs free on the reset path, from the two node equations,
+    with inject into each output and the differential offset current into outp and out of outn."""
     loop = values["gsink"] * feedback_gain(values)
     common = (values["gcm"] + loop) / 2
     (resistance_p, _), (resistance_n, _) = sides(values)
-    between = 1 / values["rdiff"]
+    between = 1 / values["rdiff"] + (1 / lnta.RESET_PATH if reset else 0)
     matrix = np.array([[1 / resistance_p + between + common, common - between],
                        [common - between, 1 / resistance_n + between + common]])
-    source = (values["gcm"] + loop) * values["vcm"] + loop * values["cmoffset"]
-    outp, outn = np.linalg.solve(matrix, [source, source])
+    source = (values["gcm"] + loop) * values["vcm"] + loop * values["cmoffset"] + inject
+    return np.linalg.solve(matrix, [source + values["idiff"], source - values["idiff"]])
+
+
+def hand_cm_error(values, inject=0.0):
+    """DC of (v(outp) + v(outn))/2 - vcm with the outputs free."""
+    outp, outn = free_outputs(values, inject)
     return (outp + outn) / 2 - values["vcm"]
 
 
@@ -178,7 +191,7 @@ def show(name, found, hand, unit):
     print(f"{name}: {found:.6g} {unit}, hand {hand:.6g} {unit}")
 
 
-def test_every_figure_printed_once_in_order(runs):
+def test_every_figure_printed_in_order(runs):
     for case, found in runs.items():
         assert list(found) == NAMES, case
 
@@ -198,6 +211,11 @@ def test_base_figures(runs, case):
     for name, hand in hands.items():
         show(name, found[name], hand, case)
         assert found[name] == pytest.approx(hand, rel=0.01), name
+    for found_inject, inject in zip(found["cm_inject_mv"], (lnta.INJECT, -lnta.INJECT)):
+        hand = hand_cm_error(values, inject) * 1e3
+        show("cm_inject_mv", found_inject, hand, case)
+        assert found_inject == pytest.approx(hand, rel=0.01)
+    assert found["gm_balance_pct"] == pytest.approx(0, abs=1e-6)
     assert hands["gout_us"] == pytest.approx(25.0)
     assert hands["cout_ff"] == pytest.approx(20.0)
     print(f"gm_flatness_db: {found['gm_flatness_db']:.3g} dB, hand 0 dB")
@@ -324,6 +342,104 @@ def test_lnta_gain_at_every_source_level(tmp_path):
         assert abs(20 * math.log10(value / found[VDD / 2])) < 0.1
 
 
+@pytest.mark.parametrize("case, hand", [("balance_up", 100 * (2 / 1.9 - 1)), ("balance_down", 100 * (1.9 / 2 - 1))])
+def test_gm_balance_of_unequal_sides(runs, case, hand):
+    found = runs[case]["gm_balance_pct"]
+    show("gm_balance_pct", found, hand, "%")
+    assert found == pytest.approx(hand, abs=0.01)
+    assert round(hand, 2) == {"balance_up": 5.26, "balance_down": -5.0}[case]
+
+
+def test_high_gain_loop_keeps_gm_in_the_held_run(runs):
+    # Holding both outputs at vcm would leave the loop its offset times its gain on cmfb, far past vrail
+    values = parameters(CASES["high_gain"])
+    railed = values["cmoffset"] * feedback_gain(values)
+    print(f"cmfb with both outputs held: {railed:.4g} V against vrail {values['vrail']:g} V, "
+          f"which would scale Gm by {1 / (1 + (railed / values['vrail']) ** 4):.3g}")
+    assert abs(railed) > 10 * values["vrail"]
+    found = runs["high_gain"]["gm_ms"]
+    show("gm_ms", found, hand_gm(values) * 1e3, "mS")
+    assert found == pytest.approx(hand_gm(values) * 1e3, rel=0.01)
+
+
+def test_injection_into_a_common_mode_conductance_of_2_ms(runs):
+    values = parameters(CASES["inject"])
+    conductance = values["gcm"] + values["gsink"] * feedback_gain(values)
+    assert conductance == pytest.approx(2e-3)
+    for found, sign in zip(runs["inject"]["cm_inject_mv"], (1, -1)):
+        show("cm_inject_mv", found, sign * 25.0, "mV")
+        assert found == pytest.approx(sign * 25.0, rel=0.01)
+
+
+def test_free_outputs_hold_a_differential_offset_current(tmp_path):
+    # 10 uA into outp and out of outn is 20 uA of I(outp) - I(outn); no CMFB offset, to see the outputs alone
+    changes = {"idiff": "10u", "cmoffset": "0"}
+    values = parameters(changes)
+    setup = core.Setup(header(tmp_path), case_netlist(tmp_path, "offset", changes), tmp_path / "run")
+    deck = lnta.free_deck(setup, lnta.PORTS, lnta.read_array())
+    window = f"from={lnta.CM_WINDOW[0]:g} to={lnta.CM_WINDOW[1]:g}"
+    extra = [f"meas tran {name}_{end} {end} v({name}) {window}" for name in ("outp", "outn") for end in ("max", "min")]
+    extra += ["meas tran vcm_level avg v(vcm) " + window]
+    text = run_ngspice(setup.folder, deck.replace("quit\n", "\n".join(extra) + "\nquit\n", 1), "offset case")
+    found = read_values(text, {f"{name}_{end}": name for name in ("outp", "outn") for end in ("max", "min")}
+                        | {"vcm_level": "vcm"}, "offset case")
+    worst = max(abs(found[name] - found["vcm_level"]) for name in found if name != "vcm_level")
+    hand = max(abs(level - values["vcm"]) for level in free_outputs(values))
+    apart = max(abs(level - values["vcm"]) for level in free_outputs(values, reset=False))
+    print(f"worst output {worst * 1e3:.2f} mV from vcm, hand {hand * 1e3:.2f} mV; {apart * 1e3:.0f} mV by hand "
+          f"without the reset path")
+    assert worst < 0.05
+    assert worst == pytest.approx(hand, abs=2e-3)
+
+
+def test_held_bleeders_outside_the_free_range_fail(tmp_path):
+    # The squared output difference moves the stand-ins' gate by 0.1 V at the held offsets of +-50 mV
+    bench_fails(tmp_path, r"held outputs at an offset of 50 mV: bleeder xbleed.xm_out1 carries .* outside the .* "
+                          r"of the free run", netlist=case_netlist(tmp_path, "state", {"kstate": "40"}))
+
+
+@pytest.mark.parametrize("current, passes", [(1.0095, True), (1.0105, False), (0.9105, True), (0.9095, False)])
+def test_bleeder_band_edges(current, passes):
+    # Free range 0.92 to 1.0 with a band of 1% of 1.0; both sides of each edge, on both bleeders in turn
+    ranges = {0: (0.92, 1.0), 1: (0.92, 1.0)}
+    for index in (0, 1):
+        held = {("state a", 0): 0.95, ("state a", 1): 0.95, ("state b", 0): 0.95, ("state b", 1): 0.95}
+        held[("state b", index)] = current
+        if passes:
+            core.check_bleeders(held, ranges)
+        else:
+            with pytest.raises(SpiceError, match=f"state b: bleeder {re.escape(core.BLEEDERS[index])} carries"):
+                core.check_bleeders(held, ranges)
+
+
+def test_bleeder_ranges_are_kept_apart():
+    # Each bleeder is held to its own range: the two ranges do not overlap, and each bleeder sits in the other's
+    ranges = {0: (0.90, 0.91), 1: (1.00, 1.01)}
+    core.check_bleeders({("held", 0): 0.905, ("held", 1): 1.005}, ranges)
+    for held in ({("held", 0): 1.005, ("held", 1): 1.005}, {("held", 0): 0.905, ("held", 1): 0.905}):
+        with pytest.raises(SpiceError, match="outside the"):
+            core.check_bleeders(held, ranges)
+
+
+def test_lnta_cm_prints_the_common_mode_figures(tmp_path, runs):
+    done = netlists.run_bench("lnta_cm", tmp_path / "cm", IDEAL, header(tmp_path))
+    print(done.stderr + done.stdout)
+    assert done.returncode == 0, done.stderr
+    found = printed(done)
+    assert list(found) == ["cm_error_mv", "cmfb_margin_deg", "cmfb_unity_mhz"]
+    for name, value in found.items():
+        assert value == pytest.approx(runs["base"][name], rel=1e-6), name
+
+
+def test_garbled_figure_fails():
+    labels = lnta.free_labels(("", "", ["unit"]))
+    text = "\n".join(f"{name} = 1.0" for name in labels)
+    with pytest.raises(SpiceError, match="cm_high = '1.0.3' is not a number"):
+        read_values(text.replace("cm_high = 1.0", "cm_high = 1.0.3"), labels, "outputs free")
+    with pytest.raises(SpiceError, match="printed no value for free_bleed_1_low"):
+        read_values(text.replace("free_bleed_1_low = 1.0", ""), labels, "outputs free")
+
+
 # Arithmetic on synthetic values
 
 def two_pole(frequencies, gain, first, second):
@@ -375,11 +491,64 @@ def test_loop_that_never_falls_to_unity_fails():
         lnta.loop_margin(frequencies, two_pole(frequencies, 1e6, 1e6, 1e9), "loop")
 
 
-@pytest.mark.parametrize("gain", [0.5, -100])
-def test_loop_without_gain_fails(gain):
+def test_loop_without_gain_fails():
     frequencies = np.logspace(5, 10, 201)
-    with pytest.raises(SpiceError, match="not above 1"):
-        lnta.loop_margin(frequencies, two_pole(frequencies, gain, 1e6, 1e8), "loop")
+    with pytest.raises(SpiceError, match=r"\|T\| stays below 1 from 100000 Hz to 1e\+10 Hz"):
+        lnta.loop_margin(frequencies, two_pole(frequencies, 0.5, 1e6, 1e8), "loop")
+
+
+def test_positive_feedback_reads_a_negative_margin():
+    # T = -100 at low frequency: the phase starts at -180 degrees and the crossing lies past -270
+    frequencies = np.logspace(5, 10, 201)
+    margin, unity = lnta.loop_margin(frequencies, two_pole(frequencies, -100, 1e6, 1e8), "loop")
+    print(f"margin {margin:.2f} degrees at {unity / 1e6:.3f} MHz")
+    assert margin < -45
+
+
+def sharp_feature(frequencies):
+    """A two-pole loop whose phase falls by 270 degrees within one step near 7 MHz and climbs back over a decade."""
+    decades = np.log10(frequencies)
+    dip = np.interp(decades, [6.800, 6.825, 7.85], [0, -270, 0])
+    return two_pole(frequencies, 100, 1e6, 1e8) * np.exp(1j * np.radians(dip))
+
+
+def test_margin_across_a_sharp_feature():
+    frequencies = np.logspace(5, 10, 201)
+    assert np.diff(np.log10(frequencies))[0] == pytest.approx(0.025)
+    unity = brentq(lambda f: abs(two_pole(np.array(f), 100, 1e6, 1e8)) - 1, 1e6, 1e9)
+    hand = 180 + math.degrees(cmath.phase(two_pole(np.array(unity), 100, 1e6, 1e8)))
+    unwrapped = 180 + np.interp(math.log(unity), np.log(frequencies),
+                                np.degrees(np.unwrap(np.angle(sharp_feature(frequencies)))))
+    margin, found = lnta.loop_margin(frequencies, sharp_feature(frequencies), "sharp feature")
+    print(f"margin {margin:.3f} degrees at {found / 1e6:.3f} MHz, hand {hand:.3f} degrees; "
+          f"unwrapped from the lowest frequency it would read {unwrapped:.1f}")
+    assert abs(unwrapped - hand) > 300
+    assert margin == pytest.approx(hand, abs=1.0)
+
+
+def test_loop_with_real_part_below_one_is_read():
+    # |T| of 3 at 100 kHz with its phase at -80 degrees: the real part is 0.52
+    frequencies = np.logspace(5, 10, 201)
+    ratio = 3 * np.exp(-1j * np.radians(80)) / (1 + 1j * frequencies / 1e6)
+    assert ratio[0].real < 1 < abs(ratio[0])
+    margin, unity = lnta.loop_margin(frequencies, ratio, "low real part")
+    hand = brentq(lambda f: abs(3 / (1 + 1j * f / 1e6)) - 1, 1e5, 1e8)
+    print(f"margin {margin:.2f} degrees at {unity / 1e6:.4f} MHz, hand {hand / 1e6:.4f} MHz")
+    assert unity == pytest.approx(hand, rel=1e-3)
+    assert margin == pytest.approx(180 - 80 - math.degrees(math.atan(hand / 1e6)), abs=0.2)
+
+
+def test_rising_then_falling_loop_is_read_at_the_fall():
+    # |T| rises through 1 near 316 kHz and falls through it near 31.6 MHz with the phase at -120 degrees
+    frequencies = np.logspace(5, 10, 201)
+    decades = np.log10(frequencies)
+    magnitude = np.interp(decades, [5, 6, 7, 8, 10], [-1, 1, 1, -1, -3])
+    phase = np.interp(decades, [5, 6, 7, 8, 10], [60, 0, -90, -150, -170])
+    ratio = 10 ** magnitude * np.exp(1j * np.radians(phase))
+    margin, unity = lnta.loop_margin(frequencies, ratio, "rise and fall")
+    print(f"margin {margin:.2f} degrees at {unity / 1e6:.3f} MHz")
+    assert unity == pytest.approx(10 ** 7.5, rel=1e-3)
+    assert margin == pytest.approx(60, abs=0.5)
 
 
 @pytest.mark.parametrize("first, second", [(60, 30), (30, 60)])
@@ -476,7 +645,7 @@ def test_decks_keep_to_the_kit_rules(tmp_path):
     setup = core.Setup(header(tmp_path), IDEAL, tmp_path)
     array = lnta.read_array()
     decks = [lnta.held_deck(setup, lnta.PORTS), lnta.free_deck(setup, lnta.PORTS, array),
-             lnta.startup_deck(setup, lnta.PORTS)]
+             lnta.startup_deck(setup, lnta.PORTS), lnta.inject_deck(setup, lnta.PORTS)]
     decks += [lnta.loop_deck(setup, lnta.PORTS, IDEAL, load, array) for load in lnta.LOOP_LOADS]
     for deck in decks:
         lines = deck.splitlines()
@@ -511,13 +680,14 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (".subckt lnta ", ".subckt lnta_v2 ", r"has no \.subckt lnta \(subcircuits found: ideal_sink, lnta_v2\)"),
+    (".subckt lnta ", ".subckt lnta_v2 ", r"has no \.subckt lnta \(subcircuits found: ideal_sink, ideal_nfet, ideal_bleeder, "
+                                          r"lnta_v2\)"),
     ("outp outn vcm\n", "outp outn\n", "lacks 'vcm' and has extra 'none'"),
     ("outp outn vcm\n", "outp outn vcm vbias\n", "lacks 'none' and has extra 'vbias'"),
     ("XMcmn outn", "XMsink outn", "the CMFB load XMcmn is not a card of .subckt lnta"),
     ("rdiff outp outn {ideal_rdiff}", "rdiff outp outn {ideal_rdiff}\nxbroken outp outn nosuchcell",
      "ngspice failed"),
-    ("ideal_gsink=5u", "ideal_gsink=1n", r"CMFB loop with C0 and its wiring: T at 100000 Hz is .*not above 1"),
+    ("ideal_gsink=5u", "ideal_gsink=1n", r"CMFB loop with C0 and its wiring: \|T\| stays below 1"),
 ])
 def test_netlist_that_cannot_be_read_fails(tmp_path, old, new, message):
     bench_fails(tmp_path, message, netlist=changed_netlist(tmp_path, old, new))

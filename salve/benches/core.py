@@ -18,6 +18,13 @@ BLOCK = "cs_filter"
 PORTS = ("vdd", "vss", "inp", "inn", "pha_p", "pha_n", "phb_p", "phb_n", "rsta", "rstb", "rda", "rdb", "outp", "outn")
 PLATES = {"a": ("pa1", "pa2"), "b": ("pb1", "pb2")}
 GATES = ("xlnta.gp", "xlnta.gn")
+LNTA = "xdut.xlnta"
+
+# Bleeders of the LNTA, whose current a held run must share with the free run within the band. The
+# band allows for the held run's own DC state; a CMFB that rails leaves the bleeders off or doubled.
+BLEEDERS = ("xbleed.xm_out1", "xbleed.xm_out2")
+BLEEDER_DEVICE = "msky130_fd_pr__nfet_01v8"
+BLEEDER_BAND = 0.01
 
 
 LOAD = 100e-15
@@ -184,9 +191,9 @@ def write_deck(setup, ports, plan, capacitor_names=()):
         *block_and_load(ports, plan.load),
     ]
     if plan.gm:
-        lines += ["", "* outputs held for the Gm run",
-                  "vholdp outp holdp 0", "choldp holdp 0 {1e-18+gm_mode}",
-                  "vholdn outn holdn 0", "choldn holdn 0 {1e-18+gm_mode}"]
+        lines += ["", "* Join the outputs for the Gm run alone, so that their difference is held and the CMFB",
+                  "* sets their common mode; the join is 1 TOhm in the transients",
+                  "vjoin outp join 0", "rjoin join outn {1e-3/(gm_mode+1e-15)}"]
     lines += ["", ".control"]
     if plan.gm:
         lines += gm_control(capacitor_names)
@@ -194,8 +201,13 @@ def write_deck(setup, ports, plan, capacitor_names=()):
         if number_of_run or plan.gm:
             settings = {"gm_mode": 0.0, **tone_parameters(run.tone)}
             lines += [f"alterparam {name}={number(value)}" for name, value in settings.items()] + ["reset"]
-        lines += ["save outp outn vvdd#branch", f"tran {number(STEP)} {number(stop)} 0 {number(MAX_STEP)}",
+        watched = plan.gm and number_of_run == 0
+        saved = " ".join(bleeder_vector(LNTA, bleeder) for bleeder in BLEEDERS) if watched else ""
+        lines += [f"save outp outn vvdd#branch {saved}".rstrip(),
+                  f"tran {number(STEP)} {number(stop)} 0 {number(MAX_STEP)}",
                   "let vout = v(outp) - v(outn)"]
+        if watched:
+            lines += bleeder_range_lines(run.name, *free_window(plan))
         for label, (path, index) in run.samples.items():
             lines.append(f"meas tran {run.name}_{label} find vout at={number(waveform.sample_time(path, index))}")
         if run.current:
@@ -206,9 +218,64 @@ def write_deck(setup, ports, plan, capacitor_names=()):
     return "\n".join(lines) + "\n"
 
 
+def bleeder_vector(instance, bleeder):
+    return f"@m.{instance}.{bleeder}.{BLEEDER_DEVICE}[id]"
+
+
+def bleeder_prints(instance, prefix):
+    """Control lines that print the current of each bleeder at the operating point as prefix_0, prefix_1."""
+    lines = []
+    for index, bleeder in enumerate(BLEEDERS):
+        lines += [f"let {prefix}_{index} = {bleeder_vector(instance, bleeder)}", f"print {prefix}_{index}"]
+    return lines
+
+
+def bleeder_range_lines(prefix, begin, end, instance=LNTA):
+    """Control lines that measure the least and greatest current of each bleeder from begin to end."""
+    window = f"from={number(begin)} to={number(end)}"
+    lines = []
+    for index, bleeder in enumerate(BLEEDERS):
+        lines += [f"let {prefix}_bleed_{index} = {bleeder_vector(instance, bleeder)}",
+                  f"meas tran {prefix}_bleed_{index}_low min {prefix}_bleed_{index} {window}",
+                  f"meas tran {prefix}_bleed_{index}_high max {prefix}_bleed_{index} {window}"]
+    return lines
+
+
+def bleeder_range_labels(prefix):
+    return {f"{prefix}_bleed_{index}_{end}": "the bleeder current of the free run"
+            for index in range(len(BLEEDERS)) for end in ("low", "high")}
+
+
+def bleeder_range(values, prefix):
+    """{bleeder: (least, greatest)} of each bleeder's current over the free run."""
+    return {index: (values[f"{prefix}_bleed_{index}_low"], values[f"{prefix}_bleed_{index}_high"])
+            for index in range(len(BLEEDERS))}
+
+
+def check_bleeders(held, ranges):
+    """Refuse a held run whose bleeder current leaves the free run's range, widened by BLEEDER_BAND.
+
+    held maps (what, bleeder index) to the current of that bleeder in the held run named what.
+    """
+    for (what, index), current in held.items():
+        least, greatest = ranges[index]
+        band = BLEEDER_BAND * max(abs(least), abs(greatest))
+        if not least - band <= current <= greatest + band:
+            raise SpiceError(f"{what}: bleeder {BLEEDERS[index]} carries {current * 1e6:.4g} uA, outside the "
+                             f"{least * 1e6:.4g} uA to {greatest * 1e6:.4g} uA of the free run (with "
+                             f"{BLEEDER_BAND:.0%} of margin), so the held run is not in the state that the block "
+                             f"runs in")
+
+
+def free_window(plan):
+    """The last cycle before the last sample instant, over which the offset run is the free run."""
+    last = plan.stop - TAIL
+    return last - plan.waveform.period, last
+
+
 def gm_control(capacitor_names):
-    lines = [f"ac lin 1 {number(GM_FREQUENCY)} {number(GM_FREQUENCY)}"]
-    lines += complex_prints("gm", {"vid": "v(inp)-v(inn)", "ip": "i(vholdp)", "in": "i(vholdn)",
+    lines = ["op", *bleeder_prints(LNTA, "gm_bleed"), f"ac lin 1 {number(GM_FREQUENCY)} {number(GM_FREQUENCY)}"]
+    lines += complex_prints("gm", {"vid": "v(inp)-v(inn)", "ip": "i(vjoin)", "in": "-i(vjoin)",
                                    "plate": f"v(xdut.{PLATES['a'][0]})-v(xdut.{PLATES['a'][1]})",
                                    "gate": f"v(xdut.{GATES[0]})-v(xdut.{GATES[1]})"})
     lines += [f"ac lin 1 {number(CARRIER)} {number(CARRIER)}"]
@@ -274,12 +341,21 @@ def sample_labels(plan):
     return {f"{run.name}_{label}": f"the sample {label} of run {run.name}" for run in plan.runs for label in run.samples}
 
 
-def gm_labels(capacitor_count):
+def gm_labels(capacitor_count, free_run):
     names = [f"gm_{name}_{part}" for name in ("vid", "ip", "in", "plate", "gate") for part in ("re", "im")]
     names += [f"ref_{name}_{part}" for name in ("vid", "gate") for part in ("re", "im")]
     labels = {name: "Gm at 10 MHz" for name in names}
+    labels |= {f"gm_bleed_{index}": "the bleeder current of the Gm run" for index in range(len(BLEEDERS))}
+    labels |= bleeder_range_labels(free_run)
     labels |= {f"c0_{index}": "C0" for index in range(capacitor_count)}
     return labels
+
+
+def held_bleeders(values, free_run):
+    """The bleeder currents of the Gm run, refused outside the range of the free run."""
+    held = {("the Gm run", index): values[f"gm_bleed_{index}"] for index in range(len(BLEEDERS))}
+    check_bleeders(held, bleeder_range(values, free_run))
+    return list(held.values())
 
 
 def transconductance(values, c0_a):
@@ -334,7 +410,7 @@ def simulate(bench, setup, plan, capacitor_names=()):
     print(f"{bench}: ngspice took {time.monotonic() - started:.1f} s", file=sys.stderr, flush=True)
     labels = sample_labels(plan)
     if plan.gm:
-        labels |= gm_labels(len(capacitor_names))
+        labels |= gm_labels(len(capacitor_names), plan.runs[0].name)
     labels |= {f"{run.name}_current": "the supply current" for run in plan.runs if run.current}
     return read_values(text, labels, bench)
 

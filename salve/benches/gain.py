@@ -23,6 +23,7 @@ def figures(values, bench_plan, capacitor_paths):
                 ("gain_db", core.decibels(magnitude)),
                 ("gain_error_db", core.gain_error_db(magnitude, gm, c0[path], waveform))]
     out.append(("supply_current_ma", -values["tone0_i_current"] * 1e3))
+    out += [("bleeder_held_ua", current * 1e6) for current in core.held_bleeders(values, bench_plan.runs[0].name)]
     return out
 
 

@@ -37,6 +37,15 @@ WIRING_BOTTOM = 34.6e-15 + 68.1e-15 + 6.9e-15
 # Switches and wiring on each output, also the Cp of the leak
 SWITCH_LOAD = 10e-15
 
+# The block resets the plates across the outputs every 40 ns, about C0 over 40 ns, so the decks with
+# free outputs join them by this resistance to keep a sample's offset current from pulling them apart
+RESET_PATH = 8e3
+
+# Current into each output, and out of each, for the common-mode authority
+INJECT = 50e-6
+
+INSTANCE = "xdut"
+
 FREE_STOP = 70e-9
 CM_WINDOW = (40e-9, 60e-9)
 
@@ -169,9 +178,9 @@ def deck_head(setup, title, netlist=None, extra=()):
 
 
 def load_cards(load, array_card):
-    """The switches on each output, and for the C0 load the array with its wiring."""
-    lines = ["* switches and wiring", f"cswitchp outp vss {number(SWITCH_LOAD)}",
-             f"cswitchn outn vss {number(SWITCH_LOAD)}"]
+    """The switches on each output, the reset path across them, and for the C0 load the array with its wiring."""
+    lines = ["* switches, wiring and the reset path", f"cswitchp outp vss {number(SWITCH_LOAD)}",
+             f"cswitchn outn vss {number(SWITCH_LOAD)}", f"rreset outp outn {number(RESET_PATH)}"]
     if load == "c0":
         lines += ["* C0 array and its extracted wiring", array_card, f"cwireab outp outn {number(WIRING_PLATES)}",
                   f"cwiretop outp vss {number(WIRING_TOP)}", f"cwirebot outn vss {number(WIRING_BOTTOM)}"]
@@ -181,7 +190,7 @@ def load_cards(load, array_card):
 def held_deck(setup, ports, source_dc=None):
     source = "{vdd/2}" if source_dc is None else number(source_dc)
     gate = f"v(xdut.{GATES[0]})-v(xdut.{GATES[1]})"
-    lines = deck_head(setup, "lnta bench, outputs held at vcm")
+    lines = deck_head(setup, "lnta bench, difference of the outputs held")
     lines += [
         f".param bench_source={source} bench_offset=0",
         "",
@@ -191,12 +200,14 @@ def held_deck(setup, ports, source_dc=None):
         "vinp inp 0 dc {bench_source} ac 0.5",
         "vinn inn 0 dc {bench_source} ac 0.5 180",
         "",
-        "* block, outputs held at vcm and half the offset",
+        "* block, outputs held apart by the offset",
         f"xdut {' '.join(ports)} {BLOCK}",
-        "eholdp holdp 0 vcm 0 1",
-        "vholdp outp holdp dc {bench_offset/2} ac 0",
-        "eholdn holdn 0 vcm 0 1",
-        "vholdn outn holdn dc {-bench_offset/2} ac 0 180",
+        "vholdp outp hold dc {bench_offset/2} ac 0",
+        "vholdn outn hold dc {-bench_offset/2} ac 0 180",
+        "",
+        "* Leave hold without a DC path, so that the CMFB sets the common mode, and ground it for AC,",
+        "* so that each side's current is read at its own output (Y11 - Y12)",
+        "chold hold 0 1",
         "",
         ".control",
         "op",
@@ -211,10 +222,11 @@ def held_deck(setup, ports, source_dc=None):
         lines += core.complex_prints(label, {"vid": "v(inp)-v(inn)", "ip": "i(vholdp)", "in": "i(vholdn)",
                                              "gate": gate})
 
-    # Differential output admittance in each DC state
+    # Differential output admittance and the bleeder currents in each DC state
     for state, offset in enumerate(OFFSETS):
         if state:
             lines += [f"alterparam bench_offset={number(offset)}", "reset"]
+        lines += ["op", *core.bleeder_prints(INSTANCE, f"bleed_{state}")]
         lines += ["alter @vinp[acmag]=0", "alter @vinn[acmag]=0", "alter @vholdp[acmag]=1", "alter @vholdn[acmag]=1"]
         for label, frequency in (("y200", core.CARRIER), ("y600", HARMONIC)):
             lines.append(f"ac lin 1 {number(frequency)} {number(frequency)}")
@@ -230,6 +242,8 @@ def held_labels():
               for name in ("ip", "in")]
     for name in names:
         labels |= {f"{name}_re": "the held outputs", f"{name}_im": "the held outputs"}
+    labels |= {f"bleed_{state}_{index}": "the bleeder current of the held outputs"
+               for state in range(len(OFFSETS)) for index in range(len(core.BLEEDERS))}
     return labels
 
 
@@ -237,6 +251,7 @@ def free_deck(setup, ports, array):
     path, array_card, units = array
     amplitude = core.AMPLITUDE / 2
     tone = f"{number(core.CARRIER)} {number(core.TONE_LEAD)}"
+    window = f"from={number(CM_WINDOW[0])} to={number(CM_WINDOW[1])}"
     lines = deck_head(setup, "lnta bench, outputs free on C0", extra=[path])
     lines += [
         "",
@@ -250,13 +265,47 @@ def free_deck(setup, ports, array):
         *load_cards("c0", array_card),
         "",
         ".control",
+        f"save outp outn vcm {' '.join(core.bleeder_vector(INSTANCE, bleeder) for bleeder in core.BLEEDERS)}",
         f"tran {number(core.STEP)} {number(FREE_STOP)} 0 {number(core.MAX_STEP)}",
         "let cm = (v(outp)+v(outn))/2 - v(vcm)",
-        f"meas tran cm_high max cm from={number(CM_WINDOW[0])} to={number(CM_WINDOW[1])}",
-        f"meas tran cm_low min cm from={number(CM_WINDOW[0])} to={number(CM_WINDOW[1])}",
+        f"meas tran cm_high max cm {window}",
+        f"meas tran cm_low min cm {window}",
+        *core.bleeder_range_lines("free", *CM_WINDOW, instance=INSTANCE),
         *core.capacitor_prints(units),
         "quit", ".endc", ".end",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def free_labels(array):
+    labels = {"cm_high": "the common-mode error", "cm_low": "the common-mode error"}
+    labels |= core.bleeder_range_labels("free")
+    return labels | {f"c0_{index}": "C0" for index in range(len(array[2]))}
+
+
+def inject_deck(setup, ports):
+    lines = deck_head(setup, "lnta bench, current injected into the free outputs")
+    lines += [
+        f".param bench_inject={number(INJECT)}",
+        "",
+        "* supplies and inputs",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "vinp inp 0 dc {vdd/2}",
+        "vinn inn 0 dc {vdd/2}",
+        "",
+        f"xdut {' '.join(ports)} {BLOCK}",
+        f"rreset outp outn {number(RESET_PATH)}",
+        "iinjectp vss outp dc {bench_inject}",
+        "iinjectn vss outn dc {bench_inject}",
+        "",
+        ".control",
+    ]
+    for label, current in (("into", INJECT), ("from", -INJECT)):
+        if label != "into":
+            lines += [f"alterparam bench_inject={number(current)}", "reset"]
+        lines += ["op", f"let inject_{label} = (v(outp)+v(outn))/2 - v(vcm)", f"print inject_{label}"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -303,10 +352,9 @@ def startup_deck(setup, ports):
         "vinp inp 0 0",
         "vinn inn 0 0",
         "",
-        "* block, outputs held at vcm",
+        "* block, outputs free on the switches and the reset path",
         f"xdut {' '.join(ports)} {BLOCK}",
-        "eholdp outp 0 vcm 0 1",
-        "eholdn outn 0 vcm 0 1",
+        *load_cards("cp", ""),
         "",
         ".control",
         f"tran {number(STARTUP_MAX_STEP / 5)} {number(STARTUP_STOP)} 0 {number(STARTUP_MAX_STEP)}",
@@ -388,24 +436,29 @@ def return_ratio(driver, load, loop_current):
 def loop_margin(frequencies, ratio, context):
     """(phase margin in degrees, unity-gain frequency) of a return ratio.
 
-    Every fall of |T| through 1 is interpolated in log f, and the one with the least
-    margin is taken. The phase is unwrapped from the lowest frequency.
+    Every fall of |T| through 1 is interpolated in log f, wherever it lies, and the one with the
+    least margin is taken. The phase at a crossing is folded into one turn, -360 to 0 degrees,
+    rather than unwrapped from the lowest frequency, because a sharp feature below the crossing
+    can carry an unwrapped phase a whole turn away.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
-    if not ratio[0].real > 1:
-        raise SpiceError(f"{context}: T at {frequencies[0]:g} Hz is {complex(ratio[0]):.4g}, not above 1, "
-                         f"so the loop has no unity-gain crossing to hold a margin at")
     magnitude = np.log(np.abs(ratio))
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    angle = np.degrees(np.angle(ratio))
     crossings = []
     for index in range(len(ratio) - 1):
         if magnitude[index] >= 0 > magnitude[index + 1] or magnitude[index] > 0 >= magnitude[index + 1]:
             fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
             low, high = np.log(frequencies[index]), np.log(frequencies[index + 1])
-            angle = phase[index] + fraction * (phase[index + 1] - phase[index])
-            crossings.append((180 + float(angle), math.exp(low + fraction * (high - low))))
+
+            # Take the shorter way round between the two points
+            step = (angle[index + 1] - angle[index] + 180) % 360 - 180
+            phase = -((-(angle[index] + fraction * step)) % 360)
+            crossings.append((180 + float(phase), math.exp(low + fraction * (high - low))))
     if not crossings:
+        if np.all(magnitude < 0):
+            raise SpiceError(f"{context}: |T| stays below 1 from {frequencies[0]:g} Hz to {frequencies[-1]:g} Hz, "
+                             f"so the loop has no unity-gain crossing to hold a margin at")
         raise SpiceError(f"{context}: |T| stays above 1 up to {frequencies[-1]:g} Hz, so the loop has no "
                          f"unity-gain crossing in the sweep")
     return min(crossings)
@@ -446,6 +499,19 @@ def check_started(settled_current, supply):
                          f"another state")
 
 
+def gm_balance_pct(values):
+    """|I(outp)|/|I(outn)| - 1 at 10 MHz, in percent."""
+    return 100 * (abs(pair(values, "gm10_ip")) / abs(pair(values, "gm10_in")) - 1)
+
+
+def held_bleeders(values, free_values):
+    """The bleeder currents of every held state, refused outside the range of the free run."""
+    held = {(f"held outputs at an offset of {offset * 1e3:g} mV", index): values[f"bleed_{state}_{index}"]
+            for state, offset in enumerate(OFFSETS) for index in range(len(core.BLEEDERS))}
+    core.check_bleeders(held, core.bleeder_range(free_values, "free"))
+    return list(held.values())
+
+
 def held(setup, source_dc=None, ports=None):
     """Values of the held deck, with the inputs' DC at source_dc (vdd/2 when None)."""
     ports = ports or block_ports(setup.netlist)
@@ -460,9 +526,15 @@ def gm_at_source(setup, source_dc):
 
 def free(setup, ports, array):
     text = simulate(setup, free_deck(setup, ports, array), "free", "outputs free on C0")
-    labels = {"cm_high": "the common-mode error", "cm_low": "the common-mode error"}
-    labels |= {f"c0_{index}": "C0" for index in range(len(array[2]))}
-    return read_values(text, labels, "outputs free")
+    return read_values(text, free_labels(array), "outputs free")
+
+
+def injected(setup, ports):
+    """(common mode less vcm with INJECT into each output, the same with INJECT drawn from each)."""
+    text = simulate(setup, inject_deck(setup, ports), "inject", "current injected")
+    labels = {f"inject_{label}": "the injected common mode" for label in ("into", "from")}
+    values = read_values(text, labels, "current injected")
+    return values["inject_into"], values["inject_from"]
 
 
 def loop_netlist(setup):
@@ -490,6 +562,12 @@ def cmfb_loop(setup, ports, broken, load, array):
     return loop_margin(voltage["frequency"], ratio, context)
 
 
+def loops(setup, ports, array):
+    """{load: (phase margin, unity-gain frequency)} of the CMFB loop with each output load."""
+    broken = loop_netlist(setup)
+    return {load: cmfb_loop(setup, ports, broken, load, array) for load in LOOP_LOADS}
+
+
 def startup(setup, ports):
     """(start-up time, settled supply current)."""
     context = "start-up"
@@ -501,20 +579,36 @@ def startup(setup, ports):
     return max(settled - RAMP, 0.0), float(found["supply"][-1])
 
 
-def figures(values, free_values, loops, start, tc):
-    """The printed figures from the held values, the free run, the loop margins and the start-up."""
+def c0_of(free_values):
+    return sum(value for name, value in free_values.items() if name.startswith("c0_"))
+
+
+def common_mode_figures(free_values, loop_margins):
+    """The figures of the free run and the loops."""
+    margin, unity = worst_loop(loop_margins)
+    return [
+        ("cm_error_mv", signed_largest(free_values["cm_high"], free_values["cm_low"]) * 1e3),
+        ("cmfb_margin_deg", margin),
+        ("cmfb_unity_mhz", unity / 1e6),
+    ]
+
+
+def figures(values, free_values, inject, loop_margins, start, tc):
+    """The printed figures from the held values, the free run, the injection, the loop margins and the start-up."""
+    bleeders = held_bleeders(values, free_values)
     y200 = admittances(values, "y200")
     y600 = admittances(values, "y600")
     gout = max(value.real for value in y200)
     cout = max(value.imag for value in y200) / (2 * math.pi * core.CARRIER)
-    c0 = sum(value for name, value in free_values.items() if name.startswith("c0_"))
-    margin, unity = worst_loop(loops)
+    c0 = c0_of(free_values)
     gm = transconductance(values)
     block_gain = gm / c0 * float(transfer.magnitude(Waveform(), core.CARRIER))
     settle, settled_current = start
     check_started(settled_current, values["supply"])
+    common = common_mode_figures(free_values, loop_margins)
     return [
         ("gm_ms", gm * 1e3),
+        ("gm_balance_pct", gm_balance_pct(values)),
         ("gm_flatness_db", flatness_db(values)),
         ("gout_us", gout * 1e6),
         ("cout_ff", cout * 1e15),
@@ -524,22 +618,24 @@ def figures(values, free_values, loops, start, tc):
         ("block_gain", block_gain),
         ("vcm_v", values["vcm_dc"]),
         ("current_ma", values["supply"] * 1e3),
-        ("cm_error_mv", signed_largest(free_values["cm_high"], free_values["cm_low"]) * 1e3),
-        ("cmfb_margin_deg", margin),
-        ("cmfb_unity_mhz", unity / 1e6),
+        common[0],
+        ("cm_inject_mv", inject[0] * 1e3),
+        ("cm_inject_mv", inject[1] * 1e3),
+        *common[1:],
         ("startup_us", settle * 1e6),
+        *[("bleeder_held_ua", current * 1e6) for current in bleeders],
     ]
 
 
 def measure(setup, source_dc=None):
     ports = block_ports(setup.netlist)
     array = read_array()
-    broken = loop_netlist(setup)
     values = held(setup, source_dc, ports)
     free_values = free(setup, ports, array)
-    loops = {load: cmfb_loop(setup, ports, broken, load, array) for load in LOOP_LOADS}
+    inject = injected(setup, ports)
+    loop_margins = loops(setup, ports, array)
     start = startup(setup, ports)
-    return figures(values, free_values, loops, start, Waveform().tc)
+    return figures(values, free_values, inject, loop_margins, start, Waveform().tc)
 
 
 if __name__ == "__main__":

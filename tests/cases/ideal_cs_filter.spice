@@ -6,8 +6,9 @@
 * input, directly or through an ideal delay line. A commutator conducts only while gn is
 * above 0.52 of the supply, so with gap-free phase inputs the two phases are both off for
 * about 2 ps around each 50% point. Readout and reset are ideal switches (voltage-controlled
-* conductances), C0 is an ideal capacitor. The tests change the values of the .param card
-* below in a copy.
+* conductances), C0 is an ideal capacitor. The LNTA also holds two level-1 bleeder
+* stand-ins on a source of their own, whose current the gain bench reads in its held run.
+* The tests change the values of the .param card below in a copy.
 
 .param ideal_gm=2m ideal_c0a=5p ideal_c0b=4.5p ideal_cload=0 ideal_coupled=0 ideal_cc=2p ideal_rbias=40k
 + ideal_cgate=0.2p ideal_rread=1 ideal_rreset=1 ideal_vcm=0.5 ideal_rsupply=1.8k ideal_cp=1f
@@ -36,9 +37,23 @@ cclosed closed vss 100f
 bswitch a b i = v(a, b) * (1e-12 + v(closed, vss) / 10)
 .ends ideal_commutator
 
-* LNTA with its reset level and optional coupling network
+* bleeder stand-ins on a source of their own: level-1 nfets inside cells that give them the
+* device names of the kit's nfet, so that the benches read their current as they read the real bleeders
+.model ideal_nmos nmos level=1 vto=0.5 kp=100u
+.subckt ideal_nfet d g s b
+Msky130_fd_pr__nfet_01v8 d g s b ideal_nmos w=32u l=2u
+.ends ideal_nfet
+.subckt ideal_bleeder in out1 out2 rail
+XM_out1 out1 in rail rail ideal_nfet
+XM_out2 out2 in rail rail ideal_nfet
+.ends ideal_bleeder
+
+* LNTA with its reset level, optional coupling network and bleeder stand-ins
 .subckt ideal_lnta vdd vss inp inn outp outn vcm
 vlevel vcm vss {ideal_vcm}
+vbleedgate bgate vss 0.9
+vbleeddrain bdrain vss 1
+Xbleed bgate bdrain bdrain vss ideal_bleeder
 
 .if (ideal_coupled == 1)
 ccouplep inp gp {ideal_cc}
