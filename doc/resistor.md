@@ -47,7 +47,7 @@ Each bar is poly of the class width. The poly resistor marker (66/13) covers exa
 
 npc covers each bar with 0.095 µm to spare (rpm.5). One rpm (86/20) covers all bars with 0.2 µm to spare (rpm.3) and is widened to at least 1.27 µm (rpm.1a). psdm has the same shape as the rpm. Neighbouring bars are 0.48 µm apart (poly.9), and their met1 pads are joined alternately at the top and at the bottom. The ring is placed so that its own psdm lies 0.38 µm from the resistor's psdm, which leaves 0.705 µm between the tap and the poly.
 
-Magic reads the resistor as `xhrpoly` (rpm, marker, poly, psdm and npc together) and reports the marker length as `l`. signoff's LVS does not compare resistor bodies, so `tests/test_resistor.py` extracts both cells with `signoff extract` and checks that each holds exactly its number of resistors of the right model and length, in series from `p` to `m`, with their bodies on `b`.
+Magic reads the resistor as `xhrpoly` (rpm, marker, poly, psdm and npc together) and reports the marker length as `l`. signoff's LVS merges the bars of a cell in series and compares the merged length and the width with the schematic's, within 1%. A copy of `res_hpo_0p35` whose schematic gave one bar 21 µm in place of 20 µm failed it with "XR1 is res_high_po W=0.35 L=41 in the schematic and W=0.35 L=40 in the layout" (`signoff run signoff/salve.toml --only lvs` on a scratch copy at commit 130daca). It does not compare the body terminal or the number of bars, so `tests/test_resistor.py` extracts both cells with `signoff extract` and checks that each holds exactly its number of resistors of the right model and length, in series from `p` to `m`, with their bodies on `b`.
 
 ## Resistance
 
