@@ -17,6 +17,7 @@ ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|timestep too small|no such
                         r"unable to open|could not find|can't find|cannot open|undefined|unknown (?:sub|model|device)|"
                         r"\bfailed!", re.I)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+CARD_WORD = re.compile(r"""[^\s='"{}]+\s*=\s*(?:'[^']*'|"[^"]*"|\{[^{}]*\}|[^\s'"{}=]+)|\S+""")
 MIM_CELLS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set numdgt=12")
 
@@ -182,12 +183,21 @@ def netlist_lines(text):
     return lines
 
 
+def card_words(line):
+    """The words of a card, with every key=value one word, also when its value is a quoted expression."""
+    words = []
+    for word in CARD_WORD.findall(line):
+        key, equals, value = word.partition("=")
+        words.append(f"{key.strip()}={value.strip()}" if equals else word)
+    return words
+
+
 def subcircuits(text):
     """{name: [(ports, cards)]} of every .subckt of a netlist, names and nets in lower case."""
     found = {}
     current = None
     for line in netlist_lines(text):
-        words = line.lower().split()
+        words = card_words(line.lower())
         if words[0] == ".subckt" and len(words) > 1:
             current = (tuple(word for word in words[2:] if "=" not in word), [])
             found.setdefault(words[1], []).append(current)
@@ -246,7 +256,7 @@ def capacitors_between(cells, cell, plates, instance="xdut"):
                 if child in MIM_CELLS:
                     if set(pins[:2]) != plates:
                         continue
-                    scaled = [word for word in words[1:] if word.split("=")[0] in ("m", "mult")
+                    scaled = [word for word in words[1:] if word.split("=")[0] in ("m", "mult", "mf")
                               and word.split("=")[1] not in ("1", "1.0")]
                     if scaled:
                         raise SpiceError(f"{cell}: the MIM device {prefix}{card} has {scaled[0]}, "

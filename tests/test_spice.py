@@ -51,3 +51,25 @@ def test_ngspice_error_is_refused(tmp_path, deck):
     with pytest.raises(SpiceError, match="tgate_n5 at tt, every figure: ngspice failed") as caught:
         spice.run_ngspice(tmp_path / "run", deck, "tgate_n5 at tt")
     print(caught.value)
+
+
+def test_card_words_keep_an_expression_whole():
+    card = ("XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.5 W = 4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' "
+            "nrd={0.29 / W} m=1")
+    words = spice.card_words(card)
+    print(words)
+    assert words == ["XM1", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8", "L=0.5", "W=4", "nf=2",
+                     "ad='int((nf+1)/2) * W/nf * 0.29'", "nrd={0.29 / W}", "m=1"]
+
+
+def test_card_words_leave_an_open_quote_in_pieces():
+    words = spice.card_words("XM1 d g s b sky130_fd_pr__nfet_01v8 ad='int((nf+1)/2) * W")
+    print(words)
+    assert words[-3:] == ["ad='int((nf+1)/2)", "*", "W"]
+
+
+def test_subcircuits_join_a_continued_card():
+    text = ".subckt cell d g\nXM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=4 ad='2 * W'\n+ ps='2 * (W + 0.29)' m=1\n.ends\n"
+    cards = spice.subcircuits(text)["cell"][0][1]
+    assert cards == [["xm1", "d", "g", "0", "0", "sky130_fd_pr__nfet_01v8", "w=4", "ad='2 * w'",
+                      "ps='2 * (w + 0.29)'", "m=1"]]

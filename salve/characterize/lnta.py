@@ -3,7 +3,6 @@
 import csv
 import datetime
 import math
-import re
 import shlex
 import sys
 from dataclasses import dataclass
@@ -14,7 +13,8 @@ from salve.characterize import chosen_corners, command_line
 from salve.characterize.matched import (MISMATCH_SECTION, SAMPLES, SEED, Readings, deck, device_sigma, kit_laws,
                                         say, spread, timed, transistor_card)
 from salve.characterize.mimarray import cpu_seconds
-from salve.spice import SpiceError, corner_cards, model_cards, number, read_values, run_ngspice, subcircuit, subcircuits
+from salve.spice import (SpiceError, card_words, corner_cards, model_cards, number, read_values, run_ngspice,
+                         subcircuit, subcircuits)
 
 CELL = "lnta"
 TYPICAL = "tt"
@@ -64,7 +64,7 @@ class Design:
 # Netlist
 
 def joined(cards):
-    return [re.sub(r"\s*=\s*", "=", " ".join(words)).split() for words in cards]
+    return [card_words(" ".join(words)) for words in cards]
 
 
 def children(cards):

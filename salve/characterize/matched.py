@@ -14,8 +14,8 @@ from pathlib import Path
 from salve.characterize import command_line, run_command
 from salve.characterize.mimarray import cpu_seconds, kit_constant, kit_text
 from salve.characterize.resistor import kit_subcircuit
-from salve.spice import (SpiceError, corner_cards, model_cards, number, pdk_root, read_corners, read_values,
-                         run_ngspice, subcircuit)
+from salve.spice import (SpiceError, card_words, corner_cards, model_cards, number, pdk_root, read_corners,
+                         read_values, run_ngspice, subcircuit)
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -118,9 +118,12 @@ OUTPUTS = ("out1", "out2")
 # Netlist
 
 def _parameters(words, where):
+    """The numeric parameters of a card, leaving out the quoted expressions that ngspice evaluates (ad='...')."""
     values = {}
     for word in words:
         key, value = word.split("=", 1)
+        if value[:1] in ("'", '"', "{"):
+            continue
         try:
             values[key] = float(value)
         except ValueError:
@@ -130,7 +133,7 @@ def _parameters(words, where):
 
 def transistor_card(words, where):
     """(Instance, [drain, gate, source, body]) of one kit transistor card, nets as written."""
-    words = re.sub(r"\s*=\s*", "=", " ".join(words)).split()
+    words = card_words(" ".join(words))
     card = words[0]
     positional = [word for word in words if "=" not in word]
     if len(positional) != 6:
@@ -153,7 +156,7 @@ def read_devices(path, cell):
     roles = {role: [] for role in design.devices}
     nets, dummies = set(), []
     for words in cards:
-        words = re.sub(r"\s*=\s*", "=", " ".join(words)).split()
+        words = card_words(" ".join(words))
         card = words[0]
         positional = [word for word in words if "=" not in word]
         if card[0] in "rc":
