@@ -18,7 +18,8 @@ AREA = (-420, -320, 2900, 1160)
 IMAGE = (2400, 1100)
 ROW = 320
 
-# Cells of each switch
+# Cells of each switch. A commutator has the LNTA on a, which the switch layout takes out on its outer diffusion
+# strips and the switch schematic draws on the source pin, so that the junction estimate gives the LNTA those strips.
 COMMUTATOR = "tgate_n2"
 RESET = "tgate_n25"
 READOUT = "tgate_n5"

@@ -17,17 +17,19 @@ AREA = (-420, -620, 3880, 780)
 IMAGE = (3600, 1200)
 
 
-def fet(kind, model, name, x, y, nets, w, l, m, flip=0):
-    props = f"name={name}\nW={number(w)}\nL={number(l)}\nnf=1\nmult={m}\nmodel={model}\nspiceprefix=X\n"
+def fet(kind, model, name, x, y, nets, w, l, fingers, flip=0):
+    # Draw the fingers as one device on shared diffusion, so that the kit's junction estimate follows the layout
+    props = (f"name={name}\nW={number(w * fingers)}\nL={number(l)}\nnf={fingers}\nmult=1\nmodel={model}\n"
+             "spiceprefix=X\n")
     return (kind, f"sky130_fd_pr/{model}.sym", name, x, y, 0, flip, nets, props)
 
 
-def nfet(name, x, y, nets, w, l, m, flip=0):
-    return fet("nfet", "nfet_01v8", name, x, y, nets, w, l, m, flip)
+def nfet(name, x, y, nets, w, l, fingers, flip=0):
+    return fet("nfet", "nfet_01v8", name, x, y, nets, w, l, fingers, flip)
 
 
-def pfet(name, x, y, nets, w, l, m, flip=0, model="pfet_01v8"):
-    return fet("pfet", model, name, x, y, nets, w, l, m, flip)
+def pfet(name, x, y, nets, w, l, fingers, flip=0, model="pfet_01v8"):
+    return fet("pfet", model, name, x, y, nets, w, l, fingers, flip)
 
 
 def resistor(name, x, y, nets, length):
@@ -41,7 +43,7 @@ def capacitor(name, x, y, nets, w, l, m, rotation=0):
     return ("cap", "sky130_fd_pr/cap_mim_m3_1.sym", name, x, y, rotation, 0, nets, props)
 
 
-# Device placement by group
+# Device placement by group, each transistor as finger width, length and finger count
 GROUPS = [
     ("bias reference", 0, [
         pfet("Mref3", 0, -200, "nb1 pb vdd vdd", 4, 1, 2),

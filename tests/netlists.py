@@ -11,6 +11,11 @@ from salve.spice import SpiceError, subcircuit, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Junction estimate of the kit's transistor symbols in the simulation form, in lower case as subcircuits() reads it
+ESTIMATE = {"ad": "'int((nf+1)/2) * w/nf * 0.29'", "as": "'int((nf+2)/2) * w/nf * 0.29'",
+            "pd": "'2*int((nf+1)/2) * (w/nf + 0.29)'", "ps": "'2*int((nf+2)/2) * (w/nf + 0.29)'",
+            "nrd": "'0.29 / w'", "nrs": "'0.29 / w'", "sa": "0", "sb": "0", "sd": "0"}
+
 
 def parameter_copy(source, folder, name, changes):
     """A copy of a netlist with some of its ideal_* parameters changed, each of which must exist once."""
@@ -55,9 +60,12 @@ def cards_of(path, cell):
         nodes = words[1:first_size]
         if words[0].startswith(".") or len(nodes) < 3 or any("=" not in word for word in words[first_size:]):
             raise SpiceError(f"{path}: cannot read the card '{card}'")
-        sizes = {}
+        sizes, estimate = {}, {}
         for word in words[first_size:]:
             key, _, value = word.partition("=")
+            if key in ESTIMATE:
+                estimate[key] = value
+                continue
             try:
                 sizes[key] = float(value)
             except ValueError:
@@ -65,9 +73,15 @@ def cards_of(path, cell):
         if words[0] in found:
             raise SpiceError(f"{path}: {words[0]} is defined twice")
 
-        # mult only scales the kit's mismatch, so it must repeat m
-        if "mult" in sizes and sizes.pop("mult") != sizes.get("m"):
-            raise SpiceError(f"{path}: mult of '{card}' differs from its m")
+        # Take the junction estimate whole and as the kit writes it, or not at all
+        if estimate and estimate != ESTIMATE:
+            wrong = [key for key in ESTIMATE if estimate.get(key) != ESTIMATE[key]]
+            raise SpiceError(f"{path}: {', '.join(wrong)} of '{card}' is not the kit's junction estimate")
+
+        # mult and MF only scale the kit's mismatch and the MIM units, so they must repeat m
+        for key in ("mult", "mf"):
+            if key in sizes and sizes.pop(key) != sizes.get("m"):
+                raise SpiceError(f"{path}: {key} of '{card}' differs from its m")
         found[words[0]] = (nodes[-1], tuple(nodes[:-1]), tuple(sorted(sizes.items())))
     return ports, found
 
@@ -98,9 +112,17 @@ def block(text, cell, where):
     raise SpiceError(f"{where}: .subckt {cell} has no .ends")
 
 
-def bare(line):
-    """A netlist line without the mult that only a simulated schematic carries."""
-    return re.sub(r" mult=\d+$", "", line.rstrip())
+def lvs_cards(lines, cell):
+    """The cards of a .subckt as the LVS form writes them: the simulation form's junction estimate left out, and
+    its mult and MF where they repeat m."""
+    ports, cards = subcircuits("\n".join(lines))[cell][0]
+    out = []
+    for words in cards:
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        dropped = {key for key in ESTIMATE if values.get(key) == ESTIMATE[key]}
+        dropped |= {key for key in ("mult", "mf") if key in values and values[key] == values.get("m")}
+        out.append([word for word in words if "=" not in word or word.split("=", 1)[0] not in dropped])
+    return ports, out
 
 
 def child_differences(path, folder, cell, children):
@@ -114,8 +136,8 @@ def child_differences(path, folder, cell, children):
         own = folder / f"{child}.spice"
         if not own.is_file():
             raise SpiceError(f"no netlist of {child} at {own}: build the views first (make views)")
-        wanted = block([bare(line) for line in own.read_text().splitlines()], child, own.name)
-        if [bare(line) for line in block(text, child, path.name)] != wanted:
+        wanted = lvs_cards(block(own.read_text().splitlines(), child, own.name), child)
+        if lvs_cards(block(text, child, path.name), child) != wanted:
             out.append(f"{child} in {path.name} is not the .subckt of {own.name}")
     return out
 

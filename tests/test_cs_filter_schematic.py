@@ -8,7 +8,7 @@ from netlists import cards_of, changed_card_differences, child_differences, diff
 
 from salve import cs_filter_schematic
 from salve.benches import core
-from salve.spice import SpiceError
+from salve.spice import SpiceError, subcircuits
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICE = ROOT / "build" / "spice"
@@ -82,20 +82,39 @@ def test_a_changed_card_is_found(tmp_path, netlist_text, expected, change):
 
 
 def test_a_changed_child_cell_is_found(tmp_path, netlist_text):
-    text, count = re.subn(r"(?m)^(XM_sw_n a gn b vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1) m=2 mult=2$",
-                          r"\1 m=3 mult=3",
+    text, count = re.subn(r"(?m)^(XM_sw_n b gn a vss sky130_fd_pr__nfet_01v8 L=0.15) W=2 nf=2 ", r"\1 W=3 nf=3 ",
                           netlist_text)
     assert count == 1
     assert child_differences(write_copy(tmp_path, text), SPICE, "cs_filter", CHILDREN) == [
         "tgate_n2 in cs_filter.spice is not the .subckt of tgate_n2.spice"]
 
 
+def unscaled_transistors(text):
+    """(transistor cards, those whose mult is missing or differs from m) over every .subckt of a netlist."""
+    cards, unscaled = [], []
+    for cell, definitions in subcircuits(text).items():
+        for words in definitions[0][1]:
+            if not any(re.fullmatch(r"sky130_fd_pr__[np]fet_01v8\w*", word) for word in words):
+                continue
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            cards.append(f"{cell}/{words[0]}")
+            if "mult" not in values or values["mult"] != values.get("m"):
+                unscaled.append(f"{cell}/{words[0]}")
+    return cards, unscaled
+
+
 def test_every_transistor_carries_its_mult(netlist_text):
     # The kit scales mismatch by mult, so the sampled schematic must carry it beside m
-    cards = [line for line in netlist_text.splitlines() if re.match(r"X\S+ .* sky130_fd_pr__[np]fet_01v8", line)]
-    unscaled = [line for line in cards if not re.search(r" m=(\d+) mult=\1$", line)]
-    print(f"{len(cards)} transistor cards, {len(unscaled)} without a matching mult")
+    cards, unscaled = unscaled_transistors(netlist_text)
+    print(f"{len(cards)} transistor cards, {len(unscaled)} without a matching mult: {unscaled}")
     assert cards and unscaled == []
+
+
+def test_a_transistor_without_mult_is_found(netlist_text):
+    text, count = re.subn(r"(?m)^(XM_drv_n_n gn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=3 .*\n\+ .*) mult=1 ",
+                          r"\1 ", netlist_text)
+    assert count == 1
+    assert unscaled_transistors(text)[1] == ["tgate_n25/xm_drv_n_n"]
 
 
 def test_missing_netlist_is_refused(tmp_path):

@@ -101,6 +101,22 @@ def test_pair_formula_over_fingers(tmp_path, split, fingers_drawn):
     assert hand == pytest.approx(expected, rel=1e-9)
 
 
+def test_pair_formula_with_fingers_on_one_line(tmp_path):
+    # nf=32 on one line draws one shift that the kit divides by sqrt(l w) of all 32 fingers
+    pfet = kit_constant("sw_mm_vth0_sky130_fd_pr__pfet_01v8")
+    expected = math.sqrt(2) * pfet / math.sqrt(0.5 * 5 * 32)
+
+    text = (CASES / "standin_ccpair_p160.spice").read_text()
+    path = tmp_path / "ccpair_p160.spice"
+    path.write_text(text.replace("W=5 nf=1 m=32", "W=160 nf=32 m=1"))
+    roles, _, _ = matched.read_devices(path, "ccpair_p160")
+    sigmas = matched.device_sigmas(roles, matched.kit_laws([matched.PFET]), roles)
+    hand = matched.hand_offset_sigma(sigmas["M_a"], sigmas["M_b"])
+    print(f"W=160 nf=32: sigma_vth {sigmas}, Vos formula {1e3 * hand:.4f} mV")
+    assert [instance.w for instance in roles["M_a"]] == [160.0]
+    assert hand == pytest.approx(expected, rel=1e-9)
+
+
 @pytest.mark.parametrize("text, message", [
     ("+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT\n", "no sw_mm_vth0_sky130_fd_pr__nfet_01v8"),
     ("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-0x3 ;  Nmos VT\n", "read '3.356e-0x3'"),

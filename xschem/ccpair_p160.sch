@@ -24,18 +24,18 @@ C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=gb}
 C {devices/iopin.sym} -360 0 0 0 {name=p5 lab=s}
 C {devices/iopin.sym} -360 40 0 0 {name=p6 lab=body}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M_a
-W=5
+W=160
 L=0.5
-nf=1
-mult=32
+nf=32
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 280 0 0 1 {name=M_b
-W=5
+W=160
 L=0.5
-nf=1
-mult=32
+nf=32
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }

@@ -208,34 +208,34 @@ N 3580 70 3580 -60 {lab=vcm}
 N 3740 -50 3740 -60 {lab=vcm}
 N 3580 -60 3740 -60 {lab=vcm}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Mref3
-W=4
+W=8
 L=1
-nf=1
-mult=2
+nf=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mref4
-W=4
+W=8
 L=1
-nf=1
-mult=2
+nf=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref1
-W=4
+W=16
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mref2
-W=4
+W=128
 L=1
-nf=1
-mult=32
+nf=32
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
@@ -270,10 +270,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=Mst2
-W=4
+W=32
 L=1
-nf=1
-mult=8
+nf=8
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
@@ -297,26 +297,26 @@ C {devices/lab_pin.sym} 160 620 0 0 {name=l25 lab=st}
 C {devices/lab_pin.sym} 220 670 3 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 260 620 0 1 {name=l27 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=Mfbb
-W=4
+W=32
 L=1
-nf=1
-mult=8
+nf=8
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mfbn
-W=4
+W=12
 L=1
-nf=1
-mult=3
+nf=3
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=Mfbc
-W=4
+W=8
 L=1
-nf=1
-mult=2
+nf=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
@@ -337,10 +337,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=Mfpc
-W=4
+W=16
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
@@ -367,10 +367,10 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l47 lab=nb1}
 C {devices/lab_pin.sym} 1120 50 3 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 1160 0 0 1 {name=l49 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 220 0 0 {name=Mrep1
-W=5
+W=10
 L=0.5
-nf=1
-mult=2
+nf=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
@@ -450,51 +450,51 @@ C {devices/lab_pin.sym} 1560 300 0 1 {name=l72 lab=vss}
 C {ccpair_p160.sym} 1820 0 0 0 {name=Xpair}
 C {mirror_nb.sym} 1820 260 0 0 {name=Xbleed}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 -340 0 0 {name=Mpcp
-W=4
+W=24
 L=0.5
-nf=1
-mult=6
+nf=6
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2150 -140 0 0 {name=Mncp
-W=4
+W=8
 L=0.5
-nf=1
-mult=2
+nf=2
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2150 140 0 0 {name=Mpcn
-W=4
+W=24
 L=0.5
-nf=1
-mult=6
+nf=6
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2150 340 0 0 {name=Mncn
-W=4
+W=8
 L=0.5
-nf=1
-mult=2
+nf=2
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {mirror_ns.sym} 2480 0 0 0 {name=Xsink}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 -240 0 0 {name=Mcmp
-W=1
+W=4
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2480 240 0 0 {name=Mcmn
-W=1
+W=4
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
@@ -535,58 +535,58 @@ C {devices/lab_pin.sym} 2440 240 0 0 {name=l106 lab=cmfb}
 C {devices/lab_pin.sym} 2500 290 3 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 2540 240 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2930 -420 0 0 {name=Mfta
-W=4
+W=16
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -200 0 0 {name=Msa1
-W=2
+W=8
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 -200 0 1 {name=Msa2
-W=2
+W=8
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2930 80 0 0 {name=Mftb
-W=4
+W=16
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=Msb1
-W=2
+W=8
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 300 0 1 {name=Msb2
-W=2
+W=8
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=Mcmd
-W=1
+W=3
 L=0.5
-nf=1
-mult=3
+nf=3
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }

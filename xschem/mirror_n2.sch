@@ -40,26 +40,26 @@ C {devices/opin.sym} -360 -120 0 0 {name=p2 lab=out1}
 C {devices/opin.sym} -360 -80 0 0 {name=p3 lab=out2}
 C {devices/iopin.sym} -360 -40 0 0 {name=p4 lab=rail}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_ref
-W=2
+W=8
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=M_out1
-W=2
+W=16
 L=1
-nf=1
-mult=8
+nf=8
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_out2
-W=2
+W=16
 L=1
-nf=1
-mult=8
+nf=8
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }

@@ -56,50 +56,50 @@ C {devices/opin.sym} -360 -80 0 0 {name=p3 lab=out2}
 C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=cas}
 C {devices/iopin.sym} -360 0 0 0 {name=p5 lab=rail}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M_ref
-W=2
+W=8
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M_cas_ref
-W=2
+W=8
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M_out1
-W=2
+W=8
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 320 160 0 0 {name=M_cas_out1
-W=2
+W=8
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M_out2
-W=2
+W=8
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 160 0 0 {name=M_cas_out2
-W=2
+W=8
 L=0.5
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }

@@ -37,10 +37,10 @@ N 260 110 340 110 {lab=vss}
 N 340 60 340 110 {lab=vss}
 N 260 60 340 60 {lab=vss}
 N 420 0 460 0 {lab=gn}
-N 500 -60 500 -30 {lab=a}
-N 500 -60 540 -60 {lab=a}
-N 500 30 500 60 {lab=b}
-N 500 60 540 60 {lab=b}
+N 500 -60 500 -30 {lab=b}
+N 500 -60 540 -60 {lab=b}
+N 500 30 500 60 {lab=a}
+N 500 60 540 60 {lab=a}
 N 500 0 580 0 {lab=vss}
 C {devices/iopin.sym} -360 -160 0 0 {name=p1 lab=a}
 C {devices/iopin.sym} -360 -120 0 0 {name=p2 lab=b}
@@ -88,14 +88,14 @@ C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 340 -60 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 340 60 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_sw_n
-W=2.5
+W=5
 L=0.15
-nf=1
-mult=2
+nf=2
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 0 0 0 {name=l9 lab=gn}
-C {devices/lab_pin.sym} 540 -60 0 1 {name=l10 lab=a}
-C {devices/lab_pin.sym} 540 60 0 1 {name=l11 lab=b}
+C {devices/lab_pin.sym} 540 -60 0 1 {name=l10 lab=b}
+C {devices/lab_pin.sym} 540 60 0 1 {name=l11 lab=a}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l12 lab=vss}

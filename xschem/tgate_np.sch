@@ -41,10 +41,10 @@ N 260 110 340 110 {lab=vss}
 N 340 60 340 110 {lab=vss}
 N 260 60 340 60 {lab=vss}
 N 420 0 460 0 {lab=gn}
-N 500 -60 500 -30 {lab=a}
-N 500 -60 540 -60 {lab=a}
-N 500 30 500 60 {lab=b}
-N 500 60 540 60 {lab=b}
+N 500 -60 500 -30 {lab=b}
+N 500 -60 540 -60 {lab=b}
+N 500 30 500 60 {lab=a}
+N 500 60 540 60 {lab=a}
 N 500 0 580 0 {lab=vss}
 N -60 400 -20 400 {lab=enb}
 N -20 340 -20 400 {lab=enb}
@@ -126,22 +126,22 @@ C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 340 -60 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 340 60 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_sw_n
-W=2.5
+W=5
 L=0.15
-nf=1
-mult=2
+nf=2
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 0 0 0 {name=l9 lab=gn}
-C {devices/lab_pin.sym} 540 -60 0 1 {name=l10 lab=a}
-C {devices/lab_pin.sym} 540 60 0 1 {name=l11 lab=b}
+C {devices/lab_pin.sym} 540 -60 0 1 {name=l10 lab=b}
+C {devices/lab_pin.sym} 540 60 0 1 {name=l11 lab=a}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=M_inv1_p
-W=0.84
+W=1.68
 L=0.15
-nf=1
-mult=2
+nf=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
@@ -158,18 +158,18 @@ C {devices/lab_pin.sym} 60 400 0 1 {name=l14 lab=enbb}
 C {devices/lab_pin.sym} 100 340 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 100 460 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 240 340 0 0 {name=M_drv_p_p
-W=2
+W=4
 L=0.15
-nf=1
-mult=2
+nf=2
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 460 0 0 {name=M_drv_p_n
-W=1
+W=2
 L=0.15
-nf=1
-mult=2
+nf=2
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
@@ -178,10 +178,10 @@ C {devices/lab_pin.sym} 300 400 0 1 {name=l18 lab=gp}
 C {devices/lab_pin.sym} 340 340 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 340 460 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 480 400 0 0 {name=M_sw_p
-W=2.5
+W=10
 L=0.15
-nf=1
-mult=4
+nf=4
+mult=1
 model=pfet_01v8
 spiceprefix=X
 }

@@ -1,4 +1,4 @@
-# Schematic netlists for LVS
+# Schematic netlists
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -16,16 +16,18 @@ SPICE_NETLISTS = $(SPICE_CELLS:%=$(SPICE_DIR)/%.spice)
 SCHEMATIC_CELLS = lnta cs_filter
 SCHEMATIC_NETLISTS = $(SCHEMATIC_CELLS:%=$(SPICE_DIR)/%.spice)
 
-# The LVS format gives a transistor its multiplier as m alone, and the kit's models
-# scale mismatch by their own mult parameter, so a schematic that is simulated
-# with mismatch gets mult as well, as in the kit's simulation format
-MULT_SED := -E -e 's/^(X[^ ]+ .* sky130_fd_pr__[np]fet_01v8[a-z_]* .* m=([0-9]+))$$/\1 mult=\2/'
+# Netlist the schematic-only cells, and the children that xschem writes into
+# them, in the kit's simulation form. signoff simulates these files, and that
+# form gives every transistor its junction areas and perimeters, estimated from
+# W and nf, and the mult by which the kit scales mismatch. The signed-off cells
+# keep the LVS form, which LVS compares with their layouts.
+lvs_form = $(if $(filter $*,$(SCHEMATIC_CELLS)),0,1)
 
 # Several xschem runs started in the same second can clash on their undo
 # files and exit 1 or cut a netlist short. Keep undo in memory and let
 # flock run them one after another, also under make -j. The kit rc also
 # opens a TCP listener for a waveform viewer, which a batch run must not.
-XSCHEM_TCL := set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1; set lvs_netlist 1
+XSCHEM_TCL = set undo_type memory; set bespice_listen_port {}; set top_is_subckt 1; set lvs_netlist $(lvs_form)
 XSCHEM_LOCK := $(SPICE_DIR)/.xschem.lock
 
 # Keep the including Makefile's default goal
@@ -37,7 +39,7 @@ spice: $(SCHEMATIC_NETLISTS)
 
 .DEFAULT_GOAL := $(spice_saved_goal)
 
-$(SPICE_DIR)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_RC)
+$(SPICE_DIR)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_RC) xschem/views.mk
 	@echo "netlist $* -> $@"
 	@mkdir -p $(SPICE_DIR)
 	@rm -f $@ $@.tmp
@@ -56,7 +58,7 @@ $(SPICE_DIR)/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_RC)
 	@grep -q '^\.ends' $@.tmp || { echo "error: $@.tmp has no .ends line" >&2; exit 1; }
 
 # Drop the absolute schematic and symbol paths, so the netlist does not depend on the checkout
-	@sed -e '/^\*\* sch_path:/d' -e '/^\*\* sym_path:/d' $(if $(filter $*,$(SCHEMATIC_CELLS)),$(MULT_SED)) $@.tmp > $@
+	@sed -e '/^\*\* sch_path:/d' -e '/^\*\* sym_path:/d' $@.tmp > $@
 	@rm -f $@.tmp
 
 # Netlist a schematic-only cell again when a cell it instances changes
