@@ -32,6 +32,8 @@ All devices have L = 0.15 µm. Sizes are given as width per finger times fingers
 
 The areas are the `area_um2` figures of `signoff run signoff/salve.toml` at commit d0a80ef.
 
+The schematics (`xschem/<cell>.sch`) draw every transistor as one device with its total width W and its finger count nf, as the layout shares the diffusion between fingers (the switch nfet of `tgate_n5` is W = 5, nf = 2). The n switch has `a` on its source pin, because the layout takes `a` out on the outer diffusion strips, which are the source columns of the device. The kit's junction estimate in a simulated schematic then gives `a` the larger side, as the layout does.
+
 ## Layout
 
 The n transistors sit in one row inside a p-tap ring tied to `vss`, and the p transistors in a row above it inside an n-tap ring tied to `vdd`, whose n-well covers the whole row. Each inverter is one column: a met2 wire joins its two gate contacts, and a met3 wire in a lane at its right joins its two drains. The nets between columns run on two met1 tracks in the channel between the rings. The switch terminals leave both rings on met2 to the right. Sources and drains of every transistor are gathered on met2 buses on the far side of the diffusion from the gate contacts.
