@@ -3,7 +3,7 @@
 import sys
 
 from salve import sheet
-from salve.sheet import block, number
+from salve.sheet import block, junctions, number
 
 WRITER = "salve/lnta_schematic.py"
 SUBGROUPS = ("start-up", "input bias replica")
@@ -18,9 +18,9 @@ IMAGE = (3600, 1200)
 
 
 def fet(kind, model, name, x, y, nets, w, l, fingers, flip=0):
-    # Draw the fingers as one device on shared diffusion, so that the kit's junction estimate follows the layout
-    props = (f"name={name}\nW={number(w * fingers)}\nL={number(l)}\nnf={fingers}\nmult=1\nmodel={model}\n"
-             "spiceprefix=X\n")
+    # Draw one device a finger, as Magic extracts them, with the row's junction estimate spread over the fingers
+    props = (f"name={name}\nW={number(w)}\nL={number(l)}\nnf=1\nmult={fingers}\n{junctions(fingers)}"
+             f"model={model}\nspiceprefix=X\n")
     return (kind, f"sky130_fd_pr/{model}.sym", name, x, y, 0, flip, nets, props)
 
 

@@ -41,6 +41,20 @@ def version(writer):
     return f"v {{xschem version=3.4.7 file_version=1.2\n* written by {writer}\n}}"
 
 
+def junctions(fingers):
+    """Instance properties that spread the kit symbol's junction estimate for one row of fingers over its fingers.
+
+    The symbol's template gives one device of nf fingers and total width W the areas and perimeters of its shared
+    columns. Here every finger is its own device of width W, so each takes 1/fingers of that total.
+    """
+    if fingers == 1:
+        return ""
+    return (f"ad=\"'int(({fingers}+1)/2) * W * 0.29 / {fingers}'\"\n"
+            f"as=\"'int(({fingers}+2)/2) * W * 0.29 / {fingers}'\"\n"
+            f"pd=\"'2 * int(({fingers}+1)/2) * (W + 0.29) / {fingers}'\"\n"
+            f"ps=\"'2 * int(({fingers}+2)/2) * (W + 0.29) / {fingers}'\"\n")
+
+
 def block(kind, cell, name, x, y, nets):
     return (kind, f"{cell}.sym", name, x, y, 0, 0, nets, f"name={name}")
 

@@ -17,6 +17,28 @@ ESTIMATE = {"ad": "'int((nf+1)/2) * w/nf * 0.29'", "as": "'int((nf+2)/2) * w/nf 
             "nrd": "'0.29 / w'", "nrs": "'0.29 / w'", "sa": "0", "sb": "0", "sd": "0"}
 
 
+def spread_estimate(fingers):
+    """The estimate that a transistor of one finger and m = fingers carries: the kit's, or for a row of fingers
+    the kit's estimate of the whole row spread over them."""
+    if fingers == 1:
+        return ESTIMATE
+    return {**ESTIMATE, "ad": f"'int(({fingers}+1)/2) * w * 0.29 / {fingers}'",
+            "as": f"'int(({fingers}+2)/2) * w * 0.29 / {fingers}'",
+            "pd": f"'2 * int(({fingers}+1)/2) * (w + 0.29) / {fingers}'",
+            "ps": f"'2 * int(({fingers}+2)/2) * (w + 0.29) / {fingers}'"}
+
+
+def fingers_of(m, where):
+    """The m of a card, as written, as a whole number of fingers."""
+    try:
+        count = float(m)
+    except ValueError:
+        raise SpiceError(f"{where}: m={m} is not a number") from None
+    if count < 1 or count != int(count):
+        raise SpiceError(f"{where}: m={m} is not a whole number of fingers")
+    return int(count)
+
+
 def parameter_copy(source, folder, name, changes):
     """A copy of a netlist with some of its ideal_* parameters changed, each of which must exist once."""
     text = Path(source).read_text()
@@ -73,10 +95,14 @@ def cards_of(path, cell):
         if words[0] in found:
             raise SpiceError(f"{path}: {words[0]} is defined twice")
 
-        # Take the junction estimate whole and as the kit writes it, or not at all
-        if estimate and estimate != ESTIMATE:
-            wrong = [key for key in ESTIMATE if estimate.get(key) != ESTIMATE[key]]
-            raise SpiceError(f"{path}: {', '.join(wrong)} of '{card}' is not the kit's junction estimate")
+        # Take the junction estimate whole and as written for the card's fingers, or not at all
+        if estimate:
+            fingers = fingers_of(sizes.get("m", 1), f"{path}: '{card}'")
+            wanted = spread_estimate(fingers)
+            wrong = [key for key in wanted if estimate.get(key) != wanted[key]]
+            if wrong:
+                raise SpiceError(f"{path}: {', '.join(wrong)} of '{card}' is not the kit's junction estimate for "
+                                 f"{fingers} fingers")
 
         # mult and MF only scale the kit's mismatch and the MIM units, so they must repeat m
         for key in ("mult", "mf"):
@@ -119,7 +145,8 @@ def lvs_cards(lines, cell):
     out = []
     for words in cards:
         values = dict(word.split("=", 1) for word in words if "=" in word)
-        dropped = {key for key in ESTIMATE if values.get(key) == ESTIMATE[key]}
+        wanted = spread_estimate(fingers_of(values.get("m", "1"), f"{cell}: {words[0]}"))
+        dropped = {key for key in wanted if values.get(key) == wanted[key]}
         dropped |= {key for key in ("mult", "mf") if key in values and values[key] == values.get("m")}
         out.append([word for word in words if "=" not in word or word.split("=", 1)[0] not in dropped])
     return ports, out

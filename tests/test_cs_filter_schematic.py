@@ -82,7 +82,7 @@ def test_a_changed_card_is_found(tmp_path, netlist_text, expected, change):
 
 
 def test_a_changed_child_cell_is_found(tmp_path, netlist_text):
-    text, count = re.subn(r"(?m)^(XM_sw_n b gn a vss sky130_fd_pr__nfet_01v8 L=0.15) W=2 nf=2 ", r"\1 W=3 nf=3 ",
+    text, count = re.subn(r"(?m)^(XM_sw_n b gn a vss sky130_fd_pr__nfet_01v8 L=0.15) W=1 nf=1 ", r"\1 W=1.5 nf=1 ",
                           netlist_text)
     assert count == 1
     assert child_differences(write_copy(tmp_path, text), SPICE, "cs_filter", CHILDREN) == [
@@ -111,7 +111,7 @@ def test_every_transistor_carries_its_mult(netlist_text):
 
 
 def test_a_transistor_without_mult_is_found(netlist_text):
-    text, count = re.subn(r"(?m)^(XM_drv_n_n gn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=3 .*\n\+ .*) mult=1 ",
+    text, count = re.subn(r"(?m)^(XM_drv_n_n gn enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 .*\n\+ .*) mult=3 ",
                           r"\1 ", netlist_text)
     assert count == 1
     assert unscaled_transistors(text)[1] == ["tgate_n25/xm_drv_n_n"]

@@ -59,10 +59,10 @@ def test_child_cells_come_from_their_own_schematics(netlist_text):
 
 
 CHANGES = {
-    "size": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=4 ",
-             "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=4 "),
-    "fingers": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=4 ",
-                "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 "),
+    "size": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ",
+             "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.25 nf=1 "),
+    "fingers as nf": ("XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ",
+                      "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=4 "),
     "resistor length": ("XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29 ",
                         "XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29.1 "),
     "drain and source": ("XMncp outp vbnc snp vss", "XMncp snp vbnc outp vss"),
@@ -81,8 +81,8 @@ def test_a_changed_card_is_found(tmp_path, netlist_text, expected, change):
 
 
 def test_a_changed_child_cell_is_found(tmp_path, netlist_text):
-    text, count = re.subn(r"(?m)^(XM_out2 out2 in rail rail sky130_fd_pr__nfet_01v8 L=2) W=32 nf=16 ",
-                          r"\1 W=30 nf=15 ", netlist_text)
+    text, count = re.subn(r"(?m)^(XM_out2 out2 in rail rail sky130_fd_pr__nfet_01v8 L=2) W=2 nf=1 ",
+                          r"\1 W=1.9 nf=1 ", netlist_text)
     assert count == 1
     assert child_differences(write_copy(tmp_path, text), SPICE) == ["mirror_nb in lnta.spice is not the .subckt of "
                                                                     "mirror_nb.spice"]
@@ -104,15 +104,21 @@ GARBLED = {
     "size not a number": ("XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 ",
                           "XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=one ", "not a number"),
     "card twice": ("XMfbn ", "XMfbb ", "defined twice"),
-    "mult unlike m": ("sd=0 mult=1 m=1\nXMfbc ", "sd=0 mult=3 m=1\nXMfbc ", "mult of 'xmfbn .* differs from its m"),
+    "mult unlike m": ("sd=0 mult=3 m=3\nXMfbc ", "sd=0 mult=1 m=3\nXMfbc ", "mult of 'xmfbn .* differs from its m"),
+    "fingers not whole": ("sd=0 mult=3 m=3\nXMfbc ", "sd=0 mult=2.5 m=2.5\nXMfbc ", "m=2.5 is not a whole number"),
     "MF unlike m": ("XCcp gp inp sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=3 m=3",
                     "XCcp gp inp sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=2 m=3", "mf of 'xccp .* differs from its m"),
     "estimate not the kit's": ("XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * "
                                "0.29'", "XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 "
                                "ad='int((nf+1)/2) * W/nf * 0.58'", "ad of 'xmdnc .* not the kit's junction estimate"),
-    "part of the estimate": ("XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad='int((nf+1)/2) * W/nf * "
-                             "0.29' ", "XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ",
-                             "ad of 'xmfbc .* not the kit's junction estimate"),
+    "part of the estimate": ("XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad='int((2+1)/2) * W * "
+                             "0.29 / 2' ", "XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ",
+                             "ad of 'xmfbc .* not the kit's junction estimate for 2 fingers"),
+    "single-finger estimate on fingers": ("XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 "
+                                          "ad='int((2+1)/2) * W * 0.29 / 2' ",
+                                          "XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 "
+                                          "ad='int((nf+1)/2) * W/nf * 0.29' ",
+                                          "ad of 'xmfbc .* not the kit's junction estimate for 2 fingers"),
 }
 
 

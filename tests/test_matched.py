@@ -101,19 +101,19 @@ def test_pair_formula_over_fingers(tmp_path, split, fingers_drawn):
     assert hand == pytest.approx(expected, rel=1e-9)
 
 
-def test_pair_formula_with_fingers_on_one_line(tmp_path):
-    # nf=32 on one line draws one shift that the kit divides by sqrt(l w) of all 32 fingers
+def test_pair_formula_of_the_simulated_schematic():
+    # The simulation form gives each side mult=32 on fingers of 5 um, so the kit draws as for 32 extracted fingers
     pfet = kit_constant("sw_mm_vth0_sky130_fd_pr__pfet_01v8")
     expected = math.sqrt(2) * pfet / math.sqrt(0.5 * 5 * 32)
 
-    text = (CASES / "standin_ccpair_p160.spice").read_text()
-    path = tmp_path / "ccpair_p160.spice"
-    path.write_text(text.replace("W=5 nf=1 m=32", "W=160 nf=32 m=1"))
+    path = ROOT / "build" / "spice" / "lnta.spice"
+    assert path.is_file(), f"no {path.relative_to(ROOT)}: build the views first (make views)"
     roles, _, _ = matched.read_devices(path, "ccpair_p160")
     sigmas = matched.device_sigmas(roles, matched.kit_laws([matched.PFET]), roles)
     hand = matched.hand_offset_sigma(sigmas["M_a"], sigmas["M_b"])
-    print(f"W=160 nf=32: sigma_vth {sigmas}, Vos formula {1e3 * hand:.4f} mV")
-    assert [instance.w for instance in roles["M_a"]] == [160.0]
+    print(f"ccpair_p160 in {path.name}: {[(item.w, item.m, item.mult) for item in roles['M_a']]}, "
+          f"sigma_vth {sigmas}, Vos formula {1e3 * hand:.4f} mV")
+    assert [(item.w, item.m, item.mult) for item in roles["M_a"]] == [(5.0, 32.0, 32.0)]
     assert hand == pytest.approx(expected, rel=1e-9)
 
 

@@ -54,12 +54,12 @@ def test_ngspice_error_is_refused(tmp_path, deck):
 
 
 def test_card_words_keep_an_expression_whole():
-    card = ("XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.5 W = 4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' "
-            "nrd={0.29 / W} m=1")
+    card = ("XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.5 W = 4 nf=1 ad='int((2+1)/2) * W * 0.29 / 2' "
+            "nrd={0.29 / W} mult=2 m=2")
     words = spice.card_words(card)
     print(words)
-    assert words == ["XM1", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8", "L=0.5", "W=4", "nf=2",
-                     "ad='int((nf+1)/2) * W/nf * 0.29'", "nrd={0.29 / W}", "m=1"]
+    assert words == ["XM1", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8", "L=0.5", "W=4", "nf=1",
+                     "ad='int((2+1)/2) * W * 0.29 / 2'", "nrd={0.29 / W}", "mult=2", "m=2"]
 
 
 def test_card_words_leave_an_open_quote_in_pieces():
@@ -69,7 +69,8 @@ def test_card_words_leave_an_open_quote_in_pieces():
 
 
 def test_subcircuits_join_a_continued_card():
-    text = ".subckt cell d g\nXM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=4 ad='2 * W'\n+ ps='2 * (W + 0.29)' m=1\n.ends\n"
+    text = (".subckt cell d g\nXM1 d g 0 0 sky130_fd_pr__nfet_01v8 W=4 ad='int((2+1)/2) * W * 0.29 / 2'\n"
+            "+ ps='2 * int((2+2)/2) * (W + 0.29) / 2' mult=2 m=2\n.ends\n")
     cards = spice.subcircuits(text)["cell"][0][1]
-    assert cards == [["xm1", "d", "g", "0", "0", "sky130_fd_pr__nfet_01v8", "w=4", "ad='2 * w'",
-                      "ps='2 * (w + 0.29)'", "m=1"]]
+    assert cards == [["xm1", "d", "g", "0", "0", "sky130_fd_pr__nfet_01v8", "w=4", "ad='int((2+1)/2) * w * 0.29 / 2'",
+                      "ps='2 * int((2+2)/2) * (w + 0.29) / 2'", "mult=2", "m=2"]]

@@ -24,18 +24,26 @@ C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=gb}
 C {devices/iopin.sym} -360 0 0 0 {name=p5 lab=s}
 C {devices/iopin.sym} -360 40 0 0 {name=p6 lab=body}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M_a
-W=160
+W=5
 L=0.5
-nf=32
-mult=1
+nf=1
+mult=32
+ad="'int((32+1)/2) * W * 0.29 / 32'"
+as="'int((32+2)/2) * W * 0.29 / 32'"
+pd="'2 * int((32+1)/2) * (W + 0.29) / 32'"
+ps="'2 * int((32+2)/2) * (W + 0.29) / 32'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 280 0 0 1 {name=M_b
-W=160
+W=5
 L=0.5
-nf=32
-mult=1
+nf=1
+mult=32
+ad="'int((32+1)/2) * W * 0.29 / 32'"
+as="'int((32+2)/2) * W * 0.29 / 32'"
+pd="'2 * int((32+1)/2) * (W + 0.29) / 32'"
+ps="'2 * int((32+2)/2) * (W + 0.29) / 32'"
 model=pfet_01v8
 spiceprefix=X
 }

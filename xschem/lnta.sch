@@ -208,34 +208,50 @@ N 3580 70 3580 -60 {lab=vcm}
 N 3740 -50 3740 -60 {lab=vcm}
 N 3580 -60 3740 -60 {lab=vcm}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Mref3
-W=8
+W=4
 L=1
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mref4
-W=8
+W=4
 L=1
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref1
-W=16
+W=4
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mref2
-W=128
+W=4
 L=1
-nf=32
-mult=1
+nf=1
+mult=32
+ad="'int((32+1)/2) * W * 0.29 / 32'"
+as="'int((32+2)/2) * W * 0.29 / 32'"
+pd="'2 * int((32+1)/2) * (W + 0.29) / 32'"
+ps="'2 * int((32+2)/2) * (W + 0.29) / 32'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -270,10 +286,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=Mst2
-W=32
+W=4
 L=1
-nf=8
-mult=1
+nf=1
+mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -297,26 +317,38 @@ C {devices/lab_pin.sym} 160 620 0 0 {name=l25 lab=st}
 C {devices/lab_pin.sym} 220 670 3 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 260 620 0 1 {name=l27 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=Mfbb
-W=32
+W=4
 L=1
-nf=8
-mult=1
+nf=1
+mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mfbn
-W=12
+W=4
 L=1
-nf=3
-mult=1
+nf=1
+mult=3
+ad="'int((3+1)/2) * W * 0.29 / 3'"
+as="'int((3+2)/2) * W * 0.29 / 3'"
+pd="'2 * int((3+1)/2) * (W + 0.29) / 3'"
+ps="'2 * int((3+2)/2) * (W + 0.29) / 3'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=Mfbc
-W=8
+W=4
 L=1
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -337,10 +369,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=Mfpc
-W=16
+W=4
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -367,10 +403,14 @@ C {devices/lab_pin.sym} 1060 0 0 0 {name=l47 lab=nb1}
 C {devices/lab_pin.sym} 1120 50 3 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 1160 0 0 1 {name=l49 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 220 0 0 {name=Mrep1
-W=10
+W=5
 L=0.5
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -450,51 +490,75 @@ C {devices/lab_pin.sym} 1560 300 0 1 {name=l72 lab=vss}
 C {ccpair_p160.sym} 1820 0 0 0 {name=Xpair}
 C {mirror_nb.sym} 1820 260 0 0 {name=Xbleed}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 -340 0 0 {name=Mpcp
-W=24
+W=4
 L=0.5
-nf=6
-mult=1
+nf=1
+mult=6
+ad="'int((6+1)/2) * W * 0.29 / 6'"
+as="'int((6+2)/2) * W * 0.29 / 6'"
+pd="'2 * int((6+1)/2) * (W + 0.29) / 6'"
+ps="'2 * int((6+2)/2) * (W + 0.29) / 6'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2150 -140 0 0 {name=Mncp
-W=8
+W=4
 L=0.5
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2150 140 0 0 {name=Mpcn
-W=24
+W=4
 L=0.5
-nf=6
-mult=1
+nf=1
+mult=6
+ad="'int((6+1)/2) * W * 0.29 / 6'"
+as="'int((6+2)/2) * W * 0.29 / 6'"
+pd="'2 * int((6+1)/2) * (W + 0.29) / 6'"
+ps="'2 * int((6+2)/2) * (W + 0.29) / 6'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2150 340 0 0 {name=Mncn
-W=8
+W=4
 L=0.5
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {mirror_ns.sym} 2480 0 0 0 {name=Xsink}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 -240 0 0 {name=Mcmp
-W=4
+W=1
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2480 240 0 0 {name=Mcmn
-W=4
+W=1
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -535,58 +599,86 @@ C {devices/lab_pin.sym} 2440 240 0 0 {name=l106 lab=cmfb}
 C {devices/lab_pin.sym} 2500 290 3 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 2540 240 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2930 -420 0 0 {name=Mfta
-W=16
+W=4
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -200 0 0 {name=Msa1
-W=8
+W=2
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 -200 0 1 {name=Msa2
-W=8
+W=2
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2930 80 0 0 {name=Mftb
-W=16
+W=4
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=Msb1
-W=8
+W=2
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 300 0 1 {name=Msb2
-W=8
+W=2
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3300 0 0 0 {name=Mcmd
-W=3
+W=1
 L=0.5
-nf=3
-mult=1
+nf=1
+mult=3
+ad="'int((3+1)/2) * W * 0.29 / 3'"
+as="'int((3+2)/2) * W * 0.29 / 3'"
+pd="'2 * int((3+1)/2) * (W + 0.29) / 3'"
+ps="'2 * int((3+2)/2) * (W + 0.29) / 3'"
 model=nfet_01v8
 spiceprefix=X
 }

@@ -40,26 +40,38 @@ C {devices/opin.sym} -360 -120 0 0 {name=p2 lab=out1}
 C {devices/opin.sym} -360 -80 0 0 {name=p3 lab=out2}
 C {devices/iopin.sym} -360 -40 0 0 {name=p4 lab=rail}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_ref
-W=8
+W=2
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=M_out1
-W=16
+W=2
 L=1
-nf=8
-mult=1
+nf=1
+mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_out2
-W=16
+W=2
 L=1
-nf=8
-mult=1
+nf=1
+mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=nfet_01v8
 spiceprefix=X
 }

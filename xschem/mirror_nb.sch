@@ -40,26 +40,38 @@ C {devices/opin.sym} -360 -120 0 0 {name=p2 lab=out1}
 C {devices/opin.sym} -360 -80 0 0 {name=p3 lab=out2}
 C {devices/iopin.sym} -360 -40 0 0 {name=p4 lab=rail}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M_ref
-W=4
+W=2
 L=2
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=M_out1
-W=32
+W=2
 L=2
-nf=16
-mult=1
+nf=1
+mult=16
+ad="'int((16+1)/2) * W * 0.29 / 16'"
+as="'int((16+2)/2) * W * 0.29 / 16'"
+pd="'2 * int((16+1)/2) * (W + 0.29) / 16'"
+ps="'2 * int((16+2)/2) * (W + 0.29) / 16'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_out2
-W=32
+W=2
 L=2
-nf=16
-mult=1
+nf=1
+mult=16
+ad="'int((16+1)/2) * W * 0.29 / 16'"
+as="'int((16+2)/2) * W * 0.29 / 16'"
+pd="'2 * int((16+1)/2) * (W + 0.29) / 16'"
+ps="'2 * int((16+2)/2) * (W + 0.29) / 16'"
 model=nfet_01v8
 spiceprefix=X
 }

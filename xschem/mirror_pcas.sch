@@ -56,50 +56,74 @@ C {devices/opin.sym} -360 -80 0 0 {name=p3 lab=out2}
 C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=cas}
 C {devices/iopin.sym} -360 0 0 0 {name=p5 lab=rail}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M_ref
-W=8
+W=2
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M_cas_ref
-W=8
+W=2
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M_out1
-W=8
+W=2
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 320 160 0 0 {name=M_cas_out1
-W=8
+W=2
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M_out2
-W=8
+W=2
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 160 0 0 {name=M_cas_out2
-W=8
+W=2
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }

@@ -88,10 +88,14 @@ C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 340 -60 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 340 60 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_sw_n
-W=2
+W=1
 L=0.15
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }

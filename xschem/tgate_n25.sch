@@ -68,18 +68,26 @@ C {devices/lab_pin.sym} 60 0 0 1 {name=l2 lab=enb}
 C {devices/lab_pin.sym} 100 -60 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 100 60 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -60 0 0 {name=M_drv_n_p
-W=6
+W=2
 L=0.15
-nf=3
-mult=1
+nf=1
+mult=3
+ad="'int((3+1)/2) * W * 0.29 / 3'"
+as="'int((3+2)/2) * W * 0.29 / 3'"
+pd="'2 * int((3+1)/2) * (W + 0.29) / 3'"
+ps="'2 * int((3+2)/2) * (W + 0.29) / 3'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 60 0 0 {name=M_drv_n_n
-W=3
+W=1
 L=0.15
-nf=3
-mult=1
+nf=1
+mult=3
+ad="'int((3+1)/2) * W * 0.29 / 3'"
+as="'int((3+2)/2) * W * 0.29 / 3'"
+pd="'2 * int((3+1)/2) * (W + 0.29) / 3'"
+ps="'2 * int((3+2)/2) * (W + 0.29) / 3'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -88,10 +96,14 @@ C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 340 -60 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 340 60 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_sw_n
-W=25
+W=2.5
 L=0.15
-nf=10
-mult=1
+nf=1
+mult=10
+ad="'int((10+1)/2) * W * 0.29 / 10'"
+as="'int((10+2)/2) * W * 0.29 / 10'"
+pd="'2 * int((10+1)/2) * (W + 0.29) / 10'"
+ps="'2 * int((10+2)/2) * (W + 0.29) / 10'"
 model=nfet_01v8
 spiceprefix=X
 }

@@ -126,10 +126,14 @@ C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 340 -60 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 340 60 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M_sw_n
-W=5
+W=2.5
 L=0.15
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -138,10 +142,14 @@ C {devices/lab_pin.sym} 540 -60 0 1 {name=l10 lab=b}
 C {devices/lab_pin.sym} 540 60 0 1 {name=l11 lab=a}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=M_inv1_p
-W=1.68
+W=0.84
 L=0.15
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -158,18 +166,26 @@ C {devices/lab_pin.sym} 60 400 0 1 {name=l14 lab=enbb}
 C {devices/lab_pin.sym} 100 340 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 100 460 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 240 340 0 0 {name=M_drv_p_p
-W=4
+W=2
 L=0.15
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 460 0 0 {name=M_drv_p_n
-W=2
+W=1
 L=0.15
-nf=2
-mult=1
+nf=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -178,10 +194,14 @@ C {devices/lab_pin.sym} 300 400 0 1 {name=l18 lab=gp}
 C {devices/lab_pin.sym} 340 340 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 340 460 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 480 400 0 0 {name=M_sw_p
-W=10
+W=2.5
 L=0.15
-nf=4
-mult=1
+nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }

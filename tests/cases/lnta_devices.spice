@@ -1,31 +1,31 @@
 * LNTA device list that xschem/lnta.sch must netlist to
 * Written from the design in doc/lnta.md. tests/test_lnta_schematic.py compares
 * the .subckt lnta of build/spice/lnta.spice with it card by card.
-* Each transistor is one device of nf fingers on shared diffusion, W being their total width.
+* Each transistor card is one finger of width W, with m the number of fingers.
 * Signed-off cells: ccpair_p160 (da db ga gb s body), mirror_nb and mirror_ns (in out1 out2 rail)
 .subckt lnta vdd vss inp inn outp outn vcm
 * beta-multiplier reference
-XMref1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 m=1
-XMref2 pb nb1 nr vss sky130_fd_pr__nfet_01v8 W=128 L=1 nf=32 m=1
+XMref1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=4
+XMref2 pb nb1 nr vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=32
 XRref nr vss vss sky130_fd_pr__res_high_po_0p35 L=8 mult=1 m=1
-XMref3 nb1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 m=1
-XMref4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 m=1
+XMref3 nb1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=2
+XMref4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=2
 * start-up
 XMst1 st vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 m=1
-XMst2 st nb1 vss vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8 m=1
+XMst2 st nb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=8
 XMst3 pb st vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 m=1
 * bias currents
-XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 m=1
-XMfbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1 nf=3 m=1
-XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 m=1
-XMfta ta pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 m=1
-XMftb tb pb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 m=1
-XMfpc vbpc nb1 vss vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 m=1
+XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=8
+XMfbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=3
+XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=2
+XMfta ta pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4
+XMftb tb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4
+XMfpc vbpc nb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=4
 * cascode bias diodes
 XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 m=1
 XMdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=1
 * input bias replica at 1/16 of one side
-XMrep1 rp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=2 m=1
+XMrep1 rp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2
 XMrep2 rp vbb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=1
 XMrep3 vbp vbpc rp vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 nf=1 m=1
 XMrep4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
@@ -37,19 +37,19 @@ XRbn gn vbp vss sky130_fd_pr__res_high_po_0p35 L=20 mult=1 m=1
 * input pair, bleeders, cascodes and sinks
 Xpair dpp dpn gp gn vdd vdd ccpair_p160
 Xbleed vbb dpp dpn vss mirror_nb
-XMpcp outp vbpc dpp vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 m=1
-XMpcn outn vbpc dpn vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=6 m=1
-XMncp outp vbnc snp vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 m=1
-XMncn outn vbnc snn vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 m=1
+XMpcp outp vbpc dpp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=6
+XMpcn outn vbpc dpn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=6
+XMncp outp vbnc snp vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=2
+XMncn outn vbnc snn vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=2
 Xsink vbn snp snn vss mirror_ns
 * common-mode feedback
-XMsa1 vss outp ta vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 m=1
-XMsa2 cmfb vcm ta vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 m=1
-XMsb1 vss outn tb vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 m=1
-XMsb2 cmfb vcm tb vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 m=1
-XMcmd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=3 m=1
-XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 m=1
-XMcmn snn cmfb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 m=1
+XMsa1 vss outp ta vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 m=4
+XMsa2 cmfb vcm ta vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 m=4
+XMsb1 vss outn tb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 m=4
+XMsb2 cmfb vcm tb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 nf=1 m=4
+XMcmd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=3
+XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=4
+XMcmn snn cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=4
 * reset level divider and decoupling
 XRtop vdd vcm vss sky130_fd_pr__res_high_po_0p35 L=70 mult=1 m=1
 XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29 mult=1 m=1
