@@ -18,9 +18,9 @@ SCHEMATIC_NETLISTS = $(SCHEMATIC_CELLS:%=$(SPICE_DIR)/%.spice)
 
 # Netlist the schematic-only cells, and the children that xschem writes into
 # them, in the kit's simulation form. signoff simulates these files, and that
-# form gives every transistor its junction areas and perimeters, estimated from
-# W and nf, and the mult by which the kit scales mismatch. The signed-off cells
-# keep the LVS form, which LVS compares with their layouts.
+# form gives every transistor its junction areas and perimeters and the mult by
+# which the kit scales mismatch. The signed-off cells keep the LVS form, which
+# LVS compares with their layouts and which leaves the junctions out.
 lvs_form = $(if $(filter $*,$(SCHEMATIC_CELLS)),0,1)
 
 # Several xschem runs started in the same second can clash on their undo

@@ -32,7 +32,7 @@ All devices have L = 0.15 µm. Sizes are given as width per finger times fingers
 
 The areas are the `area_um2` figures of `signoff run signoff/salve.toml` at commit d0a80ef.
 
-The schematics (`xschem/<cell>.sch`) draw every transistor as one device with its total width W and its finger count nf, as the layout shares the diffusion between fingers (the switch nfet of `tgate_n5` is W = 5, nf = 2). The n switch has `a` on its source pin, because the layout takes `a` out on the outer diffusion strips, which are the source columns of the device. The kit's junction estimate in a simulated schematic then gives `a` the larger side, as the layout does.
+The schematics (`xschem/<cell>.sch`) draw every transistor as one device a finger, with the sizes of the table (the switch nfet of `tgate_n5` is W = 2.5, mult = 2), as Magic extracts the layout. The layout shares the diffusion between the fingers of a device, so each finger sets ad, as, pd and ps to its share of the kit symbol's estimate for the whole row. The n switch has `a` on its source pin, because the layout takes `a` out on the outer diffusion strips, which are the source columns of the device. The estimate in a simulated schematic then gives `a` the larger side, as the layout does.
 
 ## Layout
 
