@@ -101,6 +101,22 @@ def test_pair_formula_over_fingers(tmp_path, split, fingers_drawn):
     assert hand == pytest.approx(expected, rel=1e-9)
 
 
+def test_pair_formula_of_the_simulated_schematic():
+    # The simulation form gives each side mult=32 on fingers of 5 um, so the kit draws as for 32 extracted fingers
+    pfet = kit_constant("sw_mm_vth0_sky130_fd_pr__pfet_01v8")
+    expected = math.sqrt(2) * pfet / math.sqrt(0.5 * 5 * 32)
+
+    path = ROOT / "build" / "spice" / "lnta.spice"
+    assert path.is_file(), f"no {path.relative_to(ROOT)}: build the views first (make views)"
+    roles, _, _ = matched.read_devices(path, "ccpair_p160")
+    sigmas = matched.device_sigmas(roles, matched.kit_laws([matched.PFET]), roles)
+    hand = matched.hand_offset_sigma(sigmas["M_a"], sigmas["M_b"])
+    print(f"ccpair_p160 in {path.name}: {[(item.w, item.m, item.mult) for item in roles['M_a']]}, "
+          f"sigma_vth {sigmas}, Vos formula {1e3 * hand:.4f} mV")
+    assert [(item.w, item.m, item.mult) for item in roles["M_a"]] == [(5.0, 32.0, 32.0)]
+    assert hand == pytest.approx(expected, rel=1e-9)
+
+
 @pytest.mark.parametrize("text, message", [
     ("+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT\n", "no sw_mm_vth0_sky130_fd_pr__nfet_01v8"),
     ("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-0x3 ;  Nmos VT\n", "read '3.356e-0x3'"),

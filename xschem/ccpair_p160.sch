@@ -28,6 +28,10 @@ W=5
 L=0.5
 nf=1
 mult=32
+ad="'int((32+1)/2) * W * 0.29 / 32'"
+as="'int((32+2)/2) * W * 0.29 / 32'"
+pd="'2 * int((32+1)/2) * (W + 0.29) / 32'"
+ps="'2 * int((32+2)/2) * (W + 0.29) / 32'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -36,6 +40,10 @@ W=5
 L=0.5
 nf=1
 mult=32
+ad="'int((32+1)/2) * W * 0.29 / 32'"
+as="'int((32+2)/2) * W * 0.29 / 32'"
+pd="'2 * int((32+1)/2) * (W + 0.29) / 32'"
+ps="'2 * int((32+2)/2) * (W + 0.29) / 32'"
 model=pfet_01v8
 spiceprefix=X
 }

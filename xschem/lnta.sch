@@ -212,6 +212,10 @@ W=4
 L=1
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -220,6 +224,10 @@ W=4
 L=1
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -228,6 +236,10 @@ W=4
 L=1
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -236,6 +248,10 @@ W=4
 L=1
 nf=1
 mult=32
+ad="'int((32+1)/2) * W * 0.29 / 32'"
+as="'int((32+2)/2) * W * 0.29 / 32'"
+pd="'2 * int((32+1)/2) * (W + 0.29) / 32'"
+ps="'2 * int((32+2)/2) * (W + 0.29) / 32'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -274,6 +290,10 @@ W=4
 L=1
 nf=1
 mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -301,6 +321,10 @@ W=4
 L=1
 nf=1
 mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -309,6 +333,10 @@ W=4
 L=1
 nf=1
 mult=3
+ad="'int((3+1)/2) * W * 0.29 / 3'"
+as="'int((3+2)/2) * W * 0.29 / 3'"
+pd="'2 * int((3+1)/2) * (W + 0.29) / 3'"
+ps="'2 * int((3+2)/2) * (W + 0.29) / 3'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -317,6 +345,10 @@ W=4
 L=1
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -341,6 +373,10 @@ W=4
 L=1
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -371,6 +407,10 @@ W=5
 L=0.5
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -454,6 +494,10 @@ W=4
 L=0.5
 nf=1
 mult=6
+ad="'int((6+1)/2) * W * 0.29 / 6'"
+as="'int((6+2)/2) * W * 0.29 / 6'"
+pd="'2 * int((6+1)/2) * (W + 0.29) / 6'"
+ps="'2 * int((6+2)/2) * (W + 0.29) / 6'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -462,6 +506,10 @@ W=4
 L=0.5
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -470,6 +518,10 @@ W=4
 L=0.5
 nf=1
 mult=6
+ad="'int((6+1)/2) * W * 0.29 / 6'"
+as="'int((6+2)/2) * W * 0.29 / 6'"
+pd="'2 * int((6+1)/2) * (W + 0.29) / 6'"
+ps="'2 * int((6+2)/2) * (W + 0.29) / 6'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -478,6 +530,10 @@ W=4
 L=0.5
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -487,6 +543,10 @@ W=1
 L=0.5
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -495,6 +555,10 @@ W=1
 L=0.5
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -539,6 +603,10 @@ W=4
 L=1
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -547,6 +615,10 @@ W=2
 L=0.5
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -555,6 +627,10 @@ W=2
 L=0.5
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -563,6 +639,10 @@ W=4
 L=1
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -571,6 +651,10 @@ W=2
 L=0.5
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -579,6 +663,10 @@ W=2
 L=0.5
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
@@ -587,6 +675,10 @@ W=1
 L=0.5
 nf=1
 mult=3
+ad="'int((3+1)/2) * W * 0.29 / 3'"
+as="'int((3+2)/2) * W * 0.29 / 3'"
+pd="'2 * int((3+1)/2) * (W + 0.29) / 3'"
+ps="'2 * int((3+2)/2) * (W + 0.29) / 3'"
 model=nfet_01v8
 spiceprefix=X
 }

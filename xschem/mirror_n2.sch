@@ -44,6 +44,10 @@ W=2
 L=1
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -52,6 +56,10 @@ W=2
 L=1
 nf=1
 mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -60,6 +68,10 @@ W=2
 L=1
 nf=1
 mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=nfet_01v8
 spiceprefix=X
 }

@@ -44,6 +44,10 @@ W=2
 L=2
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -52,6 +56,10 @@ W=2
 L=2
 nf=1
 mult=16
+ad="'int((16+1)/2) * W * 0.29 / 16'"
+as="'int((16+2)/2) * W * 0.29 / 16'"
+pd="'2 * int((16+1)/2) * (W + 0.29) / 16'"
+ps="'2 * int((16+2)/2) * (W + 0.29) / 16'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -60,6 +68,10 @@ W=2
 L=2
 nf=1
 mult=16
+ad="'int((16+1)/2) * W * 0.29 / 16'"
+as="'int((16+2)/2) * W * 0.29 / 16'"
+pd="'2 * int((16+1)/2) * (W + 0.29) / 16'"
+ps="'2 * int((16+2)/2) * (W + 0.29) / 16'"
 model=nfet_01v8
 spiceprefix=X
 }

@@ -44,6 +44,10 @@ W=2
 L=1
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -52,6 +56,10 @@ W=2
 L=1
 nf=1
 mult=12
+ad="'int((12+1)/2) * W * 0.29 / 12'"
+as="'int((12+2)/2) * W * 0.29 / 12'"
+pd="'2 * int((12+1)/2) * (W + 0.29) / 12'"
+ps="'2 * int((12+2)/2) * (W + 0.29) / 12'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -60,6 +68,10 @@ W=2
 L=1
 nf=1
 mult=12
+ad="'int((12+1)/2) * W * 0.29 / 12'"
+as="'int((12+2)/2) * W * 0.29 / 12'"
+pd="'2 * int((12+1)/2) * (W + 0.29) / 12'"
+ps="'2 * int((12+2)/2) * (W + 0.29) / 12'"
 model=nfet_01v8
 spiceprefix=X
 }

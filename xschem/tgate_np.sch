@@ -41,10 +41,10 @@ N 260 110 340 110 {lab=vss}
 N 340 60 340 110 {lab=vss}
 N 260 60 340 60 {lab=vss}
 N 420 0 460 0 {lab=gn}
-N 500 -60 500 -30 {lab=a}
-N 500 -60 540 -60 {lab=a}
-N 500 30 500 60 {lab=b}
-N 500 60 540 60 {lab=b}
+N 500 -60 500 -30 {lab=b}
+N 500 -60 540 -60 {lab=b}
+N 500 30 500 60 {lab=a}
+N 500 60 540 60 {lab=a}
 N 500 0 580 0 {lab=vss}
 N -60 400 -20 400 {lab=enb}
 N -20 340 -20 400 {lab=enb}
@@ -130,18 +130,26 @@ W=2.5
 L=0.15
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 0 0 0 {name=l9 lab=gn}
-C {devices/lab_pin.sym} 540 -60 0 1 {name=l10 lab=a}
-C {devices/lab_pin.sym} 540 60 0 1 {name=l11 lab=b}
+C {devices/lab_pin.sym} 540 -60 0 1 {name=l10 lab=b}
+C {devices/lab_pin.sym} 540 60 0 1 {name=l11 lab=a}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 340 0 0 {name=M_inv1_p
 W=0.84
 L=0.15
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -162,6 +170,10 @@ W=2
 L=0.15
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -170,6 +182,10 @@ W=1
 L=0.15
 nf=1
 mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -182,6 +198,10 @@ W=2.5
 L=0.15
 nf=1
 mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }

@@ -1,6 +1,7 @@
 * LNTA device list that xschem/lnta.sch must netlist to
 * Written from the design in doc/lnta.md. tests/test_lnta_schematic.py compares
 * the .subckt lnta of build/spice/lnta.spice with it card by card.
+* Each transistor card is one finger of width W, with m the number of fingers.
 * Signed-off cells: ccpair_p160 (da db ga gb s body), mirror_nb and mirror_ns (in out1 out2 rail)
 .subckt lnta vdd vss inp inn outp outn vcm
 * beta-multiplier reference
