@@ -124,12 +124,14 @@ def test_mismatch_deck_and_figures(tmp_path, monkeypatch):
     assert figures["xs1"]["offset"] == -2.5e-6
     assert figures["xs1"]["imbalance"] == pytest.approx(1.02 / 1.05 - 1)
 
-    # Each copy has its own meter and its outputs follow its own vcm
+    # Each copy has its own meters, joined at a node of its own with only a capacitor to ground
     deck = decks[0]
     assert ".option seed=1" in deck and f'.include "{folder / "ccpair_p160.spice"}"' in deck
     for copy in ("xs0", "xs1"):
-        assert f"e_{copy}_outn hold_{copy}_outn 0 vcm_{copy} 0 1" in deck
-        assert f"vm_{copy}_outp outp_{copy} hold_{copy}_outp 0" in deck
+        assert f"vm_{copy}_outp outp_{copy} hold_{copy} 0" in deck
+        assert f"vm_{copy}_outn outn_{copy} hold_{copy} 0" in deck
+        assert f"c_{copy} hold_{copy} 0 1" in deck
+        assert f"hold_{copy} 0 vcm" not in deck
         assert f"{copy} vdd_{copy} 0 inp inn outp_{copy} outn_{copy} vcm_{copy} lnta" in deck
     assert "vinn inn 0 dc 0.9 ac 0.5 180" in deck and "ac lin 1 10000000 10000000" in deck
 

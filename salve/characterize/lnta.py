@@ -137,14 +137,17 @@ def load(netlist_dir):
 # Benches
 
 def bench(corner, copies):
-    """Cards of the copies, each with its own supply meter and its outputs held at its own vcm."""
+    """Cards of the copies, each with its own supply meter and its outputs joined through two meters.
+
+    The meters meet at a node with no DC path and an AC ground, so the CMFB sets the common
+    mode as in the block, and each side's current is read at its own output.
+    """
     half = number(corner.vdd / 2)
     circuit = [f"vdd vdd 0 {number(corner.vdd)}", f"vinp inp 0 dc {half} ac 0.5", f"vinn inn 0 dc {half} ac 0.5 180"]
     for copy in copies:
         circuit.append(f"vsupply_{copy} vdd vdd_{copy} 0")
-        for side in SIDES:
-            circuit += [f"e_{copy}_{side} hold_{copy}_{side} 0 vcm_{copy} 0 1",
-                        f"vm_{copy}_{side} {side}_{copy} hold_{copy}_{side} 0"]
+        circuit += [f"vm_{copy}_{side} {side}_{copy} hold_{copy} 0" for side in SIDES]
+        circuit.append(f"c_{copy} hold_{copy} 0 1")
         circuit.append(f"{copy} vdd_{copy} 0 inp inn outp_{copy} outn_{copy} vcm_{copy} {CELL}")
     return circuit
 
@@ -313,10 +316,11 @@ def markdown(design, corner, samples, reference, table, terms, cpu, commit, comm
              f"The LNTA (`.subckt {CELL}` in `{design.path}`) is simulated in ngspice as {count} copies in one run "
              f"of section {MISMATCH_SECTION} with seed {seed}, at the supply and temperature of corner {corner.name} "
              f"({corner.vdd:g} V, {corner.temp:g} C). Every copy draws its own mismatch and has its own supply meter. "
-             "The outputs of a copy are held by voltage sources that follow its own vcm port, and both inputs sit "
+             "The outputs of a copy are joined through two meters that meet at a node with no DC path and an AC "
+             "ground, so their difference is held at zero and the CMFB sets their common mode, and both inputs sit "
              f"at vdd/2 = {corner.vdd / 2:g} V. {children}", "",
-             "The offset current is I(outp) - I(outn), where each current flows out of the LNTA into its holding "
-             "source at the DC point. The Gm imbalance is |I(outp)| / |I(outn)| - 1 at "
+             "The offset current is I(outp) - I(outn), where each current flows out of the LNTA into its meter "
+             "at the DC point. The Gm imbalance is |I(outp)| / |I(outn)| - 1 at "
              f"{FREQUENCY / 1e6:g} MHz, with an ac input of +0.5 V on inp and -0.5 V on inn. The nominal column "
              f"gives one copy at {corner.name} without mismatch, and the worst sample is the one farthest from it. "
              "The formula is given for the offset current only.", "",
