@@ -1,12 +1,14 @@
 Design review
 =============
 
-The design review of the plan raised 24 findings. Findings 1 to 11 came from
+The design review of the plan raised 35 findings. Findings 1 to 11 came from
 the first review of the whole plan, 12 to 16 from later reads of changes to it,
 17 and 18 from a study of the LNTA output node in ngspice, and 19 to 22 from
 reviews of the revised LNTA section. Findings 23 and 24 came from a proxy of
 the block, an ideal transconductor with the extracted tgate cells and
-``mimarray_c0``. The plan carries a fix for each. The table gives, for each
+``mimarray_c0``. Findings 25 to 29 came from a review after the LNTA and the
+block were built at schematic level, 30 to 34 from a review of the revised
+LNTA section, and 35 from a feasibility study of its common-mode feedback. The plan carries a fix for each. The table gives, for each
 finding, the case that fails without the fix, its severity, the fix as the
 project carries it, and the test or run that covers it. Where the part is not
 built yet, the last column says so and names its row in ``signoff/pending``.
@@ -94,10 +96,11 @@ The severity is judged from the failing case:
        after its tone. ``tests/test_benches.py::test_timing_of_every_run``
        checks this for every run of ``gain``, ``rejection``, ``match`` and the
        response sweep, and ``test_rejection_above_60_db[coupled]`` runs the
-       ideal netlist with its coupling network. On the block's schematic the
-       ``rejection`` bench reads at least 39.2 dB (150 MHz, sf, 1.62 V,
-       125 °C) in ``signoff run`` at commit e02a91c, with both paths within
-       0.07 dB of each other at every corner (``doc/cs_filter.md``). The
+       ideal netlist with its coupling network. On the block's schematic,
+       with junctions, the ``rejection`` bench reads at least 37.8 dB
+       (150 MHz, sf, 1.62 V, 125 °C) in ``signoff run`` at commit f9f3c66,
+       with both paths within 0.07 dB of each other at every corner
+       (``doc/cs_filter.md``). The
        extracted block is not measured yet (``salve:spec:rejection_150mhz``).
    * - 5
      - The ideal-netlist checks sat at zero
@@ -160,11 +163,11 @@ The severity is judged from the failing case:
        corner without mismatch, ``make characterize`` runs the 40 samples at
        ss, 1.62 V, -40 °C too, and the dropped-capacitor fault fails
        ``spec:path_mismatch_nominal``.
-     - On the block's schematic ``signoff run`` at commit e02a91c reads
-       -0.012% to +0.011% at the six corners, and mean ± 3σ of -0.60% to
-       +0.55% over the 40 samples at tt. The fault
-       ``drop_unit_cap_path_b`` turns path_mismatch_nominal/schematic into
-       -9.6% to -9.7% in the same run. The 40 samples at ss, 1.62 V, -40 °C
+     - On the block's schematic, with junctions, ``signoff run`` at commit
+       f9f3c66 reads -0.020% to -0.001% at the six corners, and mean ± 3σ of
+       -0.77% to +0.71% over the 40 samples at tt. At commit e02a91c the
+       fault ``drop_unit_cap_path_b`` turned path_mismatch_nominal/schematic
+       into -9.6% to -9.7%, and it is still caught at commit f9f3c66. The 40 samples at ss, 1.62 V, -40 °C
        are not run yet (``range:grid``), and the extracted block is not
        measured (``salve:spec:path_mismatch_nominal``).
    * - 9
@@ -227,9 +230,10 @@ The severity is judged from the failing case:
      - Built in the ``gain`` bench (``salve/benches/core.py``,
        ``transconductance``) and held by
        ``tests/test_benches.py::test_gm_recovered_through_readout_and_coupling``,
-       with the corrections of finding 15. On the block's schematic the gain
-       error reads -0.41 dB to -0.47 dB at the six corners in ``signoff run``
-       at commit e02a91c. The extracted block is not measured
+       with the corrections of finding 15. On the block's schematic, with
+       junctions, the gain error reads -0.51 dB to -0.62 dB at the six corners
+       in ``signoff run`` at commit f9f3c66. The extracted block is not
+       measured
        (``salve:spec:gain_error``). The size of the error is worked out below.
    * - 13
      - A plain cascode cannot give both the rout and the Cp of the budget
@@ -245,8 +249,11 @@ The severity is judged from the failing case:
        the levers and Gm/C0·\|H\| at least 2.
      - Built on the schematic: the LNTA bleeds most of its input current
        under the p cascode, so only about 50 µA flows through the output node,
-       and C0 stays at 5 pF. ``signoff run`` judges the rows ``lnta_*`` of ``signoff/salve.toml`` on the schematic at the six corners (``doc/lnta.md``): ``lnta_leak`` reads 303 ns to 408 ns and
-       ``lnta_block_gain`` 2.75 to 4.66. The extracted cell is not built yet
+       and C0 stays at 5 pF. ``signoff run`` judges the rows ``lnta_*`` of
+       ``signoff/salve.toml`` on the schematic at the six corners
+       (``doc/lnta.md``). With junctions, at commit f9f3c66, ``lnta_leak``
+       reads 260 ns to 371 ns and ``lnta_block_gain`` 2.74 to 4.63. The
+       extracted cell is not built yet
        (``salve:spec:lnta_leak``).
    * - 14
      - The CMFB is never closed in a bench
@@ -263,8 +270,11 @@ The severity is judged from the failing case:
        double injection with that load and with 10 fF alone.
        ``tests/test_lnta_bench.py::test_cmfb_margin`` and
        ``test_two_pole_margin_by_hand`` hold the margin against hand values on
-       the ideal netlist. ``signoff run`` judges the rows ``lnta_*`` of ``signoff/salve.toml`` on the schematic at the six corners (``doc/lnta.md``): ``lnta_cm_error`` -17.0 mV to 23.3 mV and
-       ``lnta_cmfb_margin`` 52.9° to 72.3°.
+       the ideal netlist. The free outputs also have the reset path of the
+       block (finding 28). ``signoff run`` judges the rows ``lnta_*`` of
+       ``signoff/salve.toml`` on the schematic at the six corners
+       (``doc/lnta.md``): at commit f9f3c66 ``lnta_cm_error`` reads -17.3 mV
+       to 23.2 mV and ``lnta_cmfb_margin`` 48.7° to 60.5°.
    * - 15
      - The Gm correction of finding 12 is short by a factor of 2
      - The current into C0 from one plate is jωC0·(v1 - v2) = 2jωC0·v1. With
@@ -284,8 +294,8 @@ The severity is judged from the failing case:
        the coupling network and 0.2 pF of gate load, and
        ``test_uncorrected_gm_would_read_low`` shows that the 800 Ω case reads
        more than 0.5 dB low without the correction. The block's gain error in
-       ``signoff run`` at commit e02a91c is -0.41 dB to -0.47 dB, and its
-       figures are in ``doc/cs_filter.md``.
+       ``signoff run`` at commit f9f3c66 is -0.51 dB to -0.62 dB with
+       junctions, and its figures are in ``doc/cs_filter.md``.
    * - 16
      - Cp carries a sample into the other path and biases the match bench
      - At each hand-over the LNTA nodes add -Cp/(2·C0) of the finished path's
@@ -306,7 +316,7 @@ The severity is judged from the failing case:
        plan that measures the windows next to the tone's start reads about
        -0.47% (``test_hand_over_from_a_quiet_window_reads_as_mismatch``, hand
        value 0.5% in size). On the block's schematic the nominal mismatch is
-       within ±0.012% at the six corners (``signoff run`` at commit e02a91c).
+       within ±0.021% at the six corners (``signoff run`` at commit f9f3c66).
    * - 17
      - rout read as Re(1/Y) falls as the real output resistance rises
      - With Y = G + jωC, Re(1/Y) = G/(G² + ω²C²) is a series value that can
@@ -348,7 +358,8 @@ The severity is judged from the failing case:
        oscillation.
      - Partly built: the LNTA has no booster, so its only local loop is the
        CMFB, held by ``lnta_cmfb_margin`` with both loads. The bench prints
-       ``gout600_us`` (1.35 µS to 8.46 µS, never negative) and
+       ``gout600_us`` (1.25 µS to 11.1 µS at commit f9f3c66, never negative)
+       and
        ``tests/test_lnta_bench.py::test_negative_conductance_counts_as_zero_in_the_leak``
        holds the leak with a negative conductance. The block transient is not
        built (``cell:cs_filter``).
@@ -380,8 +391,9 @@ The severity is judged from the failing case:
        (``make characterize`` at commit 78c4746, ``doc/matched.md``). The LNTA,
        its bench and their ideal netlist with one VCCS per half of vid are
        built: ``tests/test_lnta_bench.py::test_base_figures`` reads 1 mS times
-       the coupling divider within 1%, and ``lnta_gm`` reads 1.225 mS to
-       1.615 mS on the schematic at the six corners.
+       the coupling divider within 1%, and ``lnta_gm`` reads 1.219 mS to
+       1.605 mS on the schematic at the six corners (``signoff run`` at commit
+       f9f3c66).
    * - 20
      - One output driven with the other held reads the CMFB into the leak
      - Driving ``outp`` with ``outn`` held reads (Y_dm + Y_cm)/2, but the signal
@@ -414,9 +426,10 @@ The severity is judged from the failing case:
      - The ±50 mV states are differential offsets between the outputs with
        their common mode held at ``vcm``, as the signal moves them in the
        block.
-     - Built: the bench holds the common mode at ``vcm`` and offsets the
-       outputs by ±25 mV each. ``tests/test_lnta_bench.py::test_worst_dc_state``
-       picks the worst of the three states in every order.
+     - Built: the bench offsets the outputs by ±25 mV each about their common
+       mode, which the CMFB sets (finding 33).
+       ``tests/test_lnta_bench.py::test_worst_dc_state`` picks the worst of the
+       three states in every order.
    * - 22
      - The LNTA targets at their limits use up the gain-error row
      - At a corner where Gm droops by the allowed 0.5 dB at 200 MHz and the leak
@@ -432,9 +445,11 @@ The severity is judged from the failing case:
        holds the load term on the ideal netlist with 100 fF per side within
        0.02 dB of the hand value (-0.0903 dB against -0.0864 dB for path A in
        ``doc/transfer.md``). ``lnta_gm_flatness`` holds ±0.2 dB on the LNTA's
-       schematic (-0.080 dB to -0.157 dB at the six corners, ``doc/lnta.md``).
-       The sum of the terms is measured only on the block
-       (``salve:spec:gain_error``, ``cell:cs_filter``).
+       schematic, and with junctions it misses at three corners (-0.124 dB to
+       -0.249 dB at commit f9f3c66, ``salve:spec:lnta_gm_flatness/schematic``).
+       The sum of the terms is measured only on the block: -0.51 dB to
+       -0.62 dB at schematic level (``doc/cs_filter.md``). The extracted block
+       is not built (``salve:spec:gain_error``, ``cell:cs_filter``).
    * - 23
      - The gain-error budget leaves out the wiring between the plates
      - A proxy of the block with an ideal 2 mS transconductor, the extracted
@@ -455,8 +470,10 @@ The severity is judged from the failing case:
        ``tests/cases/cs_filter_mim_units.spice`` stay out of C0, and
        ``test_c0_of_mim_units_as_ngspice_evaluates_them`` holds the C0 of the
        MIM units to the kit's area term within 0.1%. The proxy is not in the
-       repository. The block's gain error is not measured yet
-       (``salve:spec:gain_error``, ``cell:cs_filter``).
+       repository. The block's gain error at schematic level, with junctions,
+       is -0.51 dB to -0.62 dB (``signoff run`` at commit f9f3c66), and the
+       extracted block is not built (``salve:spec:gain_error``,
+       ``cell:cs_filter``).
    * - 24
      - The benches on the extracted block cost twice the CI budget
      - On the same proxy (180 transistors, 3,357 resistors and 1,165
@@ -475,11 +492,234 @@ The severity is judged from the failing case:
        maximum step is still the fixed 20 ps of ``MAX_STEP`` in
        ``salve/benches/core.py``, with no test that chooses it. On the ideal
        netlist the benches took 1.4 s, 4.1 s and 0.6 s of CPU for ``gain``,
-       ``rejection`` and ``match`` at commit 7620d15 (``doc/transfer.md``). The
-       benches are not listed in ``signoff/salve.toml`` yet, and their time on
-       the extracted block is not measured (``cell:cs_filter``). The proxy and
-       its timing runs are not in the repository.
-
+       ``rejection`` and ``match`` at commit 7620d15 (``doc/transfer.md``). On
+       the block's schematic in ``signoff run`` at commit f9f3c66 they took
+       36.6 s, 121 s and 19.4 s of ngspice CPU at tt. Their time on the
+       extracted block is not measured (``cell:cs_filter``). The proxy and its
+       timing runs are not in the repository.
+   * - 25
+     - The schematic benches simulate no junction capacitance
+     - The schematic-only cells were netlisted in xschem's LVS form, which
+       carries no source or drain areas, so every schematic figure of the LNTA
+       and the block left out the drain junctions. In the kit's simulation
+       form, with the symbols' single-finger estimate on every finger, the
+       ``lnta`` bench read ``gm_flatness_db`` of -0.21 dB to -0.43 dB at the
+       six corners and ``leak_ns`` of 243 ns at sf, 1.62 V, 125 °C. Magic
+       extracts 22.4 µm² of drain on each side of ``ccpair_p160``, where 32
+       single fingers estimate 46.4 µm².
+     - high
+     - ``lnta`` and ``cs_filter``, with the child cells that xschem writes into
+       their netlists, are netlisted in the kit's simulation form, and every
+       finger of a row that shares its diffusion carries its share of the
+       kit symbol's estimate for the whole row. The fingers stay separate
+       transistors of the finger's width, because Magic extracts each finger
+       as a device of its own and the kit's models take the width terms of
+       their corner threshold shift and mismatch from W. Drawn as one device
+       with nf = 4, the CMFB sink read a threshold 8.8 mV lower at fs,
+       1.62 V, -40 °C and moved the LNTA's common-mode error from +10 mV to
+       -190 mV. LVS keeps the LVS form.
+     - Built. ``tests/test_junctions.py::test_every_simulated_transistor_has_junctions``
+       reads the netlist that ``signoff`` hands a schematic bench and finds
+       ad, as, pd and ps on every transistor of every subcircuit,
+       ``test_every_row_of_fingers_carries_its_estimate`` sums each row's
+       estimate, and ``test_pair_drain_area_matches_the_extraction`` holds the
+       pair's 23.2 µm² against Magic's 22.4 µm² within 10%. In
+       ``signoff run`` at commit f9f3c66 the LNTA reads ``gm_flatness_db`` of
+       -0.124 dB to -0.249 dB and misses ±0.2 dB at ss, 1.62 V, -40 °C,
+       ss, 1.62 V, 125 °C and sf, 1.62 V, 125 °C
+       (``salve:spec:lnta_gm_flatness/schematic``), and ``leak_ns`` of
+       260 ns to 371 ns. The block still meets every row at schematic level,
+       with a gain error of -0.51 dB to -0.62 dB and at least 37.8 dB of
+       rejection at 150 MHz (``doc/cs_filter.md``). The LNTA rework makes Gm
+       flat.
+   * - 26
+     - The CMFB margin is read 360° off across a sharp feature of the loop
+     - The margin unwrapped the phase of the return ratio from 100 kHz. At
+       ss, 1.62 V, -40 °C and fs, 1.62 V, -40 °C the loop with Cp alone has a
+       sharp feature near 7 MHz to 8 MHz, the unwrap landed 360° off, that
+       load's margin read about 410°, and the bench printed the margin of the
+       C0 load. The true margins with Cp alone were 48.9° to 52.8°, so a loop
+       that lost its margin there would have passed.
+     - medium
+     - The margin is read from the phase at each fall of \|T\| through 1,
+       folded into -360° to 0°, and the loop check fails only where \|T\|
+       never crosses 1.
+     - Built. ``tests/test_lnta_bench.py::test_margin_across_a_sharp_feature``
+       reads a two-pole loop with a phase dip of 270° within one step below
+       its crossing at its hand margin of 52.6° within 1°, where an unwrap
+       from the lowest frequency reads 412.6°.
+       ``test_loop_with_real_part_below_one_is_read``,
+       ``test_rising_then_falling_loop_is_read_at_the_fall`` and
+       ``test_positive_feedback_reads_a_negative_margin`` hold the other
+       cases. ``lnta_cmfb_margin`` reads 48.7° to 60.5° in ``signoff run``
+       at commit f9f3c66, the least at ss, 1.62 V, -40 °C.
+   * - 27
+     - The LNTA's common mode leaves its range under mismatch, and the block's
+       gain collapses at the cold corner
+     - The output current of each side is the difference of about 0.33 mA
+       from the input device and about 0.33 mA into the bleeder and the sinks,
+       so their mismatch lands on the 51 µA at the output, while the CMFB
+       sinks carry 16 µA. Over 40 samples ``cm_error_mv`` missed ±50 mV in 36
+       samples at tt, and at ss, 1.62 V, -40 °C the block's outputs rose far
+       enough in 6 of 40 samples to turn the n-only commutators off.
+     - high
+     - The LNTA rework gives the CMFB the authority to absorb the common-mode
+       current of every sample. ``cm_error_mv`` is a target on each of 40
+       samples at ss, 1.62 V, -40 °C and ss, 1.62 V, 125 °C, and the
+       characterisation runs the block's 40 samples at both cold corners.
+     - The row is built and misses; the rework is not done. ``lnta_cm``
+       runs the free deck and the loops on 40 samples at each ss corner
+       (``lnta_cm_error_mismatch``). In ``signoff run`` at commit f9f3c66,
+       26 of 40 samples miss at ss, 1.62 V, -40 °C (-359 mV to +798 mV, and 9
+       of them stop because the CMFB loop has no gain left) and 25 of 40 at
+       ss, 1.62 V, 125 °C (-181 mV to +197 mV)
+       (``salve:spec:lnta_cm_error_mismatch/schematic``). The block's gain
+       collapses there: ``signoff sim signoff/salve.toml gain --samples 40
+       --corner ss_1v62_m40c`` at commit f9f3c66 reads the gain of a path
+       more than 1 dB under the nominal 8.70 dB in 12 of 40 samples, down to
+       -7.9 dB, and a gain error outside ±1 dB in 13, against 6 samples in the
+       LVS form of the review. No row judges those samples, because
+       ``path_mismatch`` runs its 40 samples at tt, and the characterisation
+       of the block at the cold corners comes with the rework
+       (``range:grid``).
+   * - 28
+     - The ``lnta`` bench stops on mismatch samples that the block would run
+     - The decks with the outputs free found their operating point with no
+       path between ``outp`` and ``outn``, although the block resets the
+       plates across them every 40 ns. A sample's differential offset current
+       pushed the outputs up to 1.1 V apart, and the loop check refused 4 of 40
+       samples at tt, 13 at ss, 1.62 V, -40 °C and 7 at ff, 1.98 V, -40 °C.
+       Two samples with \|T\| of 2.6 to 3.1 at 100 kHz and a real part under 1
+       were refused as if the loop had no gain.
+     - medium
+     - The free decks give the outputs the DC path of the reset, 8 kΩ across
+       them (C0 over the 40 ns cycle), and the loop check tests \|T\|, not its
+       real part. A sample that still stops fails its row.
+     - Built. ``tests/test_lnta_bench.py::test_free_outputs_hold_a_differential_offset_current``
+       keeps both outputs of an ideal LNTA with 20 µA of differential offset
+       current within 42.4 mV of ``vcm`` (41.8 mV by hand, 434 mV without
+       the reset path), and ``test_loop_with_real_part_below_one_is_read``
+       accepts a loop with \|T\| of 3 and a real part of 0.52 at 100 kHz. In
+       ``signoff run`` at commit f9f3c66 every sample at ss, 1.62 V, 125 °C
+       ran, and the 9 that stop at ss, 1.62 V, -40 °C have common-mode errors
+       of -291 mV to +798 mV, where the CMFB loop has no gain left, so their
+       row fails.
+   * - 29
+     - The LNTA current passes its target only at the sign-off corners
+     - At ff, 1.98 V, 125 °C, off the six corners, the LNTA drew 1.163 mA
+       against its 1.2 mA, and 6 of 40 samples there drew more (up to
+       1.246 mA).
+     - low
+     - The LNTA rework holds its current target at ff, 1.98 V, 125 °C on each
+       of 40 samples, and the characterisation grid covers that point.
+     - Not built: the rework is not done, and the characterisation does not
+       run that point yet (``range:grid``). ``lnta_current`` reads at most
+       0.959 mA at the six corners in ``signoff run`` at commit f9f3c66.
+   * - 30
+     - A CMFB on the bleeders' gate is undone by the bias replica
+     - The replica that biases the input pair holds one bleeder finger on the
+       same gate ``vbb``. 3.5 µA pushed into ``vbb`` moved the held output
+       current by 0.14 µA per side, against 25.1 µA with the replica's gate
+       held, and only as a band-pass, so it corrects nothing at DC.
+     - medium
+     - The main bleeders get a gate net of their own, and the replica's
+       bleeder finger stays on the fixed bias.
+     - Not built: part of the LNTA rework. The rows that it serves,
+       ``lnta_cm_error_mismatch`` and ``lnta_cm_inject``, miss
+       (``salve:spec:lnta_cm_error_mismatch/schematic``,
+       ``salve:spec:lnta_cm_inject/schematic``).
+   * - 31
+     - Five sigma of authority needs loop gain that one stage cannot have
+       with 45°
+     - Holding ±50 µA per side within 50 mV needs 0.8 mS to 1 mS of
+       common-mode transconductance per side, ten times the design's. A
+       one-stage loop with that gain crosses over near 1 GHz with C0 and
+       4 GHz with Cp alone, and a push on the bleeder gates reaches the
+       outputs through a pole near 28 MHz, which leaves about 10° and 5°.
+     - high
+     - Two paths: a slow, high-gain path on the bleeders' own gate below a
+       tenth of the fast loop's crossover, and the present one-stage loop on
+       the sinks as the fast path, each margin read with the other loop
+       closed. A bench case injects ±50 µA into each output and holds the
+       common mode within 30 mV at every corner.
+     - The bench case is built and misses; the rework is not done.
+       ``lnta`` prints ``cm_inject_mv`` with 50 µA into and out of each
+       output, and ``tests/test_lnta_bench.py::test_injection_into_a_common_mode_conductance_of_2_ms``
+       reads ±25 mV within 1% on an ideal 2 mS per side. In ``signoff run``
+       at commit f9f3c66 the present LNTA reads +894 mV to +1229 mV and
+       -446 mV to -583 mV (``salve:spec:lnta_cm_inject/schematic``).
+   * - 32
+     - The sense pair cannot drive the bleeder gate at 125 °C, and the
+       mismatch target ran where it can
+     - A sense drain that feeds the bleeder diode stays saturated only while
+       ``vbb`` lies below the tail node less vdsat, which misses by 197 mV at
+       ss, 1.62 V, 125 °C, 50 mV at sf, 1.62 V, 125 °C and 19 mV at fs, 1.62 V,
+       -40 °C. The 40-sample target was held only at ss, 1.62 V, -40 °C.
+     - medium
+     - The slow path drives the bleeder gate from an output stage of its own,
+       the injected case runs at every corner, and the 40-sample target runs at
+       ss, 1.62 V, 125 °C as well.
+     - The 40-sample row runs at both ss corners and the injected case at the
+       six corners, and both miss on the present LNTA
+       (``salve:spec:lnta_cm_error_mismatch/schematic``,
+       ``salve:spec:lnta_cm_inject/schematic``). The output stage is part of
+       the LNTA rework, which is not done.
+   * - 33
+     - Holding both outputs opens a high-gain CMFB
+     - ``gm_ms``, ``gm_flatness_db``, ``gout_us``, ``cout_ff`` and the Gm that
+       ``gain_error_db`` divides by were read with both outputs held at the
+       reset level. A slow CMFB path then has no feedback and settles at its
+       offset times its gain, so the bleeders end up off or doubled and every
+       held figure is read in a state that the block never runs in.
+     - high
+     - The held runs hold only the difference of the outputs and let the CMFB
+       set their common mode, and every held run prints the bleeder current
+       and fails outside the range of the free run.
+     - Built. In ``lnta`` the two AC sources meet at a node with no DC path
+       and an AC ground, and in ``gain`` a 0 V source joins ``outp`` and
+       ``outn`` for the Gm run alone.
+       ``tests/test_lnta_bench.py::test_high_gain_loop_keeps_gm_in_the_held_run``
+       recovers Gm within 1% on an ideal LNTA whose transconductors fall away
+       when its CMFB control leaves ±5 V, which a hold of both outputs would
+       drive to 200 V. ``test_held_bleeders_outside_the_free_range_fail``,
+       ``test_bleeder_band_edges`` and
+       ``tests/test_benches.py::test_gain_reads_the_bleeders_of_its_gm_run``
+       hold the bleeder check, and
+       ``test_gm_recovered_through_readout_and_coupling`` still recovers Gm
+       within 0.1% with 300 Ω and 800 Ω of readout. The mismatch
+       characterisation of the LNTA joins the outputs of each copy in the
+       same way.
+   * - 34
+     - Gain for the CMFB bought at the outputs uses up the leak
+     - The sense gates account for 8.7 fF of the 18.5 fF of differential-mode
+       output capacitance at tt and 10.5 fF of 22.4 fF at sf, 1.62 V, 125 °C.
+       A second sense pair on the outputs takes ``leak_ns`` there from 303 ns
+       to 242 ns in the LVS form and from 243 ns to 202 ns with junctions.
+     - medium
+     - The slow path senses the fast loop's control node and takes its gain
+       through a mirror ratio after the sense, so no new gate goes on
+       ``outp`` or ``outn``.
+     - Not built: part of the LNTA rework. ``lnta_leak`` holds the output
+       capacitance of the present LNTA, 260 ns at sf, 1.62 V, 125 °C in
+       ``signoff run`` at commit f9f3c66.
+   * - 35
+     - A slow path on the bleeders alone cannot absorb current injected at
+       the outputs
+     - With the slow path on the main bleeders' gate only, +50 µA injected
+       into each output raised the common mode by 702 mV at ss, 1.62 V,
+       -40 °C and 102 mV at fs, 1.62 V, -40 °C, because that current must
+       leave through the n side and the p cascode carries only 36 µA to 41 µA
+       there.
+     - high
+     - The fixed sinks get a gate net of their own as well, and the slow path
+       drives both. The fast loop's margin over 40 samples at ss, 1.62 V,
+       -40 °C becomes a target, because the study's sketch fell to 40.9° in 4
+       of 40 samples.
+     - Not built: part of the LNTA rework. The injected case that it must
+       pass misses on the present LNTA
+       (``salve:spec:lnta_cm_inject/schematic``). ``lnta_cm`` prints
+       ``cmfb_margin_deg`` on every sample: 44.7° to 102.5° over the 31
+       samples that ran at ss, 1.62 V, -40 °C, two of them under 45°.
 
 Gm reading at 10 MHz
 --------------------

@@ -15,7 +15,7 @@ CASE = ROOT / "tests" / "cases" / "review_complete.rst"
 
 COLUMNS = ["No.", "Finding", "Failing case", "Severity", "Fix or reason for none", "Covering test or run"]
 SEVERITIES = {"high", "medium", "low"}
-FINDINGS = range(1, 25)
+FINDINGS = range(1, 36)
 PENDING_KEY = re.compile(r"\b(?:salve:\w+|cell|model|fault|stretch|range|phase2):[\w*]+")
 
 
