@@ -283,17 +283,17 @@ def free_labels(array):
     return labels | {f"c0_{index}": "C0" for index in range(len(array[2]))}
 
 
+def quiet_inputs():
+    """The supplies, and both inputs at vdd/2 with no signal."""
+    return ["", "* supplies and inputs", "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vinp inp 0 dc {vdd/2}",
+            "vinn inn 0 dc {vdd/2}", ""]
+
+
 def inject_deck(setup, ports):
     lines = deck_head(setup, "lnta bench, current injected into the free outputs")
     lines += [
         f".param bench_inject={number(INJECT)}",
-        "",
-        "* supplies and inputs",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "vinp inp 0 dc {vdd/2}",
-        "vinn inn 0 dc {vdd/2}",
-        "",
+        *quiet_inputs(),
         f"xdut {' '.join(ports)} {BLOCK}",
         f"rreset outp outn {number(RESET_PATH)}",
         "iinjectp vss outp dc {bench_inject}",
@@ -315,13 +315,7 @@ def loop_deck(setup, ports, broken, load, array):
     lines = deck_head(setup, f"lnta bench, CMFB loop with {LOOP_LOADS[load]}", netlist=broken,
                       extra=[path] if load == "c0" else [])
     lines += [
-        "",
-        "* supplies and inputs",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "vinp inp 0 dc {vdd/2}",
-        "vinn inn 0 dc {vdd/2}",
-        "",
+        *quiet_inputs(),
         f"xdut {' '.join(ports)} {BLOCK}",
         *load_cards(load, array_card),
         "",

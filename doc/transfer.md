@@ -85,7 +85,7 @@ where `h.spice` holds `.temp 27` and `.param vdd=1.8` (and the kit's models for 
 
 | Bench | Runs | Figures |
 |---|---|---|
-| `gain` | `.ac` at 10 MHz and 200 MHz with static controls, the C0 values, then 3 transients: no input, and 10 mV at 200 MHz from 2 ns and from 3.25 ns | `gm_ms`, then for each path `c0_pf`, `gain_db` and `gain_error_db`, then `supply_current_ma` |
+| `gain` | `.ac` at 10 MHz and 200 MHz with static controls, the C0 values, then 3 transients: no input, and 10 mV at 200 MHz from 2 ns and from 3.25 ns | `gm_ms`, then for each path `c0_pf`, `gain_db` and `gain_error_db`, then `supply_current_ma` and `bleeder_held_ua` of each side |
 | `rejection` | 11 transients: no input, and 10 mV at 200, 150, 250, 100 and 300 MHz, each from 2 ns and a quarter period later | `rejection_100mhz_db` to `rejection_300mhz_db`, each once for path A and once for path B |
 | `match` | 1 transient: a window of each path with no input, then 10 mV at 200 MHz at the phase of the largest sample | `path_mismatch_pct`, `sample_a_mv`, `sample_b_mv` |
 | `drivers` | 1 transient with a quiet input, 1 ps step and 5 ps largest step, reading the 16 hand-overs of the cycle from t0 = 41 ns (windows A(1) and B(1) and the first phase of A(2)) | `gap_within_ps` for path A and path B, `gap_between_ps` from A to B and from B to A, then `input_gap_ps` |
@@ -114,7 +114,7 @@ Every bench loads `outp` and `outn` with 100 fF each. In every bench but `driver
 | `gap_between_ps` | the gap where one path hands the LNTA to the other |
 | `input_gap_ps` | the smallest gap at the phase inputs themselves, 50 ps with `BLOCK` |
 
-In the Gm run `pha_p` and `rda` are held high and every other control input low, so path A's commutator and readout are closed. The outputs are held by 1 F capacitors through 0 V sources, which short them at 10 MHz and leave their DC level to the block. The high-pass factor is the ratio v(xlnta.gp, xlnta.gn)/v(inp, inn) at 10 MHz over the same ratio at 200 MHz, so the divider of the coupling capacitor and the gate capacitance stays in Gm, as it stays in the gain at 200 MHz.
+In the Gm run `pha_p` and `rda` are held high and every other control input low, so path A's commutator and readout are closed. A 0 V source in series with a resistor joins `outp` to `outn` in the Gm run alone (1 mΩ there, 1 TΩ in the transients), so their difference is held and the CMFB of the LNTA sets their common mode, and the current through the source is the output current. The Gm run also prints the current of the LNTA's two bleeder outputs, and the bench fails when one lies more than 1% outside its range over the last cycle of the offset run. With both outputs held at a fixed level, a slow common-mode loop of high gain would settle at its offset times its gain and leave the bleeders off or doubled. The high-pass factor is the ratio v(xlnta.gp, xlnta.gn)/v(inp, inn) at 10 MHz over the same ratio at 200 MHz, so the divider of the coupling capacitor and the gate capacitance stays in Gm, as it stays in the gain at 200 MHz.
 
 ### Driver timing
 
