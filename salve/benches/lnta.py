@@ -214,6 +214,7 @@ def held_deck(setup, ports, source_dc=None):
         "let vcm_dc = v(vcm)",
         "let supply = -i(vvdd)",
         "print vcm_dc supply",
+        *core.bleeder_prints(INSTANCE, "bleed_0"),
     ]
 
     # Gm with the outputs held
@@ -225,8 +226,8 @@ def held_deck(setup, ports, source_dc=None):
     # Differential output admittance and the bleeder currents in each DC state
     for state, offset in enumerate(OFFSETS):
         if state:
-            lines += [f"alterparam bench_offset={number(offset)}", "reset"]
-        lines += ["op", *core.bleeder_prints(INSTANCE, f"bleed_{state}")]
+            lines += [f"alterparam bench_offset={number(offset)}", "reset", "op",
+                      *core.bleeder_prints(INSTANCE, f"bleed_{state}")]
         lines += ["alter @vinp[acmag]=0", "alter @vinn[acmag]=0", "alter @vholdp[acmag]=1", "alter @vholdn[acmag]=1"]
         for label, frequency in (("y200", core.CARRIER), ("y600", HARMONIC)):
             lines.append(f"ac lin 1 {number(frequency)} {number(frequency)}")

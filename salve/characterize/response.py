@@ -40,6 +40,7 @@ def measured_response(values, sweep_plan, capacitor_paths):
     """{path: [H(f)]} in seconds from the two samples at each frequency, with Gm and C0 from the same deck."""
     waveform = sweep_plan.waveform
     c0 = core.c0_of_paths(values, capacitor_paths)
+    core.held_bleeders(values, sweep_plan.runs[0].name)
     gm = core.transconductance(values, c0["a"])
     tones = [run for run in sweep_plan.runs if run.name.endswith("_i")]
     out = {}
