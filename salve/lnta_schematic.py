@@ -13,8 +13,8 @@ SYMBOL_PINS = (("vdd", 0, -100, "inout"), ("vss", 0, 100, "inout"), ("inp", -100
                ("inn", -100, 0, "in"), ("outp", 100, -20, "out"), ("outn", 100, 20, "out"), ("vcm", -100, 40, "inout"))
 
 # Picture of the whole sheet, in schematic units and pixels
-AREA = (-420, -620, 3880, 780)
-IMAGE = (3600, 1200)
+AREA = (-420, -620, 4730, 780)
+IMAGE = (4400, 1200)
 
 
 def fet(kind, model, name, x, y, nets, w, l, fingers, flip=0):
@@ -50,7 +50,7 @@ GROUPS = [
         pfet("Mref4", 200, -200, "pb pb vdd vdd", 4, 1, 2),
         nfet("Mref1", 0, 0, "nb1 nb1 vss vss", 4, 1, 4),
         nfet("Mref2", 200, 0, "pb nb1 nr vss", 4, 1, 32),
-        resistor("Rref", 220, 160, "nr vss vss", 8),
+        resistor("Rref", 220, 160, "nr vss vss", 9),
     ]),
     ("start-up", 0, [
         pfet("Mst1", 0, 420, "st vss vdd vdd", 0.42, 4, 1),
@@ -58,16 +58,18 @@ GROUPS = [
         nfet("Mst3", 200, 620, "pb st vss vss", 0.42, 2, 1),
     ]),
     ("bias distribution", 500, [
-        pfet("Mfbb", 500, -200, "vbb pb vdd vdd", 4, 1, 8),
-        pfet("Mfbn", 700, -200, "vbn pb vdd vdd", 4, 1, 3),
+        pfet("Mfbb", 500, -200, "vbb pb vdd vdd", 4, 1, 4),
+        pfet("Mfbn", 700, -200, "vbn pb vdd vdd", 3, 1, 1),
         pfet("Mfbc", 900, -200, "vbnc pb vdd vdd", 4, 1, 2),
         pfet("Mdpc", 1100, -200, "vbpc vbpc vdd vdd", 1, 2, 1),
+        nfet("Mdbb", 500, 0, "vbb vbb vss vss", 2, 2, 1),
+        nfet("Mdbn", 700, 0, "vbn vbn vss vss", 2, 1, 1),
         nfet("Mdnc", 900, 0, "vbnc vbnc vss vss", 1, 2, 1),
         nfet("Mfpc", 1100, 0, "vbpc nb1 vss vss", 4, 1, 4),
     ]),
     ("input bias replica", 500, [
         pfet("Mrep1", 500, 220, "rp vbp vdd vdd", 5, 0.5, 2),
-        pfet("Mrep3", 500, 420, "vbp vbpc rp vdd", 1.5, 0.5, 1),
+        pfet("Mrep3", 500, 420, "vbp vbpc rp vdd", 1.125, 0.25, 1),
         nfet("Mrep4", 500, 620, "vbp vbn vss vss", 2, 1, 1),
         nfet("Mrep2", 700, 420, "rp vbb vss vss", 2, 2, 1),
     ]),
@@ -79,28 +81,40 @@ GROUPS = [
     ]),
     ("input pair and output stacks", 1750, [
         block("pair", "ccpair_p160", "Xpair", 1820, 0, "dpp dpn gp gn vdd vdd"),
-        block("mirror", "mirror_nb", "Xbleed", 1820, 260, "vbb dpp dpn vss"),
-        pfet("Mpcp", 2150, -340, "outp vbpc dpp vdd", 4, 0.5, 6),
+        block("mirror", "mirror_nb", "Xbleed", 1820, 260, "vbbm dpp dpn vss"),
+        pfet("Mpcp", 2150, -340, "outp vbpc dpp vdd", 3, 0.25, 6),
         nfet("Mncp", 2150, -140, "outp vbnc snp vss", 4, 0.5, 2),
-        pfet("Mpcn", 2150, 140, "outn vbpc dpn vdd", 4, 0.5, 6),
+        pfet("Mpcn", 2150, 140, "outn vbpc dpn vdd", 3, 0.25, 6),
         nfet("Mncn", 2150, 340, "outn vbnc snn vss", 4, 0.5, 2),
-        block("mirror", "mirror_ns", "Xsink", 2480, 0, "vbn snp snn vss"),
-        nfet("Mcmp", 2480, -240, "snp cmfb vss vss", 1, 0.5, 4),
-        nfet("Mcmn", 2480, 240, "snn cmfb vss vss", 1, 0.5, 4),
+        block("mirror", "mirror_ns", "Xsink", 2480, 0, "vbns snp snn vss"),
+        nfet("Mcmp", 2480, -240, "snp cmfb vss vss", 1, 0.5, 3),
+        nfet("Mcmn", 2480, 240, "snn cmfb vss vss", 1, 0.5, 3),
     ]),
-    ("common-mode feedback", 2800, [
+    ("fast common-mode path", 2800, [
         pfet("Mfta", 2930, -420, "ta pb vdd vdd", 4, 1, 4),
-        pfet("Msa1", 2800, -200, "vss outp ta vdd", 2, 0.5, 4, model="pfet_01v8_lvt"),
+        pfet("Msa1", 2800, -200, "cmfbx outp ta vdd", 2, 0.5, 4, model="pfet_01v8_lvt"),
         pfet("Msa2", 3060, -200, "cmfb vcm ta vdd", 2, 0.5, 4, flip=1, model="pfet_01v8_lvt"),
         pfet("Mftb", 2930, 80, "tb pb vdd vdd", 4, 1, 4),
-        pfet("Msb1", 2800, 300, "vss outn tb vdd", 2, 0.5, 4, model="pfet_01v8_lvt"),
+        pfet("Msb1", 2800, 300, "cmfbx outn tb vdd", 2, 0.5, 4, model="pfet_01v8_lvt"),
         pfet("Msb2", 3060, 300, "cmfb vcm tb vdd", 2, 0.5, 4, flip=1, model="pfet_01v8_lvt"),
         nfet("Mcmd", 3300, 0, "cmfb cmfb vss vss", 1, 0.5, 3),
+        nfet("Mcmx", 3300, 300, "cmfbx cmfbx vss vss", 1, 0.5, 3),
     ]),
-    ("reset level", 3550, [
-        resistor("Rtop", 3580, -120, "vdd vcm vss", 70),
-        resistor("Rbot", 3580, 120, "vcm vss vss", 29),
-        capacitor("Cdec", 3740, 0, "vcm vss", 29, 29, 7),
+    ("slow common-mode path", 3550, [
+        nfet("Mxa", 3550, 200, "cms cmfb vss vss", 0.42, 8, 1),
+        nfet("Mxb", 3750, 200, "cmsp cmfbx vss vss", 0.42, 8, 1, flip=1),
+        pfet("Mxq", 3550, -100, "cms cmsp vdd vdd", 0.42, 4, 1),
+        pfet("Mxp", 3750, -100, "cmsp cmsp vdd vdd", 0.42, 4, 1, flip=1),
+        capacitor("Cslow", 3400, 350, "cms vss", 22, 22, 1),
+        capacitor("Cslowd", 3400, -300, "vdd cms", 15, 15, 1),
+        pfet("Mfbm", 3950, -300, "vbbm pb vdd vdd", 4, 1, 6),
+        pfet("Msob", 3950, -100, "vbbm cms vdd vdd", 4, 1, 2),
+        pfet("Msos", 4150, -100, "vbns cms vdd vdd", 4, 1, 3),
+    ]),
+    ("reset level", 4400, [
+        resistor("Rtop", 4430, -120, "vdd vcm vss", 70),
+        resistor("Rbot", 4430, 120, "vcm vss vss", 29),
+        capacitor("Cdec", 4590, 0, "vcm vss", 29, 29, 7),
     ]),
 ]
 

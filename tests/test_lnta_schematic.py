@@ -67,7 +67,7 @@ CHANGES = {
                         "XRbot vcm vss vss sky130_fd_pr__res_high_po_0p35 L=29.1 "),
     "drain and source": ("XMncp outp vbnc snp vss", "XMncp snp vbnc outp vss"),
     "capacitor plates": ("XCcp gp inp ", "XCcp inp gp "),
-    "device": ("XMsa1 vss outp ta vdd sky130_fd_pr__pfet_01v8_lvt", "XMsa1 vss outp ta vdd sky130_fd_pr__pfet_01v8"),
+    "device": ("XMsa1 cmfbx outp ta vdd sky130_fd_pr__pfet_01v8_lvt", "XMsa1 cmfbx outp ta vdd sky130_fd_pr__pfet_01v8"),
     "instance name": ("XMcmn snn", "XMcmn2 snn"),
     "missing card": ("XMdpc ", "*XMdpc "),
 }
@@ -104,8 +104,8 @@ GARBLED = {
     "size not a number": ("XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 ",
                           "XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=one ", "not a number"),
     "card twice": ("XMfbn ", "XMfbb ", "defined twice"),
-    "mult unlike m": ("sd=0 mult=3 m=3\nXMfbc ", "sd=0 mult=1 m=3\nXMfbc ", "mult of 'xmfbn .* differs from its m"),
-    "fingers not whole": ("sd=0 mult=3 m=3\nXMfbc ", "sd=0 mult=2.5 m=2.5\nXMfbc ", "m=2.5 is not a whole number"),
+    "mult unlike m": ("sd=0 mult=4 m=4\nXMfbn ", "sd=0 mult=1 m=4\nXMfbn ", "mult of 'xmfbb .* differs from its m"),
+    "fingers not whole": ("sd=0 mult=4 m=4\nXMfbn ", "sd=0 mult=2.5 m=2.5\nXMfbn ", "m=2.5 is not a whole number"),
     "MF unlike m": ("XCcp gp inp sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=3 m=3",
                     "XCcp gp inp sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=2 m=3", "mf of 'xccp .* differs from its m"),
     "estimate not the kit's": ("XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * "

@@ -49,9 +49,15 @@ INSTANCE = "xdut"
 FREE_STOP = 70e-9
 CM_WINDOW = (40e-9, 60e-9)
 
+# Each CMFB loop opened at its control net: the fast loop at the gates of the n-side CMFB sinks, and
+# the slow loop at the gates of its output devices, which feed the bleeders' and the sinks' gates.
+# The other loop stays closed while one is read.
 CMFB = "cmfb"
 CMFB_LOADS = ("XMcmp", "XMcmn")
-LOOP_START = 1e5
+SLOW = "cms"
+SLOW_LOADS = ("XMsob", "XMsos")
+LOOPS = {"fast": (CMFB, CMFB_LOADS), "slow": (SLOW, SLOW_LOADS)}
+LOOP_START = 1e3
 LOOP_STOP = 1e10
 LOOP_POINTS = 40
 LOOP_LOADS = {"c0": "C0 and its wiring", "cp": "Cp alone"}
@@ -86,11 +92,11 @@ def read_array(path=None):
     return path, card, units
 
 
-def break_loop(text, netlist=""):
-    """The netlist text with the CMFB loop of lnta opened at net cmfb.
+def break_loop(text, netlist="", net=CMFB, loads=CMFB_LOADS):
+    """The netlist text with a CMFB loop of lnta opened at a control net.
 
-    The gates of the CMFB sinks move to cmfb_load, vloop joins cmfb_load to cmfb, and
-    iloop injects into cmfb. vloop starts at AC 1 and iloop at AC 0.
+    The gates of the loads on net move to net_load, vloop joins net_load to net, and
+    iloop injects into net. vloop starts at AC 1 and iloop at AC 0.
     """
     lines = text.splitlines()
     start = next((index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", BLOCK]),
@@ -118,28 +124,28 @@ def break_loop(text, netlist=""):
         if words and not words[0].startswith("*"):
             cards[words[0].lower()] = (first, index)
 
-    # Move the gates of the loads to cmfb_load
+    # Move the gates of the loads to net_load
     edits = []
-    for name in CMFB_LOADS:
+    for name in loads:
         if name.lower() not in cards:
             raise SpiceError(f"the CMFB load {name} is not a card of .subckt {BLOCK} in {netlist}")
         first, after = cards[name.lower()]
         card = " ".join(line.strip().lstrip("+") for line in lines[first:after]).split(";", 1)[0]
         words = card.split()
         nets = [position for position, word in enumerate(words) if "=" not in word][1:-1]
-        hits = [position for position in nets if words[position].lower() == CMFB]
+        hits = [position for position in nets if words[position].lower() == net]
         if not hits:
-            raise SpiceError(f"the CMFB load {name} in {netlist} does not connect to net {CMFB}")
+            raise SpiceError(f"the CMFB load {name} in {netlist} does not connect to net {net}")
         for position in hits:
-            words[position] = f"{CMFB}_load"
+            words[position] = f"{net}_load"
         edits.append((first, after, " ".join(words)))
     for first, after, card in sorted(edits, reverse=True):
         lines[first:after] = [card]
 
     # Add the injection sources
     end = ends()
-    lines[end:end] = ["* CMFB loop opened by the lnta bench", f"vloop {CMFB}_load {CMFB} dc 0 ac 1",
-                      f"iloop vss {CMFB} dc 0 ac 0"]
+    lines[end:end] = [f"* CMFB loop opened at {net} by the lnta bench", f"vloop {net}_load {net} dc 0 ac 1",
+                      f"iloop vss {net} dc 0 ac 0"]
     return "\n".join(lines) + "\n"
 
 
@@ -310,10 +316,10 @@ def inject_deck(setup, ports):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(setup, ports, broken, load, array):
+def loop_deck(setup, ports, broken, load, array, net=CMFB):
     path, array_card, _ = array
     sweep = f"ac dec {LOOP_POINTS} {number(LOOP_START)} {number(LOOP_STOP)}"
-    lines = deck_head(setup, f"lnta bench, CMFB loop with {LOOP_LOADS[load]}", netlist=broken,
+    lines = deck_head(setup, f"lnta bench, CMFB loop at {net} with {LOOP_LOADS[load]}", netlist=broken,
                       extra=[path] if load == "c0" else [])
     lines += [
         *quiet_inputs(),
@@ -324,8 +330,8 @@ def loop_deck(setup, ports, broken, load, array):
         "* voltage injection",
         sweep,
         *series_prints("volt", {"frequency": "real(frequency)",
-                                "driver_re": f"real(v(xdut.{CMFB}))", "driver_im": f"imag(v(xdut.{CMFB}))",
-                                "load_re": f"real(v(xdut.{CMFB}_load))", "load_im": f"imag(v(xdut.{CMFB}_load))"}),
+                                "driver_re": f"real(v(xdut.{net}))", "driver_im": f"imag(v(xdut.{net}))",
+                                "load_re": f"real(v(xdut.{net}_load))", "load_im": f"imag(v(xdut.{net}_load))"}),
         "* current injection",
         "alter @v.xdut.vloop[acmag]=0",
         "alter @i.xdut.iloop[acmag]=1",
@@ -464,6 +470,11 @@ def worst_loop(loops):
     return min(loops.values())
 
 
+def loop_split(loop_margins):
+    """The least ratio, over the loads, of the fast loop's unity-gain frequency to the slow loop's."""
+    return min(loop_margins["fast"][load][1] / loop_margins["slow"][load][1] for load in LOOP_LOADS)
+
+
 def settling_time(times, current, context):
     """The last time that the current lies outside SETTLE_BAND of its final value, interpolated."""
     times = np.asarray(times, dtype=float)
@@ -532,20 +543,22 @@ def injected(setup, ports):
     return values["inject_into"], values["inject_from"]
 
 
-def loop_netlist(setup):
-    """Write the netlist with the CMFB loop opened into the run folder, and return its path."""
+def loop_netlist(setup, loop="fast"):
+    """Write the netlist with one CMFB loop opened into the run folder, and return its path."""
+    net, loads = LOOPS[loop]
     text = Path(setup.netlist).read_text(errors="replace")
-    path = Path(setup.folder) / "lnta_loop.spice"
+    path = Path(setup.folder) / f"lnta_loop_{loop}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(break_loop(text, setup.netlist))
+    path.write_text(break_loop(text, setup.netlist, net, loads))
     return path
 
 
-def cmfb_loop(setup, ports, broken, load, array):
-    """(phase margin, unity-gain frequency) of the CMFB loop with one output load."""
-    what = f"CMFB loop with {LOOP_LOADS[load]}"
+def cmfb_loop(setup, ports, broken, load, array, loop="fast"):
+    """(phase margin, unity-gain frequency) of one CMFB loop with one output load."""
+    net, _ = LOOPS[loop]
+    what = f"{loop} CMFB loop with {LOOP_LOADS[load]}"
     context = what
-    text = simulate(setup, loop_deck(setup, ports, broken, load, array), f"loop_{load}", what)
+    text = simulate(setup, loop_deck(setup, ports, broken, load, array, net), f"loop_{loop}_{load}", what)
     voltage = read_series(text, "volt", ("frequency", "driver_re", "driver_im", "load_re", "load_im"), context)
     current = read_series(text, "curr", ("frequency", "loop_re", "loop_im"), context)
     if voltage["frequency"].shape != current["frequency"].shape or \
@@ -558,9 +571,12 @@ def cmfb_loop(setup, ports, broken, load, array):
 
 
 def loops(setup, ports, array):
-    """{load: (phase margin, unity-gain frequency)} of the CMFB loop with each output load."""
-    broken = loop_netlist(setup)
-    return {load: cmfb_loop(setup, ports, broken, load, array) for load in LOOP_LOADS}
+    """{loop: {load: (phase margin, unity-gain frequency)}} of each CMFB loop with each output load."""
+    found = {}
+    for loop in LOOPS:
+        broken = loop_netlist(setup, loop)
+        found[loop] = {load: cmfb_loop(setup, ports, broken, load, array, loop) for load in LOOP_LOADS}
+    return found
 
 
 def startup(setup, ports):
@@ -580,11 +596,15 @@ def c0_of(free_values):
 
 def common_mode_figures(free_values, loop_margins):
     """The figures of the free run and the loops."""
-    margin, unity = worst_loop(loop_margins)
+    margin, unity = worst_loop(loop_margins["fast"])
+    slow_margin, slow_unity = worst_loop(loop_margins["slow"])
     return [
         ("cm_error_mv", signed_largest(free_values["cm_high"], free_values["cm_low"]) * 1e3),
         ("cmfb_margin_deg", margin),
         ("cmfb_unity_mhz", unity / 1e6),
+        ("cmfb_slow_margin_deg", slow_margin),
+        ("cmfb_slow_unity_mhz", slow_unity / 1e6),
+        ("cmfb_split", loop_split(loop_margins)),
     ]
 
 
