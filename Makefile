@@ -42,6 +42,7 @@ characterize: views | $(STAMP)
 	$(PYTHON) -m salve.characterize.matched --out build/characterize/matched --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 	$(PYTHON) -m salve.characterize.lnta --out build/characterize/lnta --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 	$(PYTHON) -m salve.characterize.cs_filter --out build/characterize/cs_filter --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
+	$(PYTHON) -m salve.characterize.sampled --out build/characterize/sampled --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
 # Plot the H(f) model against the ideal netlist in ngspice
 figures: | $(STAMP)

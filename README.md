@@ -26,7 +26,7 @@ make test       # run the tests
 
 The documents are in `doc/`. `doc/cs_filter.md` describes the block, its ports, its timing and its figures at every sign-off corner. `doc/switch.md` describes the switch and gives its measured resistance and gate timing. `doc/mimarray.md` describes the MIM unit and the array, with the capacitance of each group and the area of the C0 array. `doc/resistor.md` describes the poly resistor and gives the resistance of its cells at every corner, from the formula of the kit's model and in ngspice. `doc/matched.md` describes the current mirror and the common-centroid pair, with the mirrors' current ratio at every corner and the pair's input offset over mismatch samples. `doc/transfer.md` describes the control waveform, the H(f) model and the benches, with the checks of the model against ngspice. `doc/design_review.rst` is the design-review table: for each finding of the design review it gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
-`make views` builds only the views: GDS in `build/gds/` and netlists from the xschem schematics in `build/spice/`, where `lnta` and `cs_filter` have a netlist and no GDS yet. The signed-off cells are netlisted in the LVS form, which LVS compares with their layouts. `lnta` and `cs_filter`, which signoff simulates, are netlisted in the kit's simulation form, and so are the cells that xschem writes into their netlists. There every transistor carries drain and source areas and perimeters, so the simulated schematic includes the junction capacitance, and the kit's `mult`, by which its models scale mismatch. A device of several fingers is drawn as one transistor a finger (W is the finger width, nf = 1 and `mult` is the finger count), because Magic extracts every finger as a device of its own and the kit's models take the width terms of their corner threshold shift and mismatch from the instance's W. The fingers of such a row share their diffusion, so each instance sets ad, as, pd and ps to its share of the kit symbol's estimate for one device of f fingers (ad = 'int((f+1)/2) * W * 0.29 / f' and so on, with the number f written in). A single finger keeps the symbol's own estimate. `make characterize` extracts the switches, the resistors, the arrays, the mirrors and the pair, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/`, the capacitance of each array group to `build/characterize/mimarray/`, the mirrors' current ratio and the pair's input offset to `build/characterize/matched/`, the LNTA's output offset current and Gm imbalance over 40 mismatch samples to `build/characterize/lnta/`, and the block's gain and rejection beside the H(f) model with the leak of its LNTA outputs to `build/characterize/cs_filter/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
+`make views` builds only the views: GDS in `build/gds/` and netlists from the xschem schematics in `build/spice/`, where `lnta` and `cs_filter` have a netlist and no GDS yet. The signed-off cells are netlisted in the LVS form, which LVS compares with their layouts. `lnta` and `cs_filter`, which signoff simulates, are netlisted in the kit's simulation form, and so are the cells that xschem writes into their netlists. There every transistor carries drain and source areas and perimeters, so the simulated schematic includes the junction capacitance, and the kit's `mult`, by which its models scale mismatch. A device of several fingers is drawn as one transistor a finger (W is the finger width, nf = 1 and `mult` is the finger count), because Magic extracts every finger as a device of its own and the kit's models take the width terms of their corner threshold shift and mismatch from the instance's W. The fingers of such a row share their diffusion, so each instance sets ad, as, pd and ps to its share of the kit symbol's estimate for one device of f fingers (ad = 'int((f+1)/2) * W * 0.29 / f' and so on, with the number f written in). A single finger keeps the symbol's own estimate. `make characterize` extracts the switches, the resistors, the arrays, the mirrors and the pair, and writes at every sign-off corner the switches' resistance and gate timing to `build/characterize/switch/`, the resistance of each resistor cell to `build/characterize/resistor/`, the capacitance of each array group to `build/characterize/mimarray/`, the mirrors' current ratio and the pair's input offset to `build/characterize/matched/`, the LNTA's output offset current and Gm imbalance over 40 mismatch samples to `build/characterize/lnta/`, and the block's gain and rejection beside the H(f) model with the leak of its LNTA outputs to `build/characterize/cs_filter/`. It also runs the benches `match` and `lnta`, as signoff runs them, on 40 fixed-seed mismatch samples at the points listed in `salve/characterize/sampled.py` (`match` at ss_1v62_m40c and fs_1v62_m40c, `lnta` at ff, 1.98 V and 125 C) and writes the spread of every figure, with the samples outside the project's limits, to `build/characterize/sampled/`. `make figures` sweeps the ideal netlist in ngspice and redraws `doc/figures/hf_ideal.png`, the model against ngspice. Everything the build writes goes under `build/`.
 
 A generator is called with sizes in micrometres and returns the shapes of one cell:
 

@@ -148,6 +148,16 @@ A piece of an extracted plate net (`pa1__2`) counts as the plate. Where a path h
 
 Each bench exits with 1 and a message on standard error, and prints no figure, when `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` or `SIGNOFF_DIR` is missing, when the netlist has no `cs_filter` or not its ports, when no capacitor lies between a path's plates, when ngspice prints an error or a failed measure, and when a sample is not printed. `tests/test_benches.py` holds each of these. The `drivers` bench also fails when a phase input drives no commutator, when a commutator's cell has no net `gn`, and when a gate never crosses vdd/2 within a quarter of Tc of its ideal edge or a crossing is printed garbled or not at all. `tests/test_drivers_bench.py` holds these.
 
+### Mismatch samples outside signoff
+
+`salve.characterize.sampled` runs a bench module of `signoff/salve.toml`, the same one that `signoff run` starts, once without mismatch and on fixed-seed mismatch samples (seeds 1 to 40 by default) at named points. Each run is its own process in its own folder under `build/characterize/sampled/<bench>/<point>/`, at most two at a time, and gets a header written as signoff writes it: the corner's model cards, `MC_MM_SWITCH=1` for a sample, `.option seed`, `.temp` and `.param vdd`. A point is a sign-off corner, or a corner's process and passive corners at another temperature and supply:
+
+    .venv/bin/python -m salve.characterize.sampled --point match ss_1v62_m40c --point lnta ff_1v98_m40c 125 1.98 --samples 2
+
+Without `--point` it runs the points of `make characterize`, which are listed in `POINTS` of that module. `--netlist` sets the netlist of the `--point` benches, and the default is the bench cell's netlist in `build/spice/`. The report `sampled.md` gives the count, least, greatest, mean and sigma of every figure at every point, holds the samples to each `[[spec]]` row that bounds a figure of the bench, and `sampled.csv` holds every run's figures. For `match` it adds the gain of each path, 20 log10(|sample|/10 mV), which every sample must hold to within 1 dB under the nominal run's gain. For `lnta` it names the sample with the least `cmfb_margin_deg` and the one with the largest |`cm_error_mv`|.
+
+A run that exits non-zero, prints a line that is not `name = number`, lacks a figure that the other runs or a limit need, or takes longer than `--minutes` (30 by default, as in signoff) is listed as a failed sample. It is never counted in a statistic or as a pass, and the command exits with 1 after writing the report. The command also fails when all samples of a point print the same figures, because then the mismatch switch did not act. `tests/test_sampled.py` holds these cases with the stand-in bench `tests/cases/fake_bench.py`, which reads the header and prints figures without ngspice.
+
 ## Ideal netlist
 
 The ideal netlist has the ports and the structure of `cs_filter`. An `ideal_lnta` instance `xlnta` holds the optional coupling network and the gate nets `gp` and `gn`. It puts Gm·v(gp, gn) into its output nodes `op` and `on`, each loaded by `ideal_cp` to `vss` (1 fF by default), and it gives the reset level `vcm`. Eight `ideal_commutator` instances carry the block's instance names and wiring (`xca1` to `xca4`, `xcb1` to `xcb4`). In each one the gate net `gn` follows `en`, directly or through an ideal delay line (`ideal_delay_p`, `ideal_delay_n`), and the switch is open while `gn` is below 0.52 of vdd and fully closed above 0.54. With gap-free phase inputs both phases are therefore off for about 2 ps around each 50% point, and the charge of that time waits on `op` and `on`. Readout and reset are voltage-controlled conductances and C0 is an ideal capacitor. A 1.8 kΩ resistor from `vdd` to `vss` draws 1 mA, so the supply reading has a hand value. The tests change its `.param` card in a copy for each case.
