@@ -529,7 +529,8 @@ def point_section(result):
                 held, shown = "every sample", (f"{value(min(verdict.judged))} to {value(max(verdict.judged))}"
                                                if verdict.judged else "")
             else:
-                held, shown = f"{limit.statistic} of the samples", ", ".join(value(number) for number in verdict.judged)
+                held = "mean ± 3 sigma" if limit.statistic == "3sigma" else limit.statistic
+                shown = ", ".join(value(number) for number in verdict.judged)
             lines.append(f"| {limit.name} | {limit.figure} | {limit.bounds} | {held} | {shown} | "
                          f"{verdict.outside} of {verdict.count} | {verdict.result} |")
     if result.picks:

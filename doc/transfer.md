@@ -158,6 +158,8 @@ Without `--point` it runs the points of `make characterize`, which are listed in
 
 A run that exits non-zero, prints a line that is not `name = number`, lacks a figure that the other runs or a limit need, or takes longer than `--minutes` (30 by default, as in signoff) is listed as a failed sample. It is never counted in a statistic or as a pass, and the command exits with 1 after writing the report. The command also fails when all samples of a point print the same figures, because then the mismatch switch did not act. `tests/test_sampled.py` holds these cases with the stand-in bench `tests/cases/fake_bench.py`, which reads the header and prints figures without ngspice.
 
+At tt, samples 1 and 2 of `match` run this way on `build/spice/cs_filter.spice` printed the same figures to six digits as samples 1 and 2 of `signoff run` (path_mismatch_pct −0.0594197 and 0.0980227), with headers that differ only in the space that signoff leaves after the seed.
+
 ## Ideal netlist
 
 The ideal netlist has the ports and the structure of `cs_filter`. An `ideal_lnta` instance `xlnta` holds the optional coupling network and the gate nets `gp` and `gn`. It puts Gm·v(gp, gn) into its output nodes `op` and `on`, each loaded by `ideal_cp` to `vss` (1 fF by default), and it gives the reset level `vcm`. Eight `ideal_commutator` instances carry the block's instance names and wiring (`xca1` to `xca4`, `xcb1` to `xcb4`). In each one the gate net `gn` follows `en`, directly or through an ideal delay line (`ideal_delay_p`, `ideal_delay_n`), and the switch is open while `gn` is below 0.52 of vdd and fully closed above 0.54. With gap-free phase inputs both phases are therefore off for about 2 ps around each 50% point, and the charge of that time waits on `op` and `on`. Readout and reset are voltage-controlled conductances and C0 is an ideal capacitor. A 1.8 kΩ resistor from `vdd` to `vss` draws 1 mA, so the supply reading has a hand value. The tests change its `.param` card in a copy for each case.
