@@ -29,7 +29,9 @@ C0 = 10 * 2e-15 * (15.7 + 0.15) ** 2
 
 NAMES = ["gm_ms", "gm_balance_pct", "gm_flatness_db", "gout_us", "cout_ff", "gout600_us", "c0_pf", "leak_ns",
          "block_gain", "vcm_v", "current_ma", "cm_error_mv", "cm_inject_mv", "cmfb_margin_deg", "cmfb_unity_mhz",
-         "startup_us", "bleeder_held_ua"]
+         "cmfb_slow_margin_deg", "cmfb_slow_unity_mhz", "cmfb_split", "startup_us", "bleeder_held_ua"]
+COMMON_MODE = ["cm_error_mv", "cmfb_margin_deg", "cmfb_unity_mhz", "cmfb_slow_margin_deg", "cmfb_slow_unity_mhz",
+               "cmfb_split"]
 COUNTS = {"cm_inject_mv": 2, "bleeder_held_ua": 6}
 SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 
@@ -44,7 +46,7 @@ CASES = {
     "margin": {"gcm": "0.2", "gsink": "0.2"},
     "offset_minus": {"cmoffset": "-20m"},
     "high_gain": {"gdrive": "100m", "fcmfb": "10k"},
-    "inject": {"gcm": "0.1m", "gsink": "19u", "cmoffset": "0", "ra": "1e12", "rb": "1e12"},
+    "inject": {"gcm": "0.1m", "gsink": "1.9u", "rslow": "0.9meg", "cmoffset": "0", "ra": "1e12", "rb": "1e12"},
     "balance_up": {"gm": "2m", "gmn": "1.9m"},
     "balance_down": {"gm": "1.9m", "gmn": "2m"},
 }
@@ -126,10 +128,20 @@ def feedback_gain(values):
     return values["gsense"] * values["rsense"] * values["gdrive"] * values["rcmfb"]
 
 
+def slow_gain(values):
+    """DC gain from cmfb to cms, also the current of the slow sinks over that of the fast ones."""
+    return values["gslow"] * values["rslow"]
+
+
+def sink_gain(values):
+    """DC current drawn from each output per volt of common mode: gsink A (1 + gslow rslow), fast and slow sinks."""
+    return values["gsink"] * feedback_gain(values) * (1 + slow_gain(values))
+
+
 def free_outputs(values, inject=0.0, reset=True):
     """DC of outp and outn with the outputs free on the reset path, from the two node equations,
     with inject into each output and the differential offset current into outp and out of outn."""
-    loop = values["gsink"] * feedback_gain(values)
+    loop = sink_gain(values)
     common = (values["gcm"] + loop) / 2
     (resistance_p, _), (resistance_n, _) = sides(values)
     between = 1 / values["rdiff"] + (1 / lnta.RESET_PATH if reset else 0)
@@ -145,22 +157,68 @@ def hand_cm_error(values, inject=0.0):
     return (outp + outn) / 2 - values["vcm"]
 
 
-def hand_margin(values):
-    """(margin, unity-gain frequency) of the load with the least margin, from T0 and three real poles.
+def side_conductance(values):
+    """Common-mode conductance of a side, the mean of the two."""
+    (resistance_p, _), (resistance_n, _) = sides(values)
+    return values["gcm"] + (1 / resistance_p + 1 / resistance_n) / 2
 
-    The output pole takes the mean conductance and capacitance of the two sides.
+
+def hand_ratios(values, capacitance):
+    """(fast T, slow T) as functions of frequency, each with the other loop closed.
+
+    A is the sense and drive gain with its two poles, Y the mean admittance of a side and S the slow path
+    gslow rslow with its pole at fslow. A common-mode volt on the outputs draws A gsink (1 + S) from each side,
+    so Tfast = A gsink / (Y + A gsink S) and Tslow = A gsink S / (Y + A gsink).
     """
-    (resistance_p, capacitance_p), (resistance_n, capacitance_n) = sides(values)
-    conductance = values["gcm"] + (1 / resistance_p + 1 / resistance_n) / 2
-    gain = values["gsink"] * feedback_gain(values) / conductance
+    def parts(frequency):
+        poles = (1 + 1j * frequency / values["fsense"]) * (1 + 1j * frequency / values["fcmfb"])
+        drive = feedback_gain(values) / poles
+        side = side_conductance(values) + 2j * math.pi * frequency * capacitance
+        slow = slow_gain(values) / (1 + 1j * frequency / values["fslow"])
+        return drive * values["gsink"], side, slow
+
+    def fast(frequency):
+        sink, side, slow = parts(frequency)
+        return sink / (side + sink * slow)
+
+    def slow(frequency):
+        sink, side, slow = parts(frequency)
+        return sink * slow / (side + sink)
+
+    return fast, slow
+
+
+def unity_crossing(ratio, low, high):
+    """(margin, frequency) where |T| falls through 1 between low and high."""
+    unity = brentq(lambda f: math.log(abs(ratio(f))), low, high)
+    return 180 + math.degrees(cmath.phase(ratio(unity))), unity
+
+
+def hand_loops(values):
+    """{loop: {load: (margin, unity-gain frequency)}} of the two loops with each output load.
+
+    The fast loop falls through 1 above fcmfb and the slow one between fslow and fcmfb.
+    """
+    (_, capacitance_p), (_, capacitance_n) = sides(values)
     side = (capacitance_p + capacitance_n) / 2 + lnta.SWITCH_LOAD
     loads = {"c0": side + (lnta.WIRING_TOP + lnta.WIRING_BOTTOM) / 2, "cp": side}
-    found = []
-    for capacitance in loads.values():
-        poles = (values["fsense"], values["fcmfb"], conductance / (2 * math.pi * capacitance))
-        unity = brentq(lambda f: math.log(gain) - sum(math.log(math.hypot(1, f / pole)) for pole in poles), 1, 1e13)
-        found.append((180 - sum(math.degrees(math.atan(unity / pole)) for pole in poles), unity))
-    return min(found)
+    found = {"fast": {}, "slow": {}}
+    for load, capacitance in loads.items():
+        fast, slow = hand_ratios(values, capacitance)
+        found["fast"][load] = unity_crossing(fast, values["fcmfb"], 1e13)
+        found["slow"][load] = unity_crossing(slow, values["fslow"], values["fcmfb"])
+    return found
+
+
+def hand_margin(values, loop="fast"):
+    """(margin, unity-gain frequency) of the load with the least margin."""
+    return min(hand_loops(values)[loop].values())
+
+
+def hand_split(values):
+    """The least over the loads of the fast unity-gain frequency over the slow one."""
+    found = hand_loops(values)
+    return min(found["fast"][load][1] / found["slow"][load][1] for load in found["fast"])
 
 
 def hand_startup(values):
@@ -300,7 +358,8 @@ def test_cmfb_margin(runs, case):
 
 
 def test_two_pole_margin_by_hand():
-    # The margin case: T0 of 100 with poles at 1 MHz and 100 MHz, the output pole far above
+    # The margin case: T0 of 100 with poles at 1 MHz and 100 MHz, the output pole far above and the slow path
+    # far below
     margin, unity = hand_margin(parameters(CASES["margin"]))
     print(f"hand margin {margin:.3f} degrees at {unity / 1e6:.3f} MHz")
     assert margin == pytest.approx(52.5, abs=0.1)
@@ -364,7 +423,7 @@ def test_high_gain_loop_keeps_gm_in_the_held_run(runs):
 
 def test_injection_into_a_common_mode_conductance_of_2_ms(runs):
     values = parameters(CASES["inject"])
-    conductance = values["gcm"] + values["gsink"] * feedback_gain(values)
+    conductance = values["gcm"] + sink_gain(values)
     assert conductance == pytest.approx(2e-3)
     for found, sign in zip(runs["inject"]["cm_inject_mv"], (1, -1)):
         show("cm_inject_mv", found, sign * 25.0, "mV")
@@ -426,7 +485,7 @@ def test_lnta_cm_prints_the_common_mode_figures(tmp_path, runs):
     print(done.stderr + done.stdout)
     assert done.returncode == 0, done.stderr
     found = printed(done)
-    assert list(found) == ["cm_error_mv", "cmfb_margin_deg", "cmfb_unity_mhz"]
+    assert list(found) == COMMON_MODE
     for name, value in found.items():
         assert value == pytest.approx(runs["base"][name], rel=1e-6), name
 
@@ -646,7 +705,9 @@ def test_decks_keep_to_the_kit_rules(tmp_path):
     array = lnta.read_array()
     decks = [lnta.held_deck(setup, lnta.PORTS), lnta.free_deck(setup, lnta.PORTS, array),
              lnta.startup_deck(setup, lnta.PORTS), lnta.inject_deck(setup, lnta.PORTS)]
-    decks += [lnta.loop_deck(setup, lnta.PORTS, IDEAL, load, array) for load in lnta.LOOP_LOADS]
+    for loop, (net, _) in lnta.LOOPS.items():
+        broken = lnta.loop_netlist(setup, loop)
+        decks += [lnta.loop_deck(setup, lnta.PORTS, broken, load, array, net) for load in lnta.LOOP_LOADS]
     for deck in decks:
         lines = deck.splitlines()
         print(lines[0])

@@ -10,7 +10,7 @@
 + ideal_gcm=40u ideal_gstate=0 ideal_vcm=0.5 ideal_rsupply=1.8k ideal_gstart=0.5m ideal_tstart=0.5u
 + ideal_gsense=1m ideal_rsense=10k ideal_fsense=100meg ideal_gdrive=1m ideal_rcmfb=10k ideal_fcmfb=1meg
 + ideal_gsink=5u ideal_cgsink=1f ideal_cmoffset=20m ideal_gmn=2m ideal_vrail=5 ideal_idiff=0
-+ ideal_vbleed=0.9 ideal_kbleed=0.05 ideal_kstate=0
++ ideal_vbleed=0.9 ideal_kbleed=0.05 ideal_kstate=0 ideal_gslow=10u ideal_rslow=1meg ideal_fslow=10k
 
 * sink with a gate capacitance, so that its card name can start with X
 .subckt ideal_sink d g s gm=1m cg=1f
@@ -93,5 +93,13 @@ rcmfb cmfb vss {ideal_rcmfb}
 ccmfb cmfb vss {1 / (2 * 3.14159265358979 * ideal_rcmfb * ideal_fcmfb) - 2 * ideal_cgsink}
 XMcmp outp cmfb vss ideal_sink gm={ideal_gsink} cg={ideal_cgsink}
 XMcmn outn cmfb vss ideal_sink gm={ideal_gsink} cg={ideal_cgsink}
+
+* slow common-mode feedback: cmfb integrated on cms through one pole, and two sinks on cms.
+* The slow sinks take the gm of the fast ones, so at DC they add gslow*rslow times the fast sinks' current.
+gslow vss cms cmfb vss {ideal_gslow}
+rslow cms vss {ideal_rslow}
+cslow cms vss {1 / (2 * 3.14159265358979 * ideal_rslow * ideal_fslow) - 2 * ideal_cgsink}
+XMsob outp cms vss ideal_sink gm={ideal_gsink} cg={ideal_cgsink}
+XMsos outn cms vss ideal_sink gm={ideal_gsink} cg={ideal_cgsink}
 
 .ends lnta
