@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -357,6 +358,39 @@ def test_cmfb_margin(runs, case):
     assert found["cmfb_unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
 
 
+@pytest.mark.parametrize("case", ["base", "margin"])
+def test_cmfb_slow_margin(runs, case):
+    found = runs[case]
+    margin, unity = hand_margin(parameters(CASES[case]), "slow")
+    show("cmfb_slow_margin_deg", found["cmfb_slow_margin_deg"], margin, "degrees")
+    show("cmfb_slow_unity_mhz", found["cmfb_slow_unity_mhz"], unity / 1e6, "MHz")
+    assert found["cmfb_slow_margin_deg"] == pytest.approx(margin, abs=1.0)
+    assert found["cmfb_slow_unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["base", "margin"])
+def test_cmfb_split(runs, case):
+    found = runs[case]["cmfb_split"]
+    hand = hand_split(parameters(CASES[case]))
+    show("cmfb_split", found, hand, case)
+    assert found == pytest.approx(hand, rel=0.01)
+    assert hand > 100
+
+
+def test_slow_margin_by_hand():
+    # Far below the fast crossing the slow loop is one pole at fslow with a DC gain of K = gslow rslow Tf/(1 + Tf),
+    # Tf = A gsink / G being the fast loop's DC gain: unity at fslow sqrt(K^2 - 1), and a margin of
+    # 180 - atan(sqrt(K^2 - 1)) less the lag of the closed fast loop and of the sense pole
+    values = parameters()
+    fast = values["gsink"] * feedback_gain(values) / side_conductance(values)
+    gain = slow_gain(values) * fast / (1 + fast)
+    margin, unity = hand_margin(values, "slow")
+    print(f"K {gain:.4f}; hand margin {margin:.3f} degrees at {unity / 1e3:.3f} kHz")
+    assert gain == pytest.approx(9.188, abs=0.001)
+    assert unity == pytest.approx(values["fslow"] * math.sqrt(gain ** 2 - 1), rel=1e-3)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(gain ** 2 - 1))), abs=0.5)
+
+
 def test_two_pole_margin_by_hand():
     # The margin case: T0 of 100 with poles at 1 MHz and 100 MHz, the output pole far above and the slow path
     # far below
@@ -556,6 +590,22 @@ def test_loop_without_gain_fails():
         lnta.loop_margin(frequencies, two_pole(frequencies, 0.5, 1e6, 1e8), "loop")
 
 
+@pytest.mark.parametrize("gain", [0.99, 1.01])
+def test_slow_loop_at_the_edge_of_unity_gain(gain):
+    # One pole at 10 kHz on the bench's sweep: a DC gain of 1.01 crosses at 1.42 kHz, 0.99 never reaches 1
+    frequencies = np.logspace(3, 10, 281)
+    ratio = gain / (1 + 1j * frequencies / 1e4)
+    if gain < 1:
+        with pytest.raises(SpiceError, match=r"\|T\| stays below 1 from 1000 Hz"):
+            lnta.loop_margin(frequencies, ratio, "slow loop")
+        return
+    margin, unity = lnta.loop_margin(frequencies, ratio, "slow loop")
+    hand = 1e4 * math.sqrt(gain ** 2 - 1)
+    print(f"margin {margin:.3f} degrees at {unity / 1e3:.4f} kHz, hand {hand / 1e3:.4f} kHz")
+    assert unity == pytest.approx(hand, rel=0.01)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(hand / 1e4)), abs=0.1)
+
+
 def test_positive_feedback_reads_a_negative_margin():
     # T = -100 at low frequency: the phase starts at -180 degrees and the crossing lies past -270
     frequencies = np.logspace(5, 10, 201)
@@ -631,6 +681,20 @@ def test_worst_load(loops, expected):
     assert lnta.worst_loop(loops) == expected
 
 
+# The least split lies on the load whose fast crossing is the higher, so it is no ratio of the worst loops
+@pytest.mark.parametrize("fast, slow, expected", [
+    ({"c0": (60.0, 1e7), "cp": (80.0, 2e7)}, {"c0": (95.0, 1e5), "cp": (90.0, 4e5)}, 50.0),
+    ({"c0": (80.0, 2e7), "cp": (60.0, 1e7)}, {"c0": (90.0, 4e5), "cp": (95.0, 1e5)}, 50.0),
+])
+def test_split_of_the_worst_load(fast, slow, expected):
+    assert lnta.loop_split({"fast": fast, "slow": slow}) == expected
+
+
+def test_split_without_a_load_fails():
+    with pytest.raises(KeyError, match="cp"):
+        lnta.loop_split({"fast": {"c0": (60.0, 1e7), "cp": (80.0, 2e7)}, "slow": {"c0": (95.0, 1e5)}})
+
+
 @pytest.mark.parametrize("high, low, expected", [(0.02, -0.01, 0.02), (0.01, -0.02, -0.02), (-0.001, -0.03, -0.03),
                                                  (0.03, 0.001, 0.03)])
 def test_cm_error_of_largest_magnitude(high, low, expected):
@@ -700,6 +764,64 @@ def test_loop_break_refuses(old, new, message):
         lnta.break_loop(LOOP_CASE.replace(old, new), "case")
 
 
+SLOW_CASE = """\
+.subckt other a b
+XMsob a cms b b sky130_fd_pr__pfet_01v8
+.ends
+.subckt lnta vdd vss inp inn outp outn vcm
+* slow loop
+XMxa cms cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8
+XCslow cms vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XMsob vbbm cms vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2
+XMsos vbns CMS vdd vdd
++ sky130_fd_pr__pfet_01v8 W=4 L=1 m=3 ; sinks' gates
+XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=3
+.ends lnta
+"""
+
+
+def test_slow_loop_break_moves_only_its_load_gates():
+    found = lnta.break_loop(SLOW_CASE, "case", lnta.SLOW, lnta.SLOW_LOADS).splitlines()
+    print("\n".join(found))
+    assert found[1] == "XMsob a cms b b sky130_fd_pr__pfet_01v8"
+    assert found[5:7] == ["XMxa cms cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8",
+                          "XCslow cms vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1"]
+    assert found[7] == "XMsob vbbm cms_load vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2"
+    assert found[8] == "XMsos vbns cms_load vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=3"
+    assert found[9] == "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=3"
+    assert found[10:] == ["* CMFB loop opened at cms by the lnta bench", "vloop cms_load cms dc 0 ac 1",
+                          "iloop vss cms dc 0 ac 0", ".ends lnta"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMsos vbns", "XMsoq vbns", "the CMFB load XMsos is not a card of .subckt lnta"),
+    ("XMsob vbbm cms", "XMsob vbbm cmsx", "the CMFB load XMsob in case does not connect to net cms"),
+    ("XMsob vbbm cms", "XMsob vbbm cmfb", "the CMFB load XMsob in case does not connect to net cms"),
+])
+def test_slow_loop_break_refuses(old, new, message):
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        lnta.break_loop(SLOW_CASE.replace(old, new), "case", lnta.SLOW, lnta.SLOW_LOADS)
+
+
+@pytest.mark.parametrize("loop", list(lnta.LOOPS))
+def test_lnta_opens_at_each_control_net(loop):
+    # Only the cards of the loop's loads change, and the sources join the end of the cell
+    netlist = ROOT / "build" / "spice" / "lnta.spice"
+    assert netlist.is_file(), f"{netlist} is missing; make test builds it with make views"
+    net, loads = lnta.LOOPS[loop]
+    text = netlist.read_text()
+    before, after = (Counter(tuple(line.split()) for line in re.sub(r"\n\+", " ", deck).splitlines()
+                             if line.strip() and not line.startswith("*"))
+                     for deck in (text, lnta.break_loop(text, netlist, net, loads)))
+    removed, added = before - after, after - before
+    print(f"{loop} loop at {net}: {' '.join(card[0] for card in removed)} moved")
+    assert sorted(card[0] for card in removed) == sorted(loads)
+    assert sorted(card[0] for card in added) == sorted([*loads, "iloop", "vloop"])
+    for card in added:
+        if card[0] in loads:
+            assert card[2] == f"{net}_load" and net not in card
+
+
 def test_decks_keep_to_the_kit_rules(tmp_path):
     setup = core.Setup(header(tmp_path), IDEAL, tmp_path)
     array = lnta.read_array()
@@ -707,7 +829,14 @@ def test_decks_keep_to_the_kit_rules(tmp_path):
              lnta.startup_deck(setup, lnta.PORTS), lnta.inject_deck(setup, lnta.PORTS)]
     for loop, (net, _) in lnta.LOOPS.items():
         broken = lnta.loop_netlist(setup, loop)
-        decks += [lnta.loop_deck(setup, lnta.PORTS, broken, load, array, net) for load in lnta.LOOP_LOADS]
+        assert broken.name == f"lnta_loop_{loop}.spice"
+        for load in lnta.LOOP_LOADS:
+            deck = lnta.loop_deck(setup, lnta.PORTS, broken, load, array, net)
+            assert deck.startswith(f"* lnta bench, CMFB loop at {net} with {lnta.LOOP_LOADS[load]}\n")
+            assert f'.include "{broken.resolve()}"' in deck
+            assert f"real(v(xdut.{net}_load))" in deck
+            decks.append(deck)
+    assert len(decks) == 8
     for deck in decks:
         lines = deck.splitlines()
         print(lines[0])
@@ -749,6 +878,10 @@ def test_missing_netlist_fails(tmp_path):
     ("rdiff outp outn {ideal_rdiff}", "rdiff outp outn {ideal_rdiff}\nxbroken outp outn nosuchcell",
      "ngspice failed"),
     ("ideal_gsink=5u", "ideal_gsink=1n", r"CMFB loop with C0 and its wiring: \|T\| stays below 1"),
+    ("XMsos outn", "XMslow outn", "the CMFB load XMsos is not a card of .subckt lnta"),
+    # A slow DC gain of 0.92 with the fast loop closed, just short of unity
+    ("ideal_gslow=10u", "ideal_gslow=1u",
+     r"slow CMFB loop with C0 and its wiring: \|T\| stays below 1 from 1000 Hz"),
 ])
 def test_netlist_that_cannot_be_read_fails(tmp_path, old, new, message):
     bench_fails(tmp_path, message, netlist=changed_netlist(tmp_path, old, new))
