@@ -242,7 +242,7 @@ def runs(tmp_path_factory):
         assert done.returncode == 0, done.stderr
         return name, printed(done)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         return dict(pool.map(run, CASES))
 
 
@@ -877,8 +877,7 @@ def test_missing_netlist_fails(tmp_path):
     ("XMcmn outn", "XMsink outn", "the CMFB load XMcmn is not a card of .subckt lnta"),
     ("rdiff outp outn {ideal_rdiff}", "rdiff outp outn {ideal_rdiff}\nxbroken outp outn nosuchcell",
      "ngspice failed"),
-    ("ideal_gsink=5u", "ideal_gsink=1n", r"CMFB loop with C0 and its wiring: \|T\| stays below 1"),
-    ("XMsos outn", "XMslow outn", "the CMFB load XMsos is not a card of .subckt lnta"),
+    ("ideal_gsink=5u", "ideal_gsink=1n", r"fast CMFB loop with C0 and its wiring: \|T\| stays below 1"),
     # A slow DC gain of 0.92 with the fast loop closed, just short of unity
     ("ideal_gslow=10u", "ideal_gslow=1u",
      r"slow CMFB loop with C0 and its wiring: \|T\| stays below 1 from 1000 Hz"),

@@ -105,7 +105,7 @@ Every held run prints the current of the two bleeder outputs (`bleeder_held_ua`,
 
 One bench run takes 9.3 s of ngspice CPU at tt (1.3 s held, 2.3 s free, 0.8 s injected, 1.2 s and 1.2 s for the two loop loads, 2.5 s start-up). The `lnta_cm` bench runs only the free deck and the two loops, 3.9 s to 4.1 s per sample on average in the same run.
 
-The bench is held against the ideal netlist `tests/cases/ideal_lnta.spice` in `tests/test_lnta_bench.py`. Each side there is an ideal VCCS on its own half of the input, with unequal output loads in both orders, a resistor between the outputs, a common-mode-only conductance, a CMFB with an offset and level-1 stand-ins for the bleeders. Every figure lies within 1% of its hand value, and the cases that the bench must not misread are tested as well: a CMFB of high gain whose held reading would rail if both outputs were held, a differential offset current of 20 µA on the free outputs, 50 µA injected into 2 mS of common-mode conductance (±25 mV), sides of 2 mS and 1.9 mS (+5.26% and -5.0%), and loops with a sharp phase feature, a real part under 1 or a rising crossing.
+The bench is held against the ideal netlist `tests/cases/ideal_lnta.spice` in `tests/test_lnta_bench.py`. Each side there is an ideal VCCS on its own half of the input, with unequal output loads in both orders, a resistor between the outputs, a common-mode-only conductance, a CMFB with an offset, a slow CMFB path that integrates `cmfb` on `cms` and drives two more sinks, and level-1 stand-ins for the bleeders. Every figure lies within 1% of its hand value, and the cases that the bench must not misread are tested as well: a CMFB of high gain whose held reading would rail if both outputs were held, a differential offset current of 20 µA on the free outputs, 50 µA injected into 2 mS of common-mode conductance (±25 mV), sides of 2 mS and 1.9 mS (+5.26% and -5.0%), and loops with a sharp phase feature, a real part under 1 or a rising crossing.
 
 ### Mismatch
 
