@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,7 +30,9 @@ C0 = 10 * 2e-15 * (15.7 + 0.15) ** 2
 
 NAMES = ["gm_ms", "gm_balance_pct", "gm_flatness_db", "gout_us", "cout_ff", "gout600_us", "c0_pf", "leak_ns",
          "block_gain", "vcm_v", "current_ma", "cm_error_mv", "cm_inject_mv", "cmfb_margin_deg", "cmfb_unity_mhz",
-         "startup_us", "bleeder_held_ua"]
+         "cmfb_slow_margin_deg", "cmfb_slow_unity_mhz", "cmfb_split", "startup_us", "bleeder_held_ua"]
+COMMON_MODE = ["cm_error_mv", "cmfb_margin_deg", "cmfb_unity_mhz", "cmfb_slow_margin_deg", "cmfb_slow_unity_mhz",
+               "cmfb_split"]
 COUNTS = {"cm_inject_mv": 2, "bleeder_held_ua": 6}
 SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 
@@ -44,7 +47,7 @@ CASES = {
     "margin": {"gcm": "0.2", "gsink": "0.2"},
     "offset_minus": {"cmoffset": "-20m"},
     "high_gain": {"gdrive": "100m", "fcmfb": "10k"},
-    "inject": {"gcm": "0.1m", "gsink": "19u", "cmoffset": "0", "ra": "1e12", "rb": "1e12"},
+    "inject": {"gcm": "0.1m", "gsink": "1.9u", "rslow": "0.9meg", "cmoffset": "0", "ra": "1e12", "rb": "1e12"},
     "balance_up": {"gm": "2m", "gmn": "1.9m"},
     "balance_down": {"gm": "1.9m", "gmn": "2m"},
 }
@@ -126,10 +129,20 @@ def feedback_gain(values):
     return values["gsense"] * values["rsense"] * values["gdrive"] * values["rcmfb"]
 
 
+def slow_gain(values):
+    """DC gain from cmfb to cms, also the current of the slow sinks over that of the fast ones."""
+    return values["gslow"] * values["rslow"]
+
+
+def sink_gain(values):
+    """DC current drawn from each output per volt of common mode: gsink A (1 + gslow rslow), fast and slow sinks."""
+    return values["gsink"] * feedback_gain(values) * (1 + slow_gain(values))
+
+
 def free_outputs(values, inject=0.0, reset=True):
     """DC of outp and outn with the outputs free on the reset path, from the two node equations,
     with inject into each output and the differential offset current into outp and out of outn."""
-    loop = values["gsink"] * feedback_gain(values)
+    loop = sink_gain(values)
     common = (values["gcm"] + loop) / 2
     (resistance_p, _), (resistance_n, _) = sides(values)
     between = 1 / values["rdiff"] + (1 / lnta.RESET_PATH if reset else 0)
@@ -145,22 +158,68 @@ def hand_cm_error(values, inject=0.0):
     return (outp + outn) / 2 - values["vcm"]
 
 
-def hand_margin(values):
-    """(margin, unity-gain frequency) of the load with the least margin, from T0 and three real poles.
+def side_conductance(values):
+    """Common-mode conductance of a side, the mean of the two."""
+    (resistance_p, _), (resistance_n, _) = sides(values)
+    return values["gcm"] + (1 / resistance_p + 1 / resistance_n) / 2
 
-    The output pole takes the mean conductance and capacitance of the two sides.
+
+def hand_ratios(values, capacitance):
+    """(fast T, slow T) as functions of frequency, each with the other loop closed.
+
+    A is the sense and drive gain with its two poles, Y the mean admittance of a side and S the slow path
+    gslow rslow with its pole at fslow. A common-mode volt on the outputs draws A gsink (1 + S) from each side,
+    so Tfast = A gsink / (Y + A gsink S) and Tslow = A gsink S / (Y + A gsink).
     """
-    (resistance_p, capacitance_p), (resistance_n, capacitance_n) = sides(values)
-    conductance = values["gcm"] + (1 / resistance_p + 1 / resistance_n) / 2
-    gain = values["gsink"] * feedback_gain(values) / conductance
+    def parts(frequency):
+        poles = (1 + 1j * frequency / values["fsense"]) * (1 + 1j * frequency / values["fcmfb"])
+        drive = feedback_gain(values) / poles
+        side = side_conductance(values) + 2j * math.pi * frequency * capacitance
+        slow = slow_gain(values) / (1 + 1j * frequency / values["fslow"])
+        return drive * values["gsink"], side, slow
+
+    def fast(frequency):
+        sink, side, slow = parts(frequency)
+        return sink / (side + sink * slow)
+
+    def slow(frequency):
+        sink, side, slow = parts(frequency)
+        return sink * slow / (side + sink)
+
+    return fast, slow
+
+
+def unity_crossing(ratio, low, high):
+    """(margin, frequency) where |T| falls through 1 between low and high."""
+    unity = brentq(lambda f: math.log(abs(ratio(f))), low, high)
+    return 180 + math.degrees(cmath.phase(ratio(unity))), unity
+
+
+def hand_loops(values):
+    """{loop: {load: (margin, unity-gain frequency)}} of the two loops with each output load.
+
+    The fast loop falls through 1 above fcmfb and the slow one between fslow and fcmfb.
+    """
+    (_, capacitance_p), (_, capacitance_n) = sides(values)
     side = (capacitance_p + capacitance_n) / 2 + lnta.SWITCH_LOAD
     loads = {"c0": side + (lnta.WIRING_TOP + lnta.WIRING_BOTTOM) / 2, "cp": side}
-    found = []
-    for capacitance in loads.values():
-        poles = (values["fsense"], values["fcmfb"], conductance / (2 * math.pi * capacitance))
-        unity = brentq(lambda f: math.log(gain) - sum(math.log(math.hypot(1, f / pole)) for pole in poles), 1, 1e13)
-        found.append((180 - sum(math.degrees(math.atan(unity / pole)) for pole in poles), unity))
-    return min(found)
+    found = {"fast": {}, "slow": {}}
+    for load, capacitance in loads.items():
+        fast, slow = hand_ratios(values, capacitance)
+        found["fast"][load] = unity_crossing(fast, values["fcmfb"], 1e13)
+        found["slow"][load] = unity_crossing(slow, values["fslow"], values["fcmfb"])
+    return found
+
+
+def hand_margin(values, loop="fast"):
+    """(margin, unity-gain frequency) of the load with the least margin."""
+    return min(hand_loops(values)[loop].values())
+
+
+def hand_split(values):
+    """The least over the loads of the fast unity-gain frequency over the slow one."""
+    found = hand_loops(values)
+    return min(found["fast"][load][1] / found["slow"][load][1] for load in found["fast"])
 
 
 def hand_startup(values):
@@ -183,7 +242,7 @@ def runs(tmp_path_factory):
         assert done.returncode == 0, done.stderr
         return name, printed(done)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         return dict(pool.map(run, CASES))
 
 
@@ -299,8 +358,42 @@ def test_cmfb_margin(runs, case):
     assert found["cmfb_unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
 
 
+@pytest.mark.parametrize("case", ["base", "margin"])
+def test_cmfb_slow_margin(runs, case):
+    found = runs[case]
+    margin, unity = hand_margin(parameters(CASES[case]), "slow")
+    show("cmfb_slow_margin_deg", found["cmfb_slow_margin_deg"], margin, "degrees")
+    show("cmfb_slow_unity_mhz", found["cmfb_slow_unity_mhz"], unity / 1e6, "MHz")
+    assert found["cmfb_slow_margin_deg"] == pytest.approx(margin, abs=1.0)
+    assert found["cmfb_slow_unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["base", "margin"])
+def test_cmfb_split(runs, case):
+    found = runs[case]["cmfb_split"]
+    hand = hand_split(parameters(CASES[case]))
+    show("cmfb_split", found, hand, case)
+    assert found == pytest.approx(hand, rel=0.01)
+    assert hand > 100
+
+
+def test_slow_margin_by_hand():
+    # Far below the fast crossing the slow loop is one pole at fslow with a DC gain of K = gslow rslow Tf/(1 + Tf),
+    # Tf = A gsink / G being the fast loop's DC gain: unity at fslow sqrt(K^2 - 1), and a margin of
+    # 180 - atan(sqrt(K^2 - 1)) less the lag of the closed fast loop and of the sense pole
+    values = parameters()
+    fast = values["gsink"] * feedback_gain(values) / side_conductance(values)
+    gain = slow_gain(values) * fast / (1 + fast)
+    margin, unity = hand_margin(values, "slow")
+    print(f"K {gain:.4f}; hand margin {margin:.3f} degrees at {unity / 1e3:.3f} kHz")
+    assert gain == pytest.approx(9.188, abs=0.001)
+    assert unity == pytest.approx(values["fslow"] * math.sqrt(gain ** 2 - 1), rel=1e-3)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(math.sqrt(gain ** 2 - 1))), abs=0.5)
+
+
 def test_two_pole_margin_by_hand():
-    # The margin case: T0 of 100 with poles at 1 MHz and 100 MHz, the output pole far above
+    # The margin case: T0 of 100 with poles at 1 MHz and 100 MHz, the output pole far above and the slow path
+    # far below
     margin, unity = hand_margin(parameters(CASES["margin"]))
     print(f"hand margin {margin:.3f} degrees at {unity / 1e6:.3f} MHz")
     assert margin == pytest.approx(52.5, abs=0.1)
@@ -364,7 +457,7 @@ def test_high_gain_loop_keeps_gm_in_the_held_run(runs):
 
 def test_injection_into_a_common_mode_conductance_of_2_ms(runs):
     values = parameters(CASES["inject"])
-    conductance = values["gcm"] + values["gsink"] * feedback_gain(values)
+    conductance = values["gcm"] + sink_gain(values)
     assert conductance == pytest.approx(2e-3)
     for found, sign in zip(runs["inject"]["cm_inject_mv"], (1, -1)):
         show("cm_inject_mv", found, sign * 25.0, "mV")
@@ -426,7 +519,7 @@ def test_lnta_cm_prints_the_common_mode_figures(tmp_path, runs):
     print(done.stderr + done.stdout)
     assert done.returncode == 0, done.stderr
     found = printed(done)
-    assert list(found) == ["cm_error_mv", "cmfb_margin_deg", "cmfb_unity_mhz"]
+    assert list(found) == COMMON_MODE
     for name, value in found.items():
         assert value == pytest.approx(runs["base"][name], rel=1e-6), name
 
@@ -495,6 +588,22 @@ def test_loop_without_gain_fails():
     frequencies = np.logspace(5, 10, 201)
     with pytest.raises(SpiceError, match=r"\|T\| stays below 1 from 100000 Hz to 1e\+10 Hz"):
         lnta.loop_margin(frequencies, two_pole(frequencies, 0.5, 1e6, 1e8), "loop")
+
+
+@pytest.mark.parametrize("gain", [0.99, 1.01])
+def test_slow_loop_at_the_edge_of_unity_gain(gain):
+    # One pole at 10 kHz on the bench's sweep: a DC gain of 1.01 crosses at 1.42 kHz, 0.99 never reaches 1
+    frequencies = np.logspace(3, 10, 281)
+    ratio = gain / (1 + 1j * frequencies / 1e4)
+    if gain < 1:
+        with pytest.raises(SpiceError, match=r"\|T\| stays below 1 from 1000 Hz"):
+            lnta.loop_margin(frequencies, ratio, "slow loop")
+        return
+    margin, unity = lnta.loop_margin(frequencies, ratio, "slow loop")
+    hand = 1e4 * math.sqrt(gain ** 2 - 1)
+    print(f"margin {margin:.3f} degrees at {unity / 1e3:.4f} kHz, hand {hand / 1e3:.4f} kHz")
+    assert unity == pytest.approx(hand, rel=0.01)
+    assert margin == pytest.approx(180 - math.degrees(math.atan(hand / 1e4)), abs=0.1)
 
 
 def test_positive_feedback_reads_a_negative_margin():
@@ -572,6 +681,20 @@ def test_worst_load(loops, expected):
     assert lnta.worst_loop(loops) == expected
 
 
+# The least split lies on the load whose fast crossing is the higher, so it is no ratio of the worst loops
+@pytest.mark.parametrize("fast, slow, expected", [
+    ({"c0": (60.0, 1e7), "cp": (80.0, 2e7)}, {"c0": (95.0, 1e5), "cp": (90.0, 4e5)}, 50.0),
+    ({"c0": (80.0, 2e7), "cp": (60.0, 1e7)}, {"c0": (90.0, 4e5), "cp": (95.0, 1e5)}, 50.0),
+])
+def test_split_of_the_worst_load(fast, slow, expected):
+    assert lnta.loop_split({"fast": fast, "slow": slow}) == expected
+
+
+def test_split_without_a_load_fails():
+    with pytest.raises(KeyError, match="cp"):
+        lnta.loop_split({"fast": {"c0": (60.0, 1e7), "cp": (80.0, 2e7)}, "slow": {"c0": (95.0, 1e5)}})
+
+
 @pytest.mark.parametrize("high, low, expected", [(0.02, -0.01, 0.02), (0.01, -0.02, -0.02), (-0.001, -0.03, -0.03),
                                                  (0.03, 0.001, 0.03)])
 def test_cm_error_of_largest_magnitude(high, low, expected):
@@ -641,12 +764,79 @@ def test_loop_break_refuses(old, new, message):
         lnta.break_loop(LOOP_CASE.replace(old, new), "case")
 
 
+SLOW_CASE = """\
+.subckt other a b
+XMsob a cms b b sky130_fd_pr__pfet_01v8
+.ends
+.subckt lnta vdd vss inp inn outp outn vcm
+* slow loop
+XMxa cms cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8
+XCslow cms vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XMsob vbbm cms vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2
+XMsos vbns CMS vdd vdd
++ sky130_fd_pr__pfet_01v8 W=4 L=1 m=3 ; sinks' gates
+XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=3
+.ends lnta
+"""
+
+
+def test_slow_loop_break_moves_only_its_load_gates():
+    found = lnta.break_loop(SLOW_CASE, "case", lnta.SLOW, lnta.SLOW_LOADS).splitlines()
+    print("\n".join(found))
+    assert found[1] == "XMsob a cms b b sky130_fd_pr__pfet_01v8"
+    assert found[5:7] == ["XMxa cms cmfb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8",
+                          "XCslow cms vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1"]
+    assert found[7] == "XMsob vbbm cms_load vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=2"
+    assert found[8] == "XMsos vbns cms_load vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 m=3"
+    assert found[9] == "XMcmp snp cmfb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=3"
+    assert found[10:] == ["* CMFB loop opened at cms by the lnta bench", "vloop cms_load cms dc 0 ac 1",
+                          "iloop vss cms dc 0 ac 0", ".ends lnta"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMsos vbns", "XMsoq vbns", "the CMFB load XMsos is not a card of .subckt lnta"),
+    ("XMsob vbbm cms", "XMsob vbbm cmsx", "the CMFB load XMsob in case does not connect to net cms"),
+    ("XMsob vbbm cms", "XMsob vbbm cmfb", "the CMFB load XMsob in case does not connect to net cms"),
+])
+def test_slow_loop_break_refuses(old, new, message):
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        lnta.break_loop(SLOW_CASE.replace(old, new), "case", lnta.SLOW, lnta.SLOW_LOADS)
+
+
+@pytest.mark.parametrize("loop", list(lnta.LOOPS))
+def test_lnta_opens_at_each_control_net(loop):
+    # Only the cards of the loop's loads change, and the sources join the end of the cell
+    netlist = ROOT / "build" / "spice" / "lnta.spice"
+    assert netlist.is_file(), f"{netlist} is missing; make test builds it with make views"
+    net, loads = lnta.LOOPS[loop]
+    text = netlist.read_text()
+    before, after = (Counter(tuple(line.split()) for line in re.sub(r"\n\+", " ", deck).splitlines()
+                             if line.strip() and not line.startswith("*"))
+                     for deck in (text, lnta.break_loop(text, netlist, net, loads)))
+    removed, added = before - after, after - before
+    print(f"{loop} loop at {net}: {' '.join(card[0] for card in removed)} moved")
+    assert sorted(card[0] for card in removed) == sorted(loads)
+    assert sorted(card[0] for card in added) == sorted([*loads, "iloop", "vloop"])
+    for card in added:
+        if card[0] in loads:
+            assert card[2] == f"{net}_load" and net not in card
+
+
 def test_decks_keep_to_the_kit_rules(tmp_path):
     setup = core.Setup(header(tmp_path), IDEAL, tmp_path)
     array = lnta.read_array()
     decks = [lnta.held_deck(setup, lnta.PORTS), lnta.free_deck(setup, lnta.PORTS, array),
              lnta.startup_deck(setup, lnta.PORTS), lnta.inject_deck(setup, lnta.PORTS)]
-    decks += [lnta.loop_deck(setup, lnta.PORTS, IDEAL, load, array) for load in lnta.LOOP_LOADS]
+    for loop, (net, _) in lnta.LOOPS.items():
+        broken = lnta.loop_netlist(setup, loop)
+        assert broken.name == f"lnta_loop_{loop}.spice"
+        for load in lnta.LOOP_LOADS:
+            deck = lnta.loop_deck(setup, lnta.PORTS, broken, load, array, net)
+            assert deck.startswith(f"* lnta bench, CMFB loop at {net} with {lnta.LOOP_LOADS[load]}\n")
+            assert f'.include "{broken.resolve()}"' in deck
+            assert f"real(v(xdut.{net}_load))" in deck
+            decks.append(deck)
+    assert len(decks) == 8
     for deck in decks:
         lines = deck.splitlines()
         print(lines[0])
@@ -687,7 +877,10 @@ def test_missing_netlist_fails(tmp_path):
     ("XMcmn outn", "XMsink outn", "the CMFB load XMcmn is not a card of .subckt lnta"),
     ("rdiff outp outn {ideal_rdiff}", "rdiff outp outn {ideal_rdiff}\nxbroken outp outn nosuchcell",
      "ngspice failed"),
-    ("ideal_gsink=5u", "ideal_gsink=1n", r"CMFB loop with C0 and its wiring: \|T\| stays below 1"),
+    ("ideal_gsink=5u", "ideal_gsink=1n", r"fast CMFB loop with C0 and its wiring: \|T\| stays below 1"),
+    # A slow DC gain of 0.92 with the fast loop closed, just short of unity
+    ("ideal_gslow=10u", "ideal_gslow=1u",
+     r"slow CMFB loop with C0 and its wiring: \|T\| stays below 1 from 1000 Hz"),
 ])
 def test_netlist_that_cannot_be_read_fails(tmp_path, old, new, message):
     bench_fails(tmp_path, message, netlist=changed_netlist(tmp_path, old, new))
