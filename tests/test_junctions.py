@@ -261,9 +261,9 @@ def test_a_wrong_estimate_is_found(simulated, tmp_path, case):
     pattern, replacement = {
         "single-finger estimate": (r" ad='[^']*'", " ad='int((nf+1)/2) * W/nf * 0.29'"),
         "fingers as nf": (r" w=1 nf=1 ", " w=4 nf=4 "),
-        "garbled expression": (r" ad='[^']*'", " ad='int((4+1)/2) * W * 0.29 /'"),
-        "unknown name": (r" ad='[^']*'", " ad='int((4+1)/2) * Wf * 0.29 / 4'"),
-        "mult unlike m": (r" mult=4 m=4$", " mult=1 m=4"),
+        "garbled expression": (r" ad='[^']*'", " ad='int((3+1)/2) * W * 0.29 /'"),
+        "unknown name": (r" ad='[^']*'", " ad='int((3+1)/2) * Wf * 0.29 / 3'"),
+        "mult unlike m": (r" mult=3 m=3$", " mult=1 m=3"),
     }[case]
     text, count = re.subn(rf"(?m)^(XMcmp .*?){pattern}", rf"\g<1>{replacement}", text)
     assert count == 1, f"'{pattern}' is not in the card XMcmp of the netlist"
@@ -277,7 +277,7 @@ def test_a_wrong_estimate_is_found(simulated, tmp_path, case):
     _, gaps = estimate_gaps(planted)
     print(f"{case}: {gaps}")
     if case == "single-finger estimate":
-        assert gaps == ["lnta/xmcmp: ad 1.16 over 4 fingers, 2.000 times the row's 0.58"]
+        assert gaps == ["lnta/xmcmp: ad 0.87 over 3 fingers, 1.500 times the row's 0.58"]
     else:
         assert gaps == ["lnta/xmcmp: nf=4, where every card must be one finger"]
 

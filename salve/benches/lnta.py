@@ -10,8 +10,8 @@ import numpy as np
 
 from salve import transfer
 from salve.benches import core
-from salve.spice import (ROOT, SpiceError, capacitors_between, number, read_values, run_ngspice, subcircuit,
-                         subcircuits)
+from salve.spice import (ROOT, SpiceError, capacitors_between, card_words, number, read_values, run_ngspice,
+                         subcircuit, subcircuits)
 from salve.waveform import Waveform
 
 BENCH = "lnta"
@@ -131,7 +131,7 @@ def break_loop(text, netlist="", net=CMFB, loads=CMFB_LOADS):
             raise SpiceError(f"the CMFB load {name} is not a card of .subckt {BLOCK} in {netlist}")
         first, after = cards[name.lower()]
         card = " ".join(line.strip().lstrip("+") for line in lines[first:after]).split(";", 1)[0]
-        words = card.split()
+        words = card_words(card)
         nets = [position for position, word in enumerate(words) if "=" not in word][1:-1]
         hits = [position for position in nets if words[position].lower() == net]
         if not hits:
