@@ -101,22 +101,22 @@ GARBLED = {
                              "cannot read"),
     "size before a net": ("XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2",
                           "XMdnc vbnc vbnc vss L=2 vss sky130_fd_pr__nfet_01v8", "cannot read"),
-    "size not a number": ("XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 ",
-                          "XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=one ", "not a number"),
+    "size not a number": ("XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 ",
+                          "XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 L=two ", "not a number"),
     "card twice": ("XMfbn ", "XMfbb ", "defined twice"),
-    "mult unlike m": ("sd=0 mult=4 m=4\nXMfbn ", "sd=0 mult=1 m=4\nXMfbn ", "mult of 'xmfbb .* differs from its m"),
-    "fingers not whole": ("sd=0 mult=4 m=4\nXMfbn ", "sd=0 mult=2.5 m=2.5\nXMfbn ", "m=2.5 is not a whole number"),
+    "mult unlike m": ("sd=0 mult=8 m=8\nXMfbn ", "sd=0 mult=1 m=8\nXMfbn ", "mult of 'xmfbb .* differs from its m"),
+    "fingers not whole": ("sd=0 mult=8 m=8\nXMfbn ", "sd=0 mult=2.5 m=2.5\nXMfbn ", "m=2.5 is not a whole number"),
     "MF unlike m": ("XCcp gp inp sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=3 m=3",
                     "XCcp gp inp sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=2 m=3", "mf of 'xccp .* differs from its m"),
     "estimate not the kit's": ("XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad='int((nf+1)/2) * W/nf * "
                                "0.29'", "XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 "
                                "ad='int((nf+1)/2) * W/nf * 0.58'", "ad of 'xmdnc .* not the kit's junction estimate"),
-    "part of the estimate": ("XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad='int((2+1)/2) * W * "
-                             "0.29 / 2' ", "XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ",
+    "part of the estimate": ("XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad='int((2+1)/2) * W * "
+                             "0.29 / 2' ", "XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ",
                              "ad of 'xmfbc .* not the kit's junction estimate for 2 fingers"),
-    "single-finger estimate on fingers": ("XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 "
+    "single-finger estimate on fingers": ("XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 "
                                           "ad='int((2+1)/2) * W * 0.29 / 2' ",
-                                          "XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 "
+                                          "XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 "
                                           "ad='int((nf+1)/2) * W/nf * 0.29' ",
                                           "ad of 'xmfbc .* not the kit's junction estimate for 2 fingers"),
 }

@@ -258,25 +258,25 @@ N 4590 -50 4590 -60 {lab=vcm}
 N 4430 -60 4590 -60 {lab=vcm}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Mref3
 W=4
-L=1
+L=4
 nf=1
-mult=2
-ad="'int((2+1)/2) * W * 0.29 / 2'"
-as="'int((2+2)/2) * W * 0.29 / 2'"
-pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
-ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mref4
 W=4
-L=1
+L=4
 nf=1
-mult=2
-ad="'int((2+1)/2) * W * 0.29 / 2'"
-as="'int((2+2)/2) * W * 0.29 / 2'"
-pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
-ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
 model=pfet_01v8
 spiceprefix=X
 }
@@ -305,7 +305,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po_0p35.sym} 220 160 2 0 {name=Rref
-L=9
+L=9.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -367,27 +367,31 @@ C {devices/lab_pin.sym} 220 670 3 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 260 620 0 1 {name=l27 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=Mfbb
 W=4
-L=1
+L=2
 nf=1
-mult=4
-ad="'int((4+1)/2) * W * 0.29 / 4'"
-as="'int((4+2)/2) * W * 0.29 / 4'"
-pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
-ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
+mult=8
+ad="'int((8+1)/2) * W * 0.29 / 8'"
+as="'int((8+2)/2) * W * 0.29 / 8'"
+pd="'2 * int((8+1)/2) * (W + 0.29) / 8'"
+ps="'2 * int((8+2)/2) * (W + 0.29) / 8'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mfbn
 W=3
-L=1
+L=2
 nf=1
-mult=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=Mfbc
 W=4
-L=1
+L=2
 nf=1
 mult=2
 ad="'int((2+1)/2) * W * 0.29 / 2'"
@@ -409,7 +413,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Mdbb
 W=2
 L=2
 nf=1
-mult=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -417,7 +425,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mdbn
 W=2
 L=1
 nf=1
-mult=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -473,6 +485,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 500 220 0 0 {name=Mrep1
 W=5
 L=0.5
 nf=1
+mult=4
+ad="'int((4+1)/2) * W * 0.29 / 4'"
+as="'int((4+2)/2) * W * 0.29 / 4'"
+pd="'2 * int((4+1)/2) * (W + 0.29) / 4'"
+ps="'2 * int((4+2)/2) * (W + 0.29) / 4'"
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 500 420 0 0 {name=Mrep3
+W=1.125
+L=0.25
+nf=1
 mult=2
 ad="'int((2+1)/2) * W * 0.29 / 2'"
 as="'int((2+2)/2) * W * 0.29 / 2'"
@@ -481,19 +505,15 @@ ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 500 420 0 0 {name=Mrep3
-W=1.125
-L=0.25
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
 C {sky130_fd_pr/nfet_01v8.sym} 500 620 0 0 {name=Mrep4
 W=2
 L=1
 nf=1
-mult=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -501,7 +521,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 420 0 0 {name=Mrep2
 W=2
 L=2
 nf=1
-mult=1
+mult=2
+ad="'int((2+1)/2) * W * 0.29 / 2'"
+as="'int((2+2)/2) * W * 0.29 / 2'"
+pd="'2 * int((2+1)/2) * (W + 0.29) / 2'"
+ps="'2 * int((2+2)/2) * (W + 0.29) / 2'"
 model=nfet_01v8
 spiceprefix=X
 }
@@ -667,7 +691,7 @@ C {devices/lab_pin.sym} 2500 290 3 0 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 2540 240 0 1 {name=l114 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2930 -420 0 0 {name=Mfta
 W=4
-L=1
+L=2
 nf=1
 mult=4
 ad="'int((4+1)/2) * W * 0.29 / 4'"
@@ -703,7 +727,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2930 80 0 0 {name=Mftb
 W=4
-L=1
+L=2
 nf=1
 mult=4
 ad="'int((4+1)/2) * W * 0.29 / 4'"
@@ -837,7 +861,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 3950 -300 0 0 {name=Mfbm
 W=4
-L=1
+L=2
 nf=1
 mult=6
 ad="'int((6+1)/2) * W * 0.29 / 6'"

@@ -7,31 +7,31 @@
 * beta-multiplier reference
 XMref1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=4
 XMref2 pb nb1 nr vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=32
-XRref nr vss vss sky130_fd_pr__res_high_po_0p35 L=9 mult=1 m=1
-XMref3 nb1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=2
-XMref4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=2
+XRref nr vss vss sky130_fd_pr__res_high_po_0p35 L=9.5 mult=1 m=1
+XMref3 nb1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 m=4
+XMref4 pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 m=4
 * start-up
 XMst1 st vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 m=1
 XMst2 st nb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=8
 XMst3 pb st vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 m=1
 * fixed bias currents
-XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4
-XMfbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 m=1
-XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=2
-XMfbm vbbm pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=6
-XMfta ta pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4
-XMftb tb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 m=4
+XMfbb vbb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=8
+XMfbn vbn pb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=2 nf=1 m=2
+XMfbc vbnc pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=2
+XMfbm vbbm pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=6
+XMfta ta pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=4
+XMftb tb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 m=4
 XMfpc vbpc nb1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=4
 * replica bias diodes and cascode bias diodes
-XMdbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=1
-XMdbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+XMdbb vbb vbb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2
+XMdbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
 XMdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 m=1
 XMdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 m=1
-* input bias replica at 1/16 of one side, on the fixed bias
-XMrep1 rp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=2
-XMrep2 rp vbb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=1
-XMrep3 vbp vbpc rp vdd sky130_fd_pr__pfet_01v8 W=1.125 L=0.25 nf=1 m=1
-XMrep4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=1
+* input bias replica at 1/8 of one side, on the fixed bias
+XMrep1 rp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.5 nf=1 m=4
+XMrep2 rp vbb vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 m=2
+XMrep3 vbp vbpc rp vdd sky130_fd_pr__pfet_01v8 W=1.125 L=0.25 nf=1 m=2
+XMrep4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 m=2
 * input coupling, MIM top plate on the gate
 XCcp gp inp sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3
 XCcn gn inn sky130_fd_pr__cap_mim_m3_1 W=29 L=29 m=3
