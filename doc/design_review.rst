@@ -523,15 +523,16 @@ The severity is judged from the failing case:
        ad, as, pd and ps on every transistor of every subcircuit,
        ``test_every_row_of_fingers_carries_its_estimate`` sums each row's
        estimate, and ``test_pair_drain_area_matches_the_extraction`` holds the
-       pair's 23.2 µm² against Magic's 22.4 µm² within 10%. In
-       ``signoff run`` at commit f9f3c66 the LNTA reads ``gm_flatness_db`` of
-       -0.124 dB to -0.249 dB and misses ±0.2 dB at ss, 1.62 V, -40 °C,
-       ss, 1.62 V, 125 °C and sf, 1.62 V, 125 °C
-       (``salve:spec:lnta_gm_flatness/schematic``), and ``leak_ns`` of
-       260 ns to 371 ns. The block still meets every row at schematic level,
-       with a gain error of -0.51 dB to -0.62 dB and at least 37.8 dB of
-       rejection at 150 MHz (``doc/cs_filter.md``). The LNTA rework makes Gm
-       flat.
+       pair's 23.2 µm² against Magic's 22.4 µm² within 10%. The first
+       transistor-level LNTA read ``gm_flatness_db`` of -0.124 dB to
+       -0.249 dB in that form (``signoff run`` at commit f9f3c66). The
+       reworked LNTA has a p cascode of 6 × 3/0.25 µm per side on the folding
+       node, and in ``signoff run`` at commit 58b65f2 it reads
+       ``gm_flatness_db`` of -0.066 dB to -0.149 dB and ``leak_ns`` of 297 ns
+       to 424 ns at the six corners (``lnta_gm_flatness``, ``lnta_leak``).
+       The block meets every row at schematic level in the same run, with a
+       gain error of -0.46 dB to -0.52 dB and at least 38.4 dB of rejection
+       at 150 MHz (``doc/cs_filter.md``).
    * - 26
      - The CMFB margin is read 360° off across a sharp feature of the loop
      - The margin unwrapped the phase of the return ratio from 100 kHz. At
@@ -551,8 +552,9 @@ The severity is judged from the failing case:
        ``test_loop_with_real_part_below_one_is_read``,
        ``test_rising_then_falling_loop_is_read_at_the_fall`` and
        ``test_positive_feedback_reads_a_negative_margin`` hold the other
-       cases. ``lnta_cmfb_margin`` reads 48.7° to 60.5° in ``signoff run``
-       at commit f9f3c66, the least at ss, 1.62 V, -40 °C.
+       cases. In ``signoff run`` at commit 58b65f2 ``lnta_cmfb_margin``
+       reads 58.9° to 67.8° at the six corners and ``lnta_cmfb_slow_margin``
+       68.8° to 76.2°.
    * - 27
      - The LNTA's common mode leaves its range under mismatch, and the block's
        gain collapses at the cold corner
@@ -567,21 +569,19 @@ The severity is judged from the failing case:
        current of every sample. ``cm_error_mv`` is a target on each of 40
        samples at ss, 1.62 V, -40 °C and ss, 1.62 V, 125 °C, and the
        characterisation runs the block's 40 samples at both cold corners.
-     - The row is built and misses; the rework is not done. ``lnta_cm``
-       runs the free deck and the loops on 40 samples at each ss corner
-       (``lnta_cm_error_mismatch``). In ``signoff run`` at commit f9f3c66,
-       26 of 40 samples miss at ss, 1.62 V, -40 °C (-359 mV to +798 mV, and 9
-       of them stop because the CMFB loop has no gain left) and 25 of 40 at
-       ss, 1.62 V, 125 °C (-181 mV to +197 mV)
-       (``salve:spec:lnta_cm_error_mismatch/schematic``). The block's gain
-       collapses there: ``signoff sim signoff/salve.toml gain --samples 40
-       --corner ss_1v62_m40c`` at commit f9f3c66 reads the gain of a path
-       more than 1 dB under the nominal 8.70 dB in 12 of 40 samples, down to
-       -7.9 dB, and a gain error outside ±1 dB in 13, against 6 samples in the
-       LVS form of the review. No row judges those samples, because
-       ``path_mismatch`` runs its 40 samples at tt, and the characterisation
-       of the block at the cold corners comes with the rework
-       (``range:grid``).
+     - Built. The slow CMFB path absorbs the common-mode current, and
+       ``lnta_cm`` runs the free deck and the loops on 40 samples at each ss
+       corner. In ``signoff run`` at commit 58b65f2
+       ``lnta_cm_error_mismatch`` reads -15.9 mV to +23.1 mV at ss, 1.62 V,
+       -40 °C and -16.9 mV to +23.2 mV at ss, 1.62 V, 125 °C, and
+       ``path_mismatch`` spans -0.27% to +0.30% (mean ± 3σ) at tt.
+       ``make characterize`` at commit 58b65f2 runs the block's ``match``
+       bench on 40 samples at ss, 1.62 V, -40 °C and fs, 1.62 V, -40 °C
+       (``salve/characterize/sampled.py``): ``path_mismatch_pct`` spans
+       -0.32% to +0.33% and -0.26% to +0.27% (mean ± 3σ), and no sample's
+       gain lies more than 0.67 dB under the nominal gain. No row judges
+       those two points, so they are read from the report
+       (``doc/cs_filter.md``).
    * - 28
      - The ``lnta`` bench stops on mismatch samples that the block would run
      - The decks with the outputs free found their operating point with no
@@ -600,10 +600,8 @@ The severity is judged from the failing case:
        current within 42.4 mV of ``vcm`` (41.8 mV by hand, 434 mV without
        the reset path), and ``test_loop_with_real_part_below_one_is_read``
        accepts a loop with \|T\| of 3 and a real part of 0.52 at 100 kHz. In
-       ``signoff run`` at commit f9f3c66 every sample at ss, 1.62 V, 125 °C
-       ran, and the 9 that stop at ss, 1.62 V, -40 °C have common-mode errors
-       of -291 mV to +798 mV, where the CMFB loop has no gain left, so their
-       row fails.
+       ``signoff run`` at commit 58b65f2 every one of the 80 samples of
+       ``lnta_cm`` at the two ss corners ran to its figures.
    * - 29
      - The LNTA current passes its target only at the sign-off corners
      - At ff, 1.98 V, 125 °C, off the six corners, the LNTA drew 1.163 mA
@@ -612,9 +610,15 @@ The severity is judged from the failing case:
      - low
      - The LNTA rework holds its current target at ff, 1.98 V, 125 °C on each
        of 40 samples, and the characterisation grid covers that point.
-     - Not built: the rework is not done, and the characterisation does not
-       run that point yet (``range:grid``). ``lnta_current`` reads at most
-       0.959 mA at the six corners in ``signoff run`` at commit f9f3c66.
+     - Built. ``make characterize`` at commit 58b65f2 runs the ``lnta``
+       bench on 40 samples at ff, 1.98 V, 125 °C: 1.051 mA to 1.163 mA, and
+       1.106 mA without mismatch (``doc/lnta.md``). ``lnta_current`` reads
+       0.606 mA to 0.910 mA at the six corners in ``signoff run`` at the same
+       commit. The reference's pfet mirror at 4 × 4/4 µm, the bias mirrors at
+       L = 2 µm and the replica at 1/8 cut the spread of the bias (the
+       supply current's sigma at tt from 5.4% to 2.8% in
+       ``salve/characterize/lnta.py``), and 9.5 µm of reference resistor
+       cuts its level.
    * - 30
      - A CMFB on the bleeders' gate is undone by the bias replica
      - The replica that biases the input pair holds one bleeder finger on the
@@ -624,10 +628,14 @@ The severity is judged from the failing case:
      - medium
      - The main bleeders get a gate net of their own, and the replica's
        bleeder finger stays on the fixed bias.
-     - Not built: part of the LNTA rework. The rows that it serves,
-       ``lnta_cm_error_mismatch`` and ``lnta_cm_inject``, miss
-       (``salve:spec:lnta_cm_error_mismatch/schematic``,
-       ``salve:spec:lnta_cm_inject/schematic``).
+     - Built. The main bleeders' gate is ``vbbm`` and the main sinks' gate
+       ``vbns``, each with a diode of its own, and the replica's bleeder and
+       sink fingers sit on ``vbb`` and ``vbn``, diodes on fixed currents
+       (``tests/cases/lnta_devices.spice``, held by
+       ``tests/test_lnta_schematic.py``). The rows that the split serves pass
+       in ``signoff run`` at commit 58b65f2: ``lnta_cm_inject`` reads
+       -0.89 mV to +0.47 mV at the six corners, and
+       ``lnta_cm_error_mismatch`` -16.9 mV to +23.2 mV over the 80 samples.
    * - 31
      - Five sigma of authority needs loop gain that one stage cannot have
        with 45°
@@ -642,12 +650,17 @@ The severity is judged from the failing case:
        the sinks as the fast path, each margin read with the other loop
        closed. A bench case injects ±50 µA into each output and holds the
        common mode within 30 mV at every corner.
-     - The bench case is built and misses; the rework is not done.
+     - Built. The slow path integrates the difference of the fast loop's two
+       sense diodes on ``cms`` and drives the bleeders' and the sinks' gates.
        ``lnta`` prints ``cm_inject_mv`` with 50 µA into and out of each
-       output, and ``tests/test_lnta_bench.py::test_injection_into_a_common_mode_conductance_of_2_ms``
+       output, and both margins, each with the other loop closed, and
+       ``tests/test_lnta_bench.py::test_injection_into_a_common_mode_conductance_of_2_ms``
        reads ±25 mV within 1% on an ideal 2 mS per side. In ``signoff run``
-       at commit f9f3c66 the present LNTA reads +894 mV to +1229 mV and
-       -446 mV to -583 mV (``salve:spec:lnta_cm_inject/schematic``).
+       at commit 58b65f2 the LNTA reads -0.89 mV to +0.47 mV injected
+       (``lnta_cm_inject``), a fast margin of 58.9° to 67.8°
+       (``lnta_cmfb_margin``), a slow margin of 68.8° to 76.2°
+       (``lnta_cmfb_slow_margin``) and a slow crossover 12.9 to 20.1 times
+       below the fast one (``lnta_cmfb_split``, at least 10).
    * - 32
      - The sense pair cannot drive the bleeder gate at 125 °C, and the
        mismatch target ran where it can
@@ -659,11 +672,14 @@ The severity is judged from the failing case:
      - The slow path drives the bleeder gate from an output stage of its own,
        the injected case runs at every corner, and the 40-sample target runs at
        ss, 1.62 V, 125 °C as well.
-     - The 40-sample row runs at both ss corners and the injected case at the
-       six corners, and both miss on the present LNTA
-       (``salve:spec:lnta_cm_error_mismatch/schematic``,
-       ``salve:spec:lnta_cm_inject/schematic``). The output stage is part of
-       the LNTA rework, which is not done.
+     - Built. The slow path feeds the two gate diodes from pfets of its own,
+       ``XMsob`` and ``XMsos``. At ss, 1.62 V, 125 °C with 50 µA injected
+       into each output ``XMsob`` keeps 0.61 V across it against a vdsat of
+       0.25 V (an operating point of the schematic at commit 58b65f2). The
+       40-sample rows run at both ss corners and the injected case at the six
+       corners, and all pass in ``signoff run`` at commit 58b65f2
+       (``lnta_cm_error_mismatch``, ``lnta_cmfb_margin_mismatch``,
+       ``lnta_cm_inject``).
    * - 33
      - Holding both outputs opens a high-gain CMFB
      - ``gm_ms``, ``gm_flatness_db``, ``gout_us``, ``cout_ff`` and the Gm that
@@ -699,9 +715,14 @@ The severity is judged from the failing case:
      - The slow path senses the fast loop's control node and takes its gain
        through a mirror ratio after the sense, so no new gate goes on
        ``outp`` or ``outn``.
-     - Not built: part of the LNTA rework. ``lnta_leak`` holds the output
-       capacitance of the present LNTA, 260 ns at sf, 1.62 V, 125 °C in
-       ``signoff run`` at commit f9f3c66.
+     - Built. The slow path's sense devices sit on ``cmfb`` and ``cmfbx``,
+       and the only gates on ``outp`` and ``outn`` are the fast sense pairs'.
+       The diode ``XMcmx`` that now takes the output side's sense drains
+       leaves them at a low-impedance node, as ``vss`` did.
+       ``tests/test_lnta_bench.py`` holds the slow loop's break at ``cms``
+       on the gates of ``XMsob`` and ``XMsos`` alone. ``lnta_leak`` reads
+       297 ns to 424 ns in ``signoff run`` at commit 58b65f2, the least at
+       sf, 1.62 V, 125 °C, with ``cout_ff`` of 19.8 fF to 27.5 fF.
    * - 35
      - A slow path on the bleeders alone cannot absorb current injected at
        the outputs
@@ -715,11 +736,15 @@ The severity is judged from the failing case:
        drives both. The fast loop's margin over 40 samples at ss, 1.62 V,
        -40 °C becomes a target, because the study's sketch fell to 40.9° in 4
        of 40 samples.
-     - Not built: part of the LNTA rework. The injected case that it must
-       pass misses on the present LNTA
-       (``salve:spec:lnta_cm_inject/schematic``). ``lnta_cm`` prints
-       ``cmfb_margin_deg`` on every sample: 44.7° to 102.5° over the 31
-       samples that ran at ss, 1.62 V, -40 °C, two of them under 45°.
+     - Built. The slow path drives ``vbns`` (three fingers) and ``vbbm``
+       (two fingers beside six fixed units). The row
+       ``lnta_cmfb_margin_mismatch`` holds the fast loop's margin on each of
+       40 samples at both ss corners. In ``signoff run`` at commit 58b65f2
+       it reads 53.0° to 62.9° at ss, 1.62 V, -40 °C and 63.3° to 72.0° at
+       ss, 1.62 V, 125 °C, and ``lnta_cm_inject`` -0.89 mV to +0.47 mV. With
+       four fingers on each fast CMFB sink, scratch runs during the design
+       read 40.7° to 43.3° in 7 of the 40 samples at ss, 1.62 V, -40 °C, so
+       the fast sinks have three.
 
 Gm reading at 10 MHz
 --------------------

@@ -13,7 +13,7 @@ SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, wri
 | Current mirror | `salve/mirror.py` | `mirror_n2`, `mirror_pcas`, `mirror_nb`, `mirror_ns` |
 | Common-centroid pair | `salve/ccpair.py` | `ccpair_p160` |
 
-The mirror and the pair draw their fingers with the row generator `devices.row`. The LNTA, the transconductor of the block, exists as a transistor-level schematic (`xschem/lnta.sch`) built from `ccpair_p160`, `mirror_nb` and `mirror_ns`, and its bench `lnta` (`salve/benches/lnta.py`) holds it to its targets on that schematic at every sign-off corner, with `lnta_cm` running its common-mode figures over 40 mismatch samples at the two ss corners. The present LNTA misses its flatness at three corners and its common-mode targets under injected current and under mismatch, which `signoff/pending` lists. The block `cs_filter`, the two-path charge-sampling filter, exists as a schematic (`xschem/cs_filter.sch`) built from `lnta`, the switches and `mimarray_c0`, and `signoff run` holds it to every row of the specification on that schematic with the benches `gain`, `rejection` and `match` (`salve/benches/`). Neither has a layout yet. `doc/lnta.md` and `doc/cs_filter.md` describe them and give their figures. The control waveform (`salve/waveform.py`) and the transfer function H(f) with its leak (`salve/transfer.py`) are shared by the benches, and the benches are also tested against an ideal netlist. `signoff/pending` lists everything that is still open.
+The mirror and the pair draw their fingers with the row generator `devices.row`. The LNTA, the transconductor of the block, exists as a transistor-level schematic (`xschem/lnta.sch`) built from `ccpair_p160`, `mirror_nb` and `mirror_ns`, and its bench `lnta` (`salve/benches/lnta.py`) holds it to its targets on that schematic at every sign-off corner, with `lnta_cm` running its common-mode figures and its fast CMFB loop over 40 mismatch samples at the two ss corners. Its CMFB has a fast loop on the sinks and a slow, integrating loop that moves the bleeders' and the sinks' own gates, and the LNTA meets every one of its targets on the schematic. The block `cs_filter`, the two-path charge-sampling filter, exists as a schematic (`xschem/cs_filter.sch`) built from `lnta`, the switches and `mimarray_c0`, and `signoff run` holds it to every row of the specification on that schematic with the benches `gain`, `rejection` and `match` (`salve/benches/`). Neither has a layout yet. `doc/lnta.md` and `doc/cs_filter.md` describe them and give their figures. The control waveform (`salve/waveform.py`) and the transfer function H(f) with its leak (`salve/transfer.py`) are shared by the benches, and the benches are also tested against an ideal netlist. `signoff/pending` lists everything that is still open.
 
 ## Using it
 

@@ -66,33 +66,40 @@ During a gap the LNTA current charges its own output nodes, and the next phase t
 
 ## Figures at the six corners
 
-The benches `gain`, `rejection` and `match` are registered in `signoff/salve.toml` with `cell = "cs_filter"`. The figures below were printed by `signoff run signoff/salve.toml` at commit f9f3c66, on the schematic netlist `build/spice/cs_filter.spice`, which is written in the kit's simulation form with the junction areas of every device. Where a figure belongs to a path, path A is given first. `gm_ms`, `c0_pf` and `gain_db` are the `gain` bench's datasheet figures, taken from its logs in the same run. The `gain` bench reads Gm with `outp` and `outn` joined by a 0 V source, so their difference is held and the LNTA's CMFB sets their common mode, and it fails if the LNTA's bleeders carry a current in that run that lies outside their range in the offset run by more than 1%.
+The benches `gain`, `rejection` and `match` are registered in `signoff/salve.toml` with `cell = "cs_filter"`. The figures below were printed by `signoff run signoff/salve.toml` at commit 58b65f2, with the reworked LNTA (`doc/lnta.md`), on the schematic netlist `build/spice/cs_filter.spice`, which is written in the kit's simulation form with the junction areas of every device. Where a figure belongs to a path, path A is given first. `gm_ms`, `c0_pf` and `gain_db` are the `gain` bench's datasheet figures, taken from its logs in the same run. The `gain` bench reads Gm with `outp` and `outn` joined by a 0 V source, so their difference is held and the LNTA's CMFB sets their common mode, and it fails if the LNTA's bleeders carry a current in that run that lies outside their range in the offset run by more than 1%.
 
 | Corner | Gm (mS) | C0 (pF) | Gain (dB) | `gain_error_db` | Supply (mA) | `path_mismatch_pct` |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | 1.390 | 5.024 | 10.39 / 10.39 | -0.546 / -0.546 | 0.851 | -0.0079 |
-| ss_1v62_m40c | 1.298 | 5.670 | 8.70 / 8.70 | -0.587 / -0.587 | 0.636 | -0.0201 |
-| ss_1v62_125c | 1.211 | 5.670 | 8.07 / 8.07 | -0.621 / -0.623 | 0.887 | -0.0132 |
-| ff_1v98_m40c | 1.603 | 4.418 | 12.78 / 12.78 | -0.512 / -0.511 | 0.880 | -0.0015 |
-| sf_1v62_125c | 1.271 | 5.024 | 9.56 / 9.56 | -0.604 / -0.606 | 0.981 | -0.0076 |
-| fs_1v62_m40c | 1.400 | 5.024 | 10.44 / 10.44 | -0.562 / -0.562 | 0.709 | -0.0200 |
+| tt | 1.337 | 5.024 | 10.13 / 10.13 | -0.465 / -0.466 | 0.831 | -0.0073 |
+| ss_1v62_m40c | 1.273 | 5.670 | 8.65 / 8.65 | -0.474 / -0.474 | 0.626 | -0.0212 |
+| ss_1v62_125c | 1.157 | 5.670 | 7.77 / 7.77 | -0.518 / -0.520 | 0.848 | -0.0229 |
+| ff_1v98_m40c | 1.560 | 4.418 | 12.60 / 12.60 | -0.456 / -0.456 | 0.865 | -0.0028 |
+| sf_1v62_125c | 1.223 | 5.024 | 9.32 / 9.32 | -0.504 / -0.506 | 0.932 | -0.0193 |
+| fs_1v62_m40c | 1.385 | 5.024 | 10.43 / 10.43 | -0.480 / -0.480 | 0.710 | -0.0215 |
 
 | Corner | 100 MHz (dB) | 150 MHz (dB) | 250 MHz (dB) | 300 MHz (dB) |
 |---|---:|---:|---:|---:|
-| tt | 44.29 / 44.30 | 40.13 / 40.13 | 44.47 / 44.47 | 54.03 / 54.06 |
-| ss_1v62_m40c | 44.78 / 44.82 | 40.25 / 40.28 | 46.79 / 46.75 | 56.79 / 56.80 |
-| ss_1v62_125c | 41.86 / 41.80 | 38.43 / 38.39 | 44.86 / 44.79 | 55.74 / 55.71 |
-| ff_1v98_m40c | 44.57 / 44.62 | 40.24 / 40.26 | 43.59 / 43.58 | 52.23 / 52.22 |
-| sf_1v62_125c | 41.35 / 41.30 | 37.81 / 37.76 | 44.09 / 44.04 | 55.52 / 55.49 |
-| fs_1v62_m40c | 44.03 / 44.07 | 39.44 / 39.47 | 45.24 / 45.20 | 55.23 / 55.22 |
+| tt | 44.45 / 44.45 | 39.90 / 39.89 | 44.85 / 44.83 | 54.27 / 54.29 |
+| ss_1v62_m40c | 44.98 / 45.01 | 40.00 / 40.03 | 47.87 / 47.78 | 54.75 / 54.84 |
+| ss_1v62_125c | 42.94 / 42.83 | 38.67 / 38.66 | 45.79 / 45.60 | 52.76 / 52.80 |
+| ff_1v98_m40c | 44.42 / 44.47 | 40.00 / 40.02 | 43.45 / 43.43 | 52.03 / 52.02 |
+| sf_1v62_125c | 42.27 / 42.20 | 38.48 / 38.44 | 44.95 / 44.89 | 55.35 / 55.32 |
+| fs_1v62_m40c | 44.42 / 44.46 | 38.99 / 39.03 | 45.94 / 45.84 | 53.32 / 53.38 |
 
-Every row is met at the six corners. The gain error lies between -0.51 dB and -0.62 dB against ±1 dB, the rejection is at least 37.8 dB against 30 dB, the nominal path mismatch stays within ±0.021% against ±1%, and the supply current is at most 0.98 mA against 2 mA. The 150 MHz offset is the worst of the four at every corner, as the leak budget predicts. Against the same run at commit e02a91c, before the junctions were simulated and before the Gm run joined the outputs, the gain error has grown by 0.10 dB to 0.17 dB and the rejection at 150 MHz has fallen by 1.4 dB to 2.4 dB.
+Every row is met at the six corners. The gain error lies between -0.46 dB and -0.52 dB against ±1 dB, the rejection is at least 38.44 dB against 30 dB, the nominal path mismatch stays within ±0.023% against ±1%, and the supply current is at most 0.93 mA against 2 mA. The 150 MHz offset is the worst of the four at every corner, as the leak budget predicts. Against the run at commit f9f3c66, with the first transistor-level LNTA, the gain error is 0.06 dB to 0.11 dB smaller at every corner, as the reworked LNTA's Gm droops less. The rejection at 150 MHz is 0.2 dB and 0.7 dB higher at the two 125 °C corners, where the reworked output nodes leak less, and 0.2 dB to 0.5 dB lower at the other four, so the worst corner (sf, 1.62 V, 125 °C) gains 0.7 dB.
 
 ## Mismatch
 
-The row `path_mismatch` is judged over 40 mismatch samples at tt with fixed seeds. In the same run the mean of `path_mismatch_pct` is -0.029% and sigma 0.25%, so mean ± 3σ spans -0.77% to +0.71% against ±1%. The worst sample reads -1.38%. The two paths share the LNTA, so its offset and Gm do not appear in the mismatch, which comes from the switches and the MIM units.
+The row `path_mismatch` is judged over 40 mismatch samples at tt with fixed seeds. In the same run the mean of `path_mismatch_pct` is +0.017% and sigma 0.094%, so mean ± 3σ spans -0.27% to +0.30% against ±1%. The worst sample reads +0.25%. The two paths share the LNTA, so its offset and Gm do not appear in the mismatch, which comes from the switches and the MIM units. With the first transistor-level LNTA the same samples spread with a sigma of 0.25% (`signoff run` at commit f9f3c66).
 
-At the cold corner the LNTA fails its common mode under mismatch, and the block's gain collapses with it. `signoff sim signoff/salve.toml gain --samples 40 --corner ss_1v62_m40c` at commit f9f3c66 reads the gain of a path more than 1 dB under the nominal 8.70 dB in 12 of 40 samples, down to -7.9 dB in sample 10, where the Gm reading finds almost no current, and a gain error outside ±1 dB in 13 samples. In those samples the LNTA's outputs sit so far from `vcm` that the n-only commutators barely conduct (`doc/lnta.md`). No row judges these samples yet, because `path_mismatch` runs its 40 samples at tt, where the same circuit passes. The rework of the LNTA's common-mode feedback is the fix, and the block's 40 samples at ss, 1.62 V, -40 °C and fs, 1.62 V, -40 °C will be characterised with it.
+`make characterize` runs the `match` bench, as signoff runs it, on the same 40 seeds at ss, 1.62 V, -40 °C and fs, 1.62 V, -40 °C, the corners where the n-only commutators have the least gate drive (`salve/characterize/sampled.py`, report in `build/characterize/sampled/sampled.md`). At commit 58b65f2:
+
+| Corner | `path_mismatch_pct`, mean ± 3σ | Worst sample | Nominal gain (dB) | Least gain of a sample (dB) |
+|---|---|---:|---:|---:|
+| ss_1v62_m40c | -0.32% to +0.33% | +0.27% | 8.37 | 7.70 (0.67 dB under) |
+| fs_1v62_m40c | -0.26% to +0.27% | +0.23% | 10.21 | 9.60 (0.60 dB under) |
+
+The gain here is taken from the `match` bench's sample of a 10 mV tone at 200 MHz, 20 log10(|sample|/10 mV), which reads 0.22 dB to 0.28 dB under the `gain` bench's figure at these corners. No sample lies more than 1 dB under the nominal gain, and the spread of the gain (sigma 0.23 dB and 0.21 dB) is mostly the spread of the LNTA's bias current, which sets its Gm. With the first reworked bias (commit e19d214) one sample lay 1.32 dB and 1.19 dB under at the two corners, and with the first transistor-level LNTA (commit f9f3c66) 12 of 40 samples at ss, 1.62 V, -40 °C lay more than 1 dB under, down to -7.9 dB, because their LNTA outputs sat so far from `vcm` that the commutators barely conducted (`doc/lnta.md`).
 
 The kit's transistor models scale their mismatch by their own `mult` parameter. The simulated netlists carry `mult` equal to `m` on every transistor, because they are written in the kit's simulation form. Before `mult` was carried, the same 40 samples at tt read a sigma of 18% in `signoff sim signoff/salve.toml match --schematic --samples 40`, because a device drawn with m = 32 drew the mismatch of one finger.
 
@@ -100,24 +107,24 @@ The kit's transistor models scale their mismatch by their own `mult` parameter. 
 
 `python -m salve.characterize.cs_filter` (part of `make characterize`) runs the `gain` and `rejection` benches at the six corners and compares them with the H(f) model of `salve/transfer.py`. It reads Cp and gout of the LNTA output nodes from the block's netlist, with every commutator open, from equal and opposite AC currents at `op` and `on` at 200 MHz. From them it computes the leak time constant tau = C0/(Cp/(Tc/2) + gout/2) and the model's H with that leak. The model has ideal edges and no gap.
 
-The table was written by `python -m salve.characterize.cs_filter` at commit 3e67a33 (780 s of CPU), on the same schematic netlist, with junctions, and with the same figures as the sign-off run. Path A is shown, and path B lies within 0.07 dB of it everywhere.
+The table was written by `python -m salve.characterize.cs_filter` at commit 58b65f2 (866 s of CPU, on a machine shared with other runs), on the same schematic netlist, with junctions, and with the same figures as the sign-off run. Path A is shown, and path B lies within 0.19 dB of it everywhere.
 
 | Corner | Cp (fF) | gout (µS) | tau (ns) | Gain measured / model / leaky model (dB) | 100 MHz measured / leaky (dB) | 150 MHz | 250 MHz | 300 MHz |
 |---|---:|---:|---:|---|---|---|---|---|
-| tt | 28.3 | 1.31 | 419 | 10.392 / 10.937 / 10.731 | 44.29 / 44.49 | 40.13 / 40.36 | 44.47 / 44.79 | 54.03 / 54.03 |
-| ss_1v62_m40c | 28.6 | 1.17 | 471 | 8.703 / 9.290 / 9.107 | 44.78 / 45.50 | 40.25 / 41.37 | 46.79 / 45.81 | 56.79 / 55.05 |
-| ss_1v62_125c | 34.4 | 2.90 | 373 | 8.071 / 8.692 / 8.461 | 41.86 / 43.47 | 38.43 / 39.34 | 44.86 / 43.78 | 55.74 / 53.02 |
-| ff_1v98_m40c | 25.3 | 1.31 | 410 | 12.782 / 13.294 / 13.083 | 44.57 / 44.29 | 40.24 / 40.15 | 43.59 / 44.59 | 52.23 / 53.83 |
-| sf_1v62_125c | 32.4 | 3.72 | 339 | 9.558 / 10.162 / 9.908 | 41.35 / 42.66 | 37.81 / 38.52 | 44.09 / 42.96 | 55.52 / 52.20 |
-| fs_1v62_m40c | 28.9 | 1.20 | 413 | 10.437 / 10.999 / 10.790 | 44.03 / 44.36 | 39.44 / 40.23 | 45.24 / 44.67 | 55.23 / 53.91 |
+| tt | 28.0 | 1.89 | 414 | 10.133 / 10.599 / 10.390 | 44.45 / 44.39 | 39.90 / 40.25 | 44.85 / 44.69 | 54.27 / 53.93 |
+| ss_1v62_m40c | 28.0 | 1.60 | 472 | 8.653 / 9.127 / 8.944 | 44.98 / 45.52 | 40.00 / 41.39 | 47.87 / 45.83 | 54.75 / 55.06 |
+| ss_1v62_125c | 32.7 | 2.82 | 391 | 7.773 / 8.292 / 8.070 | 42.94 / 43.89 | 38.67 / 39.75 | 45.79 / 44.19 | 52.76 / 53.43 |
+| ff_1v98_m40c | 25.2 | 2.05 | 397 | 12.600 / 13.056 / 12.838 | 44.42 / 44.03 | 40.00 / 39.89 | 43.45 / 44.33 | 52.03 / 53.57 |
+| sf_1v62_125c | 30.0 | 3.38 | 367 | 9.321 / 9.825 / 9.590 | 42.27 / 43.33 | 38.48 / 39.19 | 44.95 / 43.63 | 55.35 / 52.87 |
+| fs_1v62_m40c | 29.2 | 1.85 | 398 | 10.427 / 10.908 / 10.690 | 44.42 / 44.05 | 38.99 / 39.91 | 45.94 / 44.35 | 53.32 / 53.59 |
 
-Cp and gout here are those of the LNTA output nodes inside the block, with the four off commutators on each node and without the 10 fF allowance, so tau is longer than the `leak_ns` of `doc/lnta.md` (260 ns to 371 ns).
+Cp and gout here are those of the LNTA output nodes inside the block, with the four off commutators on each node and without the 10 fF allowance, so tau is longer than the `leak_ns` of `doc/lnta.md` (297 ns to 424 ns).
 
-The measured gain at tt is 0.55 dB below Gm/C0·|H(200 MHz)|, within the 1 dB asked of it. The leak accounts for 0.21 dB of that and the 100 fF output load for 0.09 dB, which leaves about 0.25 dB for the readout, the plate parasitics and charge injection. At 150 MHz, the binding offset, the measured rejection lies between 1.12 dB below and 0.10 dB above the leaky model at every corner. At 100 MHz and 250 MHz it lies within 1.7 dB of the model everywhere, and at 300 MHz within 1.8 dB at tt and the cold corners. At the two 125 °C corners the 300 MHz rejection reads 2.7 dB to 3.3 dB better than the model, which at sf, 1.62 V, 125 °C is more than the leak budget explains within 3 dB. Near a zero of H the leak's residue adds to other small errors whose phase the model does not carry, and this run does not show which error it is.
+The measured gain lies 0.46 dB to 0.52 dB below Gm/C0·|H(200 MHz)| at the six corners, within the 1 dB asked of it. The leak accounts for 0.18 dB to 0.24 dB of that (the difference between the two models), and the 100 fF output load for 0.09 dB, which leaves about 0.15 dB to 0.21 dB for the readout, the plate parasitics and charge injection. At 150 MHz, the binding offset, the measured rejection lies between 1.39 dB below and 0.12 dB above the leaky model at every corner. At 100 MHz it lies within 1.2 dB of the model, and at 250 MHz and 300 MHz within 2.5 dB, with the largest differences at ss, 1.62 V, -40 °C (+2.0 dB at 250 MHz) and sf, 1.62 V, 125 °C (+2.5 dB at 300 MHz). Near a zero of H the leak's residue adds to other small errors whose phase the model does not carry, and this run does not show which error it is.
 
 ## Faults
 
-| Fault | Patch | Caught by, in `signoff run` at commit f9f3c66 |
+| Fault | Patch | Caught by, in `signoff run` at commit 58b65f2 |
 |---|---|---|
 | One unit of path B dropped | `tests/faults/drop_unit_cap_path_b.patch` turns one path B unit of `mimarray_c0` into a dummy, in the array generator and in the array's schematic | `spec:path_mismatch_nominal/schematic`: -9.61% to -9.70% at the six corners |
 | Phases of the two paths swapped | `tests/faults/swap_path_phases.patch` connects the commutator of path A to the phases of path B and the reverse, in the schematic writer and the schematic | `spec:gain_error/schematic`: 129 dB to 154 dB at the six corners, because the Gm reading with path A's phase held finds no current |
@@ -140,6 +147,5 @@ The whole `signoff run` at commit f9f3c66 took 5 min 59 s of wall time and 42 mi
 ## Open items
 
 - The block has no layout, so the extracted items of every row and the row `area` are open in `signoff/pending`.
-- The LNTA fails its common mode under mismatch, and at ss, 1.62 V, -40 °C the block's gain collapses in 12 of 40 samples (see [Mismatch](#mismatch)). The rework of the LNTA's common-mode feedback is open in `signoff/pending` under its rows `lnta_cm_error_mismatch` and `lnta_cm_inject`.
-- The characterisation of the block's 40 samples at ss, 1.62 V, -40 °C and fs, 1.62 V, -40 °C and the rest of the operating range are not run yet (`range:grid`).
+- The block's 40 samples at ss, 1.62 V, -40 °C and fs, 1.62 V, -40 °C are characterised by `make characterize` and judged by no row, and the rest of the operating range is not characterised yet (`range:grid`).
 - No row judges the drivers bench, because its extracted item could not be listed as pending. `tests/test_cs_filter_drivers.py` holds the gaps instead.

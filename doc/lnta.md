@@ -2,11 +2,11 @@
 
 The LNTA is the transconductor at the front of `cs_filter`. It turns the differential input voltage into two equal and opposite currents, which the commutators steer onto the sampling capacitor C0. Its Gm sets the gain of the block, and the conductance and capacitance of its output nodes set the leak of the charge on C0, which fills the zeros of H(f) and so sets the rejection. The cell also holds its own bias reference, the input coupling, the common-mode feedback (CMFB) and the reset level `vcm` that the block uses for its reset switches.
 
-The LNTA exists as a schematic, `xschem/lnta.sch`, and is held to its targets on that schematic at the six sign-off corners by the `lnta` bench in `signoff run`, and over mismatch samples by the `lnta_cm` bench. It has no layout yet, so its rows are judged on the schematic only. The present circuit misses three of its targets: the flatness of Gm at three corners, once the drain junctions are simulated, and the common mode under injected current and over mismatch (see [Status](#status)). A rework of the circuit follows.
+The LNTA exists as a schematic, `xschem/lnta.sch`. The `lnta` bench in `signoff run` holds it to its targets on that schematic at the six sign-off corners, and the `lnta_cm` bench holds its common mode and its fast CMFB loop over 40 mismatch samples at both ss corners. Every target is met on the schematic (see [Figures](#figures)). The cell has no layout yet, so its rows are judged on the schematic only.
 
 ![LNTA schematic](figures/lnta_sch.png)
 
-The schematic, its symbol and this picture are written by `python -m salve.lnta_schematic --png doc/figures/lnta_sch.png`, which draws the sheet from a table of devices and renders it with xschem.
+The schematic, its symbol and this picture are written by `python -m salve.lnta_schematic --png doc/figures/lnta_sch.png`, which draws the sheet from a table of devices and renders it with xschem (the picture needs `xvfb-run`).
 
 ## Ports
 
@@ -21,36 +21,54 @@ The schematic, its symbol and this picture are written by `python -m salve.lnta_
 
 The stage is pseudo-differential: each side is a pfet input device with its source on `vdd`, a pfet cascode, an nfet cascode and an nfet sink, and there is no tail. The input pair is `ccpair_p160` (160/0.5 µm per side in a common-centroid pattern). Each input device sees half of the differential input, so Gm = (I(outp) - I(outn))/(2·vid) is half the gm of one device.
 
-The input devices carry about 0.33 mA each, because a Gm above 1 mS at 125 °C needs about 2.4 mS of device gm once the coupling divider is counted. Most of that current does not reach the output node. A bleeder sink (`mirror_nb`, 16 fingers of 2/2 µm per side) takes about 0.28 mA from the drain of each input device, under the p cascode, and only about 50 µA flows through the cascodes and the output node. The output conductance of a cascode grows with its current, and so does the width that an nfet stack needs at a 0.48 V output, so a low current at the output node keeps both the conductance and the capacitance small. The bleeder's drain sits under the p cascode, so its own conductance is divided by the gain of the cascode.
+The input devices carry about 0.3 mA each, because a Gm above 1 mS at 125 °C needs more than 2 mS of device gm once the coupling divider is counted. Most of that current does not reach the output node. A bleeder sink (`mirror_nb`, 16 fingers of 2/2 µm per side) takes about 0.25 mA from the drain of each input device, under the p cascode, and only about 45 µA flows through the cascodes and the output node. The output conductance of a cascode grows with its current, and so does the width that an nfet stack needs at a 0.48 V output, so a low current at the output node keeps both the conductance and the capacitance small. The bleeder's drain sits under the p cascode, so its own conductance is divided by the gain of the cascode.
 
-The currents are from an operating point of the schematic at tt with the difference of the outputs held at zero and their common mode set by the CMFB.
+The currents below are from an operating point of the schematic at tt with the inputs at `vdd`/2 and 8 kΩ across the outputs, as in the bench's free deck.
 
 | Group | Devices | Size | Current at tt |
 |---|---|---|---|
-| Input pair | `ccpair_p160`, source and body on `vdd` | 32 × 5/0.5 µm per side | 334 µA per side |
-| Bleeder | `mirror_nb` outputs, gate `vbb` | 16 × 2/2 µm per side | 283 µA per side |
-| p cascode | pfet, gate `vbpc` | 6 × 4/0.5 µm per side | 51 µA per side |
-| n cascode | nfet, gate `vbnc` | 2 × 4/0.5 µm per side | 51 µA per side |
-| Fixed sink | `mirror_ns` outputs, gate `vbn` | 12 × 2/1 µm per side | 35 µA per side |
-| CMFB sink | nfet, gate `cmfb` | 4 × 1/0.5 µm per side | 16 µA per side |
+| Input pair | `ccpair_p160`, source and body on `vdd` | 32 × 5/0.5 µm per side | 303 µA per side |
+| Bleeder | `mirror_nb` outputs, gate `vbbm` | 16 × 2/2 µm per side | 257 µA per side |
+| p cascode | pfet, gate `vbpc` | 6 × 3/0.25 µm per side | 45.7 µA per side |
+| n cascode | nfet, gate `vbnc` | 2 × 4/0.5 µm per side | 45.7 µA per side |
+| Sink | `mirror_ns` outputs, gate `vbns` | 12 × 2/1 µm per side | 32.8 µA per side |
+| Fast CMFB sink | nfet, gate `cmfb` | 3 × 1/0.5 µm per side | 12.9 µA per side |
+
+### Folding node
+
+The node under each p cascode joins the drain of an input device, the drain of a bleeder and the source of the cascode. Its capacitance and the cascode's gm form the pole that makes Gm droop at 200 MHz. With the drain junctions simulated, the pair's drain alone is about 23 µm² per side, and its gate-edge sidewall does not shrink with shared diffusion. The p cascode is therefore 6 × 3/0.25 µm per side, where the first transistor-level design had 6 × 4/0.5 µm. Its gate area on the node falls from 12 µm² to 4.5 µm² a side, and its gm at the same current is higher. The replica's cascode is scaled with it to 1.125/0.25 µm. With the bias unchanged and the slow CMFB path added, the change took the worst `gm_flatness_db` at the six corners from -0.249 dB to -0.115 dB (scratch runs of the bench on the netlist during the design, whose decks are not in the repository), with no change to the input capacitance. The layout must share the drains at this node and at the outputs, because the netlist's junction estimate assumes shared diffusion there.
 
 ### Bias
 
-A beta-multiplier reference (`XMref1` to `XMref4`, 8 µm of `res_high_po_0p35` in the source of the wide device) sets a current of about 9 µA that rises with temperature and falls with the resistor. This partly offsets the loss of mobility at 125 °C, so the reference current is 6.6 µA at ss, -40 °C and 10.4 µA at sf, 125 °C. A start-up branch (`XMst1` to `XMst3`) pulls the gate of the pfet mirror down while the reference current is low. Its weak pull-up (0.42/4 µm) is overpowered by a copy of twice the reference current once the reference runs. The start-up device pulls `pb` to `vss` instead of joining `pb` to `nb1`, because a link between the two gates holds the reference in a second state at about 0.2 µA at ss and fs, -40 °C.
+A beta-multiplier reference (`XMref1` to `XMref4`, 9.5 µm of `res_high_po_0p35` in the source of the wide device) sets a current of about 7.4 µA that rises with temperature and falls with the resistor, 5.5 µA at ss, 1.62 V, -40 °C and 10.3 µA at ff, 1.98 V, 125 °C. A start-up branch (`XMst1` to `XMst3`) pulls the gate of the pfet mirror down while the reference current is low. Its weak pull-up (0.42/4 µm) is overpowered by a copy of twice the reference current once the reference runs. The start-up device pulls `pb` to `vss` instead of joining `pb` to `nb1`, because a link between the two gates holds the reference in a second state at about 0.2 µA at ss and fs, -40 °C.
 
-The reference's pfet gate `pb` feeds five branches of different sizes (8, 3, 2, 4 and 4 units of 4/1 µm for `vbb`, `vbn`, `vbnc` and the two CMFB tails) and its nfet gate `nb1` two more, so these are drawn as single transistors and not as `mirror` cells, whose outputs are all of one size. The bleeders and the fixed sinks are the two places where a mirror with two equal outputs fits, and they are `mirror_nb` and `mirror_ns`.
+The reference's pfet gate `pb` feeds the fixed bias currents as units of 4/2 µm, each carrying half the reference current: `vbb` (8 units), `vbn` (2 × 3/2 µm), `vbnc` (2), the main bleeders' gate `vbbm` (6) and the two CMFB tails (4 each). These are drawn as single transistors and not as `mirror` cells, whose outputs are all of one size. The bleeders and the sinks are the two places where a mirror with two equal outputs fits, and they are `mirror_nb` and `mirror_ns`.
 
-The gates of the input pair are biased from `vbp`, the gate of a replica of one side at 1/16 scale: two input fingers (2 × 5/0.5 µm), one bleeder finger, a p cascode of 1.5/0.5 µm and one sink finger of `vbn`, with the replica's cascode drain tied back to `vbp`. The replica's output current is exactly the sink finger's, so each main side delivers 16 finger currents to the output node. The fixed sinks on the same gate `vbn` take 12 of them and the CMFB sinks the rest, so the CMFB only trims what the two sides' mirrors disagree on. Without the replica's bleeder and cascode, the current ratio of the input devices moved by ±3% over the corners, and the output current, as a difference of two large currents, by ±14%.
+The gates of the input pair are biased from `vbp`, the gate of a replica of one side at 1/8 scale: four input fingers (4 × 5/0.5 µm), two bleeder fingers on `vbb`, a p cascode of 2 × 1.125/0.25 µm and two sink fingers on `vbn`, with the replica's cascode drain tied back to `vbp`. `vbb` and `vbn` are diodes of their own (`XMdbb`, `XMdbn`) on fixed currents, so the replica sets the pair's current from the reference alone. The main bleeders and the main sinks have gate nets of their own, `vbbm` and `vbns`, which the slow CMFB path moves. A push on a gate that the replica shares is undone by the replica, which lowers `vbp` and so the pair's current by nearly as much as the push adds.
+
+The pair's current sets Gm and so the gain of the block, and over mismatch it is the product of the reference current, the bias mirrors' ratio and the replica's ratios. The first sizing had a reference pfet mirror of 2 × 4/1 µm, bias mirrors of 4/1 µm and a replica at 1/16. Over 40 samples at ss, 1.62 V, -40 °C the pair's current then spread with a sigma of 6.0%: 7.1% from the reference, whose pfet mirror ran near weak inversion, 3.8% from the bias mirrors, 3.5% from the replica's input devices against the pair and 1.8% from its bleeder fingers against their diode (operating points of the schematic over the kit's mismatch during the design, whose decks are not in the repository). In the block one sample at ss, 1.62 V, -40 °C lay 1.32 dB and one at fs, 1.62 V, -40 °C 1.19 dB under the nominal gain (`make characterize` at commit e19d214). The reference's pfets are therefore 4 × 4/4 µm on each side, the bias mirrors 4/2 µm and the replica 1/8, which brings the sigma to 3.4% (2.4%, 1.2%, 2.5% and 1.2% for the four terms). With the bias mirrors at L = 4 µm as well, `pb` sat 1.4 V below the supply at ss, 1.62 V, -40 °C, more than the mirrors' outputs have across them there, and the supply current was still moving 8 µs after the ramp.
+
+The reference resistor sets the whole cell's current. With 8 µm and the first sizing the cell drew 1.198 mA at ff, 1.98 V, 125 °C, off the six corners, and from 1.097 mA to 1.299 mA over 40 mismatch samples there (scratch operating points). 9.5 µm takes the reference current down by about 16%. The larger replica takes some of that back, and the narrower spread of the bias keeps every sample under 1.2 mA (see [Mismatch](#mismatch)). Gm falls by about 4% with it, which the target allows.
 
 ### Input coupling
 
-Each input is coupled through 5.05 pF of MIM (three 29 × 29 µm units) onto the gate, and the gate is biased from `vbp` through 20 µm of `res_high_po_0p35` (about 20 kΩ). The high-pass corner is 1/(2π·R·(Cc + Cgate)), at most 1.7 MHz at the low-resistance corner. The coupling capacitor and the gate capacitance (about 0.5 pF) form a divider of about 0.91, which acts at 200 MHz as well and so belongs to Gm. Because the input is AC-coupled, Gm does not depend on the source DC level: at tt the Gm at 10 MHz is the same to five digits with the source at 0 V, `vdd`/2 and `vdd`.
+Each input is coupled through 5.05 pF of MIM (three 29 × 29 µm units) onto the gate, and the gate is biased from `vbp` through 20 µm of `res_high_po_0p35` (about 20 kΩ). The high-pass corner is 1/(2π·R·(Cc + Cgate)), at most 1.7 MHz at the low-resistance corner. The coupling capacitor and the gate capacitance (about 0.5 pF) form a divider of about 0.91, which acts at 200 MHz as well and so belongs to Gm. Because the input is AC-coupled, Gm does not depend on the source DC level.
 
 ### Common-mode feedback
 
-Two pairs of low-threshold pfets (`XMsa1`/`XMsa2` and `XMsb1`/`XMsb2`, 4 × 2/0.5 µm of `pfet_01v8_lvt`) compare `outp` and `outn` with `vcm`. The drains of the `vcm` side meet in the diode `XMcmd` on net `cmfb`, which mirrors into the CMFB sinks beside the fixed sinks. When the outputs rise, more tail current flows to the `vcm` side, the sinks draw more and the outputs fall. The loop has one high-impedance node, the output, so it needs no compensation capacitor. The smaller of its two margins, with C0 or with Cp alone, is at least 48.7° at every corner, at a unity-gain frequency of 211 MHz to 320 MHz (see [Figures](#figures)). It holds the common mode only within a narrow range of current, which mismatch and injected current leave (see [Status](#status)).
+The CMFB has two paths. The fast path holds the outputs during a window and sets the stability at the output nodes. The slow path has the authority to absorb the common-mode current that mismatch or an external source puts on the outputs.
 
-The standard pfet cannot sense a 0.48 V output from a 1.62 V supply at the cold corners. Its threshold is about 1 V at tt and more at -40 °C, so the tail source runs out of drain voltage and the sense pair starves. With standard pfets of the same size in place of the low-threshold ones, the tail source keeps 19 mV at ss, 1.62 V, -40 °C and 48 mV at fs, 1.62 V, -40 °C, and with the outputs free the common mode settles 849 mV and 70 mV above `vcm` there, against the 50 mV target. The other four corners hold it within 25 mV. These figures are from an operating point of the final schematic with the device names changed, in the same scratch study as below. The sense pair is therefore the only low-threshold device of the cell, and the layout issue of the LNTA adds `pfet_01v8_lvt` to the device generators. The nfet inputs that would avoid it do not conduct at a 0.48 V gate at the cold corners.
+**Fast path.** Two pairs of low-threshold pfets (`XMsa1`/`XMsa2` and `XMsb1`/`XMsb2`, 4 × 2/0.5 µm of `pfet_01v8_lvt`) compare `outp` and `outn` with `vcm`. The drains of the `vcm` side meet in the diode `XMcmd` on net `cmfb`, which mirrors into the fast CMFB sinks beside the main sinks. The drains of the output side meet in an equal diode `XMcmx` on net `cmfbx`. When the outputs rise, more tail current flows to the `vcm` side, the sinks draw more and the outputs fall. The loop has one high-impedance node, the output, so it needs no compensation capacitor. Its unity-gain frequency is 128 MHz to 202 MHz at the six corners. The fast sinks have three fingers each, where the first design had four, because with four the fast loop's margin fell to 40.7° in 7 of 40 mismatch samples at ss, 1.62 V, -40 °C once the slow path was in place (scratch runs during the design). With three, the least margin over the same samples is 53.0°.
+
+The standard pfet cannot sense a 0.48 V output from a 1.62 V supply at the cold corners. Its threshold is about 1 V at tt and more at -40 °C, so the tail source runs out of drain voltage and the sense pair starves. The sense pair is therefore the only low-threshold device of the cell, and the layout issue of the LNTA adds `pfet_01v8_lvt` to the device generators. The nfet inputs that would avoid it do not conduct at a 0.48 V gate at the cold corners.
+
+**Slow path.** The slow path senses the fast loop's control node, not the outputs, so it puts no gate on `outp` or `outn`. Two nfets of 0.42/8 µm copy the currents of the two diodes: `XMxa` on `cmfb` and `XMxb` on `cmfbx`, about 0.29 µA each at tt. A pfet mirror of 0.42/4 µm (`XMxp`, `XMxq`) subtracts them at the node `cms`, which carries 22 × 22 µm of MIM to `vss` and 15 × 15 µm to `vdd` and integrates the difference. The fast loop leaves a common-mode error in proportion to the current that it carries, and that error unbalances the two diodes, so `cms` moves until the sense pair is balanced again, which is when the outputs sit at `vcm` less the sense pair's offset. The long devices keep the drain-voltage error between the two copies small. `cms` drives two pfets of 4/1 µm of their own: `XMsob` (2 fingers) adds current to the diode of the main bleeders' gate `vbbm`, beside 6 fixed units from `pb`, and `XMsos` (3 fingers) feeds the diode of the main sinks' gate `vbns` alone. Both output devices stay in saturation. At ss, 1.62 V, 125 °C with 50 µA injected into each output, where `vbbm` is highest for its supply, `XMsob` keeps 0.61 V across it against a vdsat of 0.25 V.
+
+Per unit of current in each output finger, the bleeders take 16 units more from the folding nodes and the sinks 9 units more from the outputs. Current injected into the outputs beyond what the p cascode carries (about 33 µA at ss, 1.62 V, -40 °C) can leave only through the n side, so the sinks share the correction. Current drawn from the outputs is made up by the p cascode when the bleeders back off, and `XMsob` carries about a quarter of the bleeders' gate current at tt, so the bleeders can fall by that much. An earlier sizing of the slow path, with one finger on the bleeders, two on the sinks and one fixed unit on `vbns`, held the injected case at four corners and missed it with 50 µA drawn at ss, 1.62 V, -40 °C (-111 mV) and fs, 1.62 V, -40 °C (-56 mV), because the bleeders could back off by only 12% (scratch runs).
+
+The slow loop crosses unity at 2.2 MHz to 5.2 MHz, at least 12.9 times below the fast loop at the six corners. Its poles beyond the crossing are the bleeders' gate, near 25 MHz to 32 MHz (about 0.8 pF of gates on the two-finger diode of `mirror_nb`), and the sinks' gate. A single 15 × 15 µm capacitor to `vdd` gave a split of only 5.3 to 8 once the fast sinks had three fingers. A 24 × 24 µm capacitor to `vss` gave 11.5, but the start-up took 2.15 µs at ss, 1.62 V, 125 °C, because `cms` starts at one rail and the slow path slews it with its own 0.3 µA. The capacitor split between the two rails starts `cms` near a third of the supply, close to where it settles (0.38 V at ss, 1.62 V, -40 °C to 0.94 V at ff, 1.98 V, 125 °C), and the start-up then takes at most 1.16 µs.
+
+Each loop's margin is read with the other loop closed and with both loads, C0 with its wiring and Cp alone. The fast loop's margin is at least 58.9° at the six corners and at least 53.0° over the 40 samples at ss, 1.62 V, -40 °C, and the slow loop's at least 68.8°.
 
 ### Reset level
 
@@ -58,9 +76,13 @@ The standard pfet cannot sense a 0.48 V output from a 1.62 V supply at the cold 
 
 The C0 plates float, so a reset of a path's two plates to `vcm` draws charge only through the plate parasitics, by the common-mode error of the plates. `mimarray_c0` extracts about 102 fF from each plate to `vss` and to the dummy units (`doc/mimarray.md`). At the common-mode limit of 50 mV the two plates draw 2 × 102 fF × 50 mV = 10.2 fC, so a move of less than 1 mV needs at least 10.2 pF. `XCdec` is seven 29 × 29 µm units, 11.9 pF at the nominal corner and 10.5 pF at the low capacitor corner, which holds the 1 mV at the limit at every corner.
 
+### Current
+
+The cell draws 0.807 mA at tt. The input pair takes 606 µA of it. The rest is the reference and start-up (18 µA), the vcm divider (18 µA), the replica (38 µA), the fixed bias currents (107 µA, of which the two CMFB tails take 31 µA and the replica's diodes 38 µA), the slow path's output devices (21 µA) and the slow path's sense (0.6 µA). Over the six corners the current is 0.606 mA to 0.910 mA, and over 40 samples at ff, 1.98 V, 125 °C it stays under 1.2 mA (see [Mismatch](#mismatch)).
+
 ### Area
 
-The cell has no layout yet, so its area is an estimate. Its 13 MIM units of 29 × 29 µm (six for the coupling, seven for `XCdec`) take about 12,100 µm² at a pitch of about 30.5 µm, and the transistors, taken from the signed-off cells (`ccpair_p160` 597 µm², `mirror_nb` 469 µm², `mirror_ns` 228 µm²) and about 1,500 µm² for the other 35 devices with their rings, about 2,800 µm². With the C0 array (19,609 µm²), the switches of the block (eight `tgate_n2`, six `tgate_n25` and four `tgate_n5`, 2,080 µm² by `doc/switch.md`), the resistors and a quarter more for routing, the block comes to about 46,000 µm², against the 50,000 µm² of the specification. `XCdec` is sized for the 50 mV limit of the common-mode error. Sized for the largest error that the schematic shows (23.3 mV at ff) with the same 1 mV, it would need 4.8 pF at the low capacitor corner, four units in place of seven, and save about 2,800 µm², which is the first place to look if the layout runs short.
+The cell has no layout yet, so its area is an estimate. Its 13 MIM units of 29 × 29 µm (six for the coupling, seven for `XCdec`) take about 12,100 µm² at a pitch of about 30.5 µm, and the two capacitors of the slow path about 820 µm². The transistors, taken from the signed-off cells (`ccpair_p160` 597 µm², `mirror_nb` 469 µm², `mirror_ns` 228 µm²) and about 2,400 µm² for the other 45 devices with their rings, take about 3,700 µm². The cell therefore comes to about 16,600 µm² before routing. With the C0 array (19,609 µm²), the switches of the block (eight `tgate_n2`, six `tgate_n25` and four `tgate_n5`, 2,080 µm² by `doc/switch.md`), the resistors and a quarter more for routing, the block comes to about 48,200 µm², against the 50,000 µm² of the specification. `XCdec` is sized for the 50 mV limit of the common-mode error. Sized for the largest error that the schematic shows over mismatch (23.3 mV) with the same 1 mV, it would need 4.8 pF at the low capacitor corner, four units in place of seven, and save about 2,800 µm². The slow path's capacitors can sit over its own transistors. These are the first places to look if the layout runs short.
 
 ## Current, Gm and C0
 
@@ -72,61 +94,67 @@ C0 stays at 5 pF per path. The plain cascode of the earlier study reached only a
 | 0.25 mA input, 0.15 mA bled, output at 0.5 V | 279 ns | ss, 1.62 V, 125 °C |
 | 0.25 mA input, 0.15 mA bled, output at 0.55 V | 377 ns | ss, 1.62 V, 125 °C |
 
-The n side carried nearly all of the output conductance (34 µS of 35 µS at ss, 1.62 V, 125 °C, with 0.22 mA and no bleeder). The bleeder costs Gm, because part of the signal current flows into the bleeder's and the input device's conductance at the cascode source, and it costs flatness, because the cascode runs at a lower gm into the capacitance of that node. Both stay well inside their targets. With a Gm of at least 1.2 mS and C0 of 5.02 pF, the block gain Gm/C0·|H(200 MHz)| is at least 2.75 at every corner (at ss it uses the 5.67 pF of the high capacitor corner).
+The n side carried nearly all of the output conductance (34 µS of 35 µS at ss, 1.62 V, 125 °C, with 0.22 mA and no bleeder). The bleeder costs Gm, because part of the signal current flows into the bleeder's and the input device's conductance at the cascode source, and it costs flatness, because the cascode runs at a lower gm into the capacitance of that node. Both stay inside their targets. With a Gm of at least 1.164 mS and C0 of 5.02 pF, the block gain Gm/C0·|H(200 MHz)| is at least 2.61 at every corner (at ss it uses the 5.67 pF of the high capacitor corner).
 
 ## Figures
 
-The figures below were printed by `signoff run signoff/salve.toml` at commit f9f3c66, on the schematic in the kit's simulation form, with the junction areas of every device. The bench reads Gm, its balance and the output admittance with the difference of the outputs held and their common mode set by the CMFB. It reads the common-mode error and the CMFB margin with the outputs free on C0 and on the 8 kΩ reset path that the block puts across them, the common mode with 50 µA injected into each output and drawn from each, and the start-up from a 1 µs supply ramp (see `salve/benches/lnta.py`).
+The figures below were printed by `signoff run signoff/salve.toml` at commit 58b65f2, on the schematic in the kit's simulation form, with the junction areas of every device. The bench reads Gm, its balance and the output admittance with the difference of the outputs held and their common mode set by the CMFB. It reads the common-mode error and both CMFB loops with the outputs free on C0 and on the 8 kΩ reset path that the block puts across them, the common mode with 50 µA injected into each output and drawn from each, and the start-up from a 1 µs supply ramp (see `salve/benches/lnta.py`).
 
 | Figure | Target | tt | ss, -40 °C | ss, 125 °C | ff, -40 °C | sf, 125 °C | fs, -40 °C |
 |---|---|---:|---:|---:|---:|---:|---:|
-| `gm_ms` | 1 to 2.4 | 1.393 | 1.301 | 1.219 | 1.605 | 1.279 | 1.403 |
-| `gm_balance_pct` | | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| `block_gain`, Gm/C0·\|H(200 MHz)\| | at least 2 | 3.53 | 2.92 | 2.74 | 4.63 | 3.24 | 3.56 |
-| `gm_flatness_db` | ±0.2 | -0.180 | **-0.249** | **-0.238** | -0.124 | **-0.203** | -0.181 |
-| `gout_us` | | 2.89 | 3.54 | 3.88 | 1.92 | 5.35 | 3.21 |
-| `cout_ff` | | 23.3 | 23.8 | 31.4 | 20.3 | 31.6 | 23.3 |
-| `gout600_us` | | 1.46 | 1.80 | 9.41 | 1.74 | 11.08 | 1.25 |
-| `c0_pf` | | 5.024 | 5.670 | 5.670 | 4.418 | 5.024 | 5.024 |
-| `leak_ns` | at least 250 | 341 | 371 | 307 | 337 | 260 | 336 |
+| `gm_ms` | 1 to 2.4 | 1.340 | 1.277 | 1.164 | 1.562 | 1.229 | 1.390 |
+| `gm_balance_pct` | ±1 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| `block_gain`, Gm/C0·\|H(200 MHz)\| | at least 2 | 3.40 | 2.87 | 2.61 | 4.50 | 3.12 | 3.52 |
+| `gm_flatness_db` | ±0.2 | -0.102 | -0.143 | -0.149 | -0.066 | -0.123 | -0.096 |
+| `gout_us` |  | 1.96 | 1.77 | 3.94 | 2.15 | 4.91 | 2.04 |
+| `cout_ff` |  | 21.8 | 21.2 | 27.5 | 19.8 | 26.2 | 22.6 |
+| `gout600_us` |  | 3.18 | 3.07 | 7.77 | 3.37 | 7.83 | 3.09 |
+| `c0_pf` |  | 5.024 | 5.670 | 5.670 | 4.418 | 5.024 | 5.024 |
+| `leak_ns` | at least 250 | 367 | 424 | 334 | 340 | 297 | 358 |
 | `vcm_v` | 0.45 to 0.6 | 0.534 | 0.481 | 0.481 | 0.588 | 0.481 | 0.481 |
-| `cm_error_mv` | ±50 | 5.3 | 3.9 | -11.2 | 23.2 | -17.3 | 9.7 |
-| `cm_inject_mv`, 50 µA into each output | ±30 | **1082** | **1029** | **916** | **1229** | **894** | **1011** |
-| `cm_inject_mv`, 50 µA out of each output | ±30 | **-530** | **-512** | **-464** | **-583** | **-446** | **-501** |
-| `cmfb_margin_deg` | at least 45 | 51.3 | 48.7 | 57.6 | 54.2 | 60.5 | 51.1 |
-| `cmfb_unity_mhz` | | 277 | 244 | 211 | 320 | 228 | 252 |
-| `current_ma` | at most 1.2 | 0.827 | 0.616 | 0.865 | 0.854 | 0.959 | 0.688 |
-| `startup_us` | at most 2 | 0.96 | 1.17 | 1.23 | 0.73 | 0.98 | 0.95 |
-| `bleeder_held_ua` | | 283.0 | 212.3 | 297.8 | 290.5 | 330.7 | 236.6 |
+| `cm_error_mv` | ±50 | 2.1 | 3.0 | 1.8 | 1.9 | 1.3 | 2.7 |
+| `cm_inject_mv`, 50 µA into each output | ±30 | 0.11 | 0.47 | 0.04 | 0.12 | -0.10 | 0.36 |
+| `cm_inject_mv`, 50 µA out of each output | ±30 | -0.38 | -0.42 | -0.89 | -0.20 | -0.87 | -0.30 |
+| `cmfb_margin_deg`, fast loop | at least 45 | 62.7 | 58.9 | 67.8 | 63.3 | 67.2 | 64.7 |
+| `cmfb_unity_mhz` |  | 173 | 162 | 128 | 202 | 148 | 153 |
+| `cmfb_slow_margin_deg` | at least 45 | 73.3 | 74.2 | 76.1 | 68.8 | 74.3 | 71.4 |
+| `cmfb_slow_unity_mhz` |  | 3.34 | 3.09 | 2.24 | 5.18 | 2.85 | 3.85 |
+| `cmfb_split` | at least 10 | 17.2 | 17.2 | 20.1 | 12.9 | 18.3 | 13.2 |
+| `current_ma` | at most 1.2 | 0.807 | 0.606 | 0.826 | 0.839 | 0.910 | 0.689 |
+| `startup_us` | at most 2 | 0.81 | 1.08 | 1.16 | 0.60 | 0.84 | 0.83 |
+| `bleeder_held_ua` |  | 257.1 | 193.9 | 263.7 | 267.0 | 291.2 | 220.3 |
 
-The figures in bold miss their targets. `gout_us` and `cout_ff` are the largest over both sides and over differential offsets of 0 mV and ±50 mV between the outputs, and `leak_ns` uses the C0 of the array's MIM units at the corner. `gm_balance_pct` is |I(outp)|/|I(outn)| - 1 at 10 MHz, which is zero without mismatch. The CMFB margin is the smaller of the loop's margins with C0 and with Cp alone, read from the phase at each fall of |T| through 1, and the unity-gain frequency belongs to it. The start-up time is counted from the end of the supply ramp, and the bench also requires the supply current to settle within 5% of the held operating point, so a reference that starts into another state fails.
+`gout_us` and `cout_ff` are the largest over both sides and over differential offsets of 0 mV and ±50 mV between the outputs, and `leak_ns` uses the C0 of the array's MIM units at the corner. `gm_balance_pct` is |I(outp)|/|I(outn)| - 1 at 10 MHz, which is zero without mismatch and moves when one side's coupling or gate changes. With the coupling capacitor of `inn` halved (`XCcn` at 29 × 14.5 µm in a copy of the netlist at commit 58b65f2) the bench reads +10.3% at tt and +9.8% at sf, 1.62 V, 125 °C, against the ±1% of the row. Each CMFB margin is the smaller of the loop's margins with C0 and with Cp alone, read from the phase at each fall of |T| through 1, with the other loop closed, and the unity-gain frequency belongs to it. `cmfb_split` is the fast loop's unity-gain frequency over the slow loop's, the smaller of the two loads. The start-up time is counted from the end of the supply ramp, and the bench also requires the supply current to settle within 5% of the held operating point, so a reference that starts into another state fails.
 
-Every held run prints the current of the two bleeder outputs (`bleeder_held_ua`, both sides at each of the three held offsets) and fails when one lies outside the range that the free run gives it, widened by 1%. A CMFB that rails in a held run would leave the bleeders off or doubled. On the present LNTA the held and free currents agree to better than 0.01%.
+Every held run prints the current of the two bleeder outputs (`bleeder_held_ua`, both sides at each of the three held offsets) and fails when one lies outside the range that the free run gives it, widened by 1%. A CMFB that rails in a held run would leave the bleeders off or doubled. The held and free currents agree to better than 0.01%.
 
-One bench run takes 9.3 s of ngspice CPU at tt (1.3 s held, 2.3 s free, 0.8 s injected, 1.2 s and 1.2 s for the two loop loads, 2.5 s start-up). The `lnta_cm` bench runs only the free deck and the two loops, 3.9 s to 4.1 s per sample on average in the same run.
+The output node leaves room for the layout. At sf, 1.62 V, 125 °C the leak is 297 ns with Cp = 36.2 fF (the 26.2 fF of the cell and 10 fF for the switches and wiring) and 4.9 µS of gout, so about 8 fF more on each output node would take it to 250 ns.
 
-The bench is held against the ideal netlist `tests/cases/ideal_lnta.spice` in `tests/test_lnta_bench.py`. Each side there is an ideal VCCS on its own half of the input, with unequal output loads in both orders, a resistor between the outputs, a common-mode-only conductance, a CMFB with an offset, a slow CMFB path that integrates `cmfb` on `cms` and drives two more sinks, and level-1 stand-ins for the bleeders. Every figure lies within 1% of its hand value, and the cases that the bench must not misread are tested as well: a CMFB of high gain whose held reading would rail if both outputs were held, a differential offset current of 20 µA on the free outputs, 50 µA injected into 2 mS of common-mode conductance (±25 mV), sides of 2 mS and 1.9 mS (+5.26% and -5.0%), and loops with a sharp phase feature, a real part under 1 or a rising crossing.
+One bench run takes 11.7 s of ngspice CPU at tt (1.7 s held, 2.2 s free, 0.8 s injected, 1.5 s and 1.5 s for the fast loop's two loads, 1.5 s and 0.9 s for the slow loop's, 1.6 s start-up). The `lnta_cm` bench runs only the free deck and the four loop decks, 7.5 s to 7.7 s per sample on average in the same run.
+
+The bench is held against the ideal netlist `tests/cases/ideal_lnta.spice` in `tests/test_lnta_bench.py`. Each side there is an ideal VCCS on its own half of the input, with unequal output loads in both orders, a resistor between the outputs, a common-mode-only conductance, a fast CMFB with an offset, a slow CMFB path on the fast loop's control node and level-1 stand-ins for the bleeders. Every figure lies within 1% of its hand value, and the cases that the bench must not misread are tested as well: a CMFB of high gain whose held reading would rail if both outputs were held, a differential offset current of 20 µA on the free outputs, 50 µA injected into 2 mS of common-mode conductance (±25 mV), sides of 2 mS and 1.9 mS (+5.26% and -5.0%), and loops with a sharp phase feature, a real part under 1 or a rising crossing.
 
 ### Mismatch
 
-The row `lnta_cm_error_mismatch` holds `cm_error_mv` on every one of 40 fixed-seed samples at ss, 1.62 V, -40 °C and at ss, 1.62 V, 125 °C, from the `lnta_cm` bench. The present LNTA fails it. In `signoff run` at commit f9f3c66, 26 of 40 samples leave ±50 mV at ss, 1.62 V, -40 °C (-359 mV to +798 mV), and 9 of those stop, because their common mode has moved so far that the CMFB loop has no gain left (the figures of the stopped samples are from their free runs). At ss, 1.62 V, 125 °C, 25 of 40 leave it (-181 mV to +197 mV, sigma 97 mV). At tt, `signoff sim signoff/salve.toml lnta_cm --samples 40 --corner tt` at the same commit puts the common mode 216 mV below to 323 mV above `vcm` (sigma 120 mV), with 26 of 40 samples outside ±50 mV.
+The rows `lnta_cm_error_mismatch` and `lnta_cmfb_margin_mismatch` hold `cm_error_mv` and the fast loop's `cmfb_margin_deg` on every one of 40 fixed-seed samples at ss, 1.62 V, -40 °C and at ss, 1.62 V, 125 °C, from the `lnta_cm` bench. In `signoff run` at commit 58b65f2:
 
-The cause is the structure of the output stage. The output current of each side is what is left of about 0.33 mA from the input device after about 0.28 mA into the bleeder, so the mismatch of these large currents lands on the 51 µA that flows through the cascodes into the fixed sink and the CMFB sink, and the CMFB sink commands only about 16 µA of it. The replica's small devices add their own error to the bias of the large pair and bleeder. The common mode that mismatch moves out of range reaches the block: at ss, 1.62 V, -40 °C, `signoff sim signoff/salve.toml gain --samples 40 --corner ss_1v62_m40c` at commit f9f3c66 reads the gain of a path more than 1 dB under its nominal 8.70 dB in 12 of 40 samples, and in one of them the Gm reading itself finds almost no current (`doc/cs_filter.md`). A CMFB with the authority to absorb these currents is the subject of the rework.
+| Figure, 40 samples | Target | ss, 1.62 V, -40 °C | ss, 1.62 V, 125 °C |
+|---|---|---|---|
+| `cm_error_mv` | ±50 on each | -15.9 to +23.1 (sigma 11.8) | -16.9 to +23.2 (sigma 11.5) |
+| `cmfb_margin_deg`, fast loop | at least 45 on each | 53.0 to 62.9 | 63.3 to 72.0 |
+| `cmfb_slow_margin_deg` | | 71.8 to 77.5 | 74.8 to 78.0 |
+| `cmfb_split` | | 13.2 to 24.1 | 16.7 to 25.3 |
 
-`make characterize` also runs 40 copies of the schematic at tt in one `tt_mm` deck with seed 1 (`salve/characterize/lnta.py`, report in `build/characterize/lnta/mismatch.md`). The outputs of each copy are joined through two meters at a node with no DC path, so the CMFB sets their common mode as in the block. At commit 3e67a33 the output offset current I(outp) - I(outn) had a mean of +0.15 µA and a sigma of 2.87 µA (worst sample -7.2 µA), against 3.31 µA from the kit's threshold mismatch of the pair, the bleeder and the sinks. The Gm imbalance of the two sides at 10 MHz, |I(outp)|/|I(outn)| - 1, had a mean of -0.004% and a sigma of 0.66% (worst sample -1.70%), and `vcm` a sigma of 2.5 mV. The pair gives the largest term of the offset (2.2 µA per side).
+The common-mode error that is left over mismatch is the offset of the sense pairs and of the slow path's copies, because the slow path absorbs the current. The first transistor-level LNTA, whose CMFB sinks commanded only about 16 µA, left ±50 mV in 26 and 25 of the same 40 samples, and 9 samples at -40 °C stopped with no loop gain left (`signoff run` at commit f9f3c66).
 
-The kit's models divide a device's threshold mismatch by the square root of their `mult` parameter and take the width terms of their threshold from the instance's W. The simulated netlist of the LNTA is in the kit's simulation form, which carries `mult` equal to `m` on every transistor, and every device of several fingers is drawn as one transistor a finger, as Magic will extract it (see `README.md`). Before `mult` was carried, at commit bdc8285, each side of the pair drew the mismatch of a single 5/0.5 µm finger, and the characterisation read an offset sigma of 15.1 µA and a Gm imbalance sigma of 4.1%.
+`make characterize` runs the `lnta` bench, as signoff runs it, on 40 fixed-seed samples at ff, 1.98 V, 125 °C, off the six corners, where the cell draws the most current (`salve/characterize/sampled.py`, report in `build/characterize/sampled/sampled.md`). At commit 58b65f2 the current there was 1.106 mA without mismatch and 1.051 mA to 1.163 mA over the samples (sigma 0.023 mA), so every sample holds the 1.2 mA. Every other `lnta_*` target held on every sample there as well: Gm 1.365 mS to 1.463 mS, flatness -0.063 dB to -0.086 dB, leak 279 ns to 299 ns, `cm_error_mv` -17.7 mV to +23.8 mV, `cm_inject_mv` -17.2 mV to +22.3 mV, the fast loop's margin 66.6° to 73.4° and the slow loop's 70.2° to 73.9°, a split of 12.6 to 18.4 and a start-up of at most 1.19 µs. The row `lnta_gm_balance` holds the corners without mismatch, and the report also applies it to the samples, where 6 of 40 lie outside ±1% (-1.28% to +1.85%, sigma 0.73%). That spread is the mismatch of the two sides' input devices and coupling, and because both paths of the block share the LNTA it moves the gain of both alike.
+
+`make characterize` also runs 40 copies of the schematic at tt in one `tt_mm` deck with seed 1 (`salve/characterize/lnta.py`, report in `build/characterize/lnta/mismatch.md`). The outputs of each copy are joined through two meters at a node with no DC path, so the CMFB sets their common mode as in the block. At commit 58b65f2 the output offset current I(outp) - I(outn) had a mean of +0.21 µA and a sigma of 3.14 µA (worst sample +6.4 µA), against 3.13 µA from the kit's threshold mismatch of the pair, the bleeders and the sinks. The Gm imbalance of the two sides at 10 MHz had a sigma of 0.80% (worst sample +1.76%), `vcm` a sigma of 3.6 mV and the supply current a sigma of 2.8% (5.4% with the first sizing of the bias, at commit e19d214). The pair gives the largest term of the offset (2.1 µA per side).
+
+The kit's models divide a device's threshold mismatch by the square root of their `mult` parameter and take the width terms of their threshold from the instance's W. The simulated netlist of the LNTA is in the kit's simulation form, which carries `mult` equal to `m` on every transistor, and every device of several fingers is drawn as one transistor a finger, as Magic will extract it (see `README.md`).
 
 The offset current is integrated on C0 through the commutator and leaves with the offset run of the block's benches, and the two sides share one C0, so the Gm imbalance moves the gain of both paths alike.
 
 ## Status
 
-The LNTA has no layout yet. Its rows `lnta_*` in `signoff/salve.toml` are judged on the schematic (the items `lnta_*/schematic`), and their extracted items stay open in `signoff/pending` under one row each until the cell is laid out and extracted. Three rows also miss on the schematic, and `signoff/pending` lists them with their figures:
-
-| Row | Worst figure, `signoff run` at commit f9f3c66 | Target | Cause |
-|---|---|---|---|
-| `lnta_gm_flatness` | -0.249 dB (ss, 1.62 V, -40 °C), -0.238 dB (ss, 1.62 V, 125 °C), -0.203 dB (sf, 1.62 V, 125 °C) | ±0.2 dB | The drain junctions of the pair and the bleeder load the folding node under the p cascode, which carries only about 51 µA |
-| `lnta_cm_inject` | +1229 mV and -583 mV (ff, 1.98 V, -40 °C) | ±30 mV | Injected current beyond what the p cascode and the CMFB sinks carry has nowhere to go |
-| `lnta_cm_error_mismatch` | 26 and 25 of 40 samples outside ±50 mV at the two ss corners | ±50 mV on every sample | The CMFB sinks command about 16 µA, less than the mismatch of the large currents that meet at each output |
-
-Before the junctions were simulated, the schematic read a flatness of -0.080 dB to -0.157 dB (`signoff run` at commit a1d4b1d), 0.04 dB to 0.10 dB less droop at each corner. With the symbols' single-finger estimate on every finger, which counts every shared drain twice, the flatness read -0.32 dB at tt and the leak 243 ns at sf, 1.62 V, 125 °C. The layout must therefore share the drains at the folding node and at the outputs as the schematic now assumes.
+The LNTA has no layout yet. Its rows `lnta_*` in `signoff/salve.toml` are judged on the schematic (the items `lnta_*/schematic`), and every one of them is met there. Their extracted items stay open in `signoff/pending` under one row each until the cell is laid out and extracted. The schematic assumes shared diffusion at the folding nodes and at the outputs, so the layout must share those drains.

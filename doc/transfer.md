@@ -158,7 +158,7 @@ Without `--point` it runs the points of `make characterize`, which are listed in
 
 A run that exits non-zero, prints a line that is not `name = number`, lacks a figure that the other runs or a limit need, or takes longer than `--minutes` (30 by default, as in signoff) is listed as a failed sample. It is never counted in a statistic or as a pass, and the command exits with 1 after writing the report. The command also fails when all samples of a point print the same figures, because then the mismatch switch did not act. `tests/test_sampled.py` holds these cases with the stand-in bench `tests/cases/fake_bench.py`, which reads the header and prints figures without ngspice.
 
-At tt, samples 1 and 2 of `match` run this way on `build/spice/cs_filter.spice` printed the same figures to six digits as samples 1 and 2 of `signoff run` (path_mismatch_pct −0.0594197 and 0.0980227), with headers that differ only in the space that signoff leaves after the seed.
+At tt, at commit 2efc59f, samples 1 and 2 of `match` run this way on `build/spice/cs_filter.spice` printed the same figures to six digits as samples 1 and 2 of `signoff run` (path_mismatch_pct −0.0594197 and 0.0980227), with headers that differ only in the space that signoff leaves after the seed.
 
 ## Ideal netlist
 
