@@ -133,16 +133,16 @@ Both patches begin by saying that they are deliberate test bugs, and signoff reb
 
 ## Bench cost
 
-ngspice CPU time of one run at tt on the schematic with junctions, from the benches' logs in `signoff run` at commit f9f3c66 (the `drivers` bench, which no row runs, from `tests/test_cs_filter_drivers.py` at commit c8604b6):
+ngspice CPU time of one run at tt on the schematic with junctions, from the benches' logs in the CI run at commit 3b9af7b (the `drivers` bench, which no row runs, from `tests/test_cs_filter_drivers.py` at commit c8604b6):
 
 | Bench | Transients | CPU time (s) |
 |---|---:|---:|
-| `gain` | 3 and the Gm AC run | 36.6 |
-| `rejection` | 11 | 121.0 |
-| `match` | 1 | 19.4 |
+| `gain` | 3 and the Gm AC run | 32.5 |
+| `rejection` | 11 | 122.0 |
+| `match` | 1 | 19.0 |
 | `drivers` | 1 | 30.4 |
 
-The whole `signoff run` at commit f9f3c66 took 5 min 59 s of wall time and 42 min of CPU on eight cores, of which the spec runs took 282 s of wall time and the two faults 76 s.
+The whole `signoff run` at commit 3b9af7b took 6 min 4 s of wall time and 43.5 min of CPU on eight cores, of which the spec runs took 294 s of wall time and the two faults 69 s.
 
 ## Open items
 
