@@ -26,6 +26,14 @@ class DeviceError(ValueError):
     """A size that the kit or the rule deck forbids."""
 
 
+# implant, well and threshold layer of each kind
+LAYERS = {
+    "nfet_01v8": ("nsdm", None, None),
+    "pfet_01v8": ("psdm", "nwell", None),
+    "pfet_01v8_lvt": ("psdm", "nwell", "lvtn"),
+}
+
+
 class Mos:
     """Geometry of one drawn transistor: shapes and its terminal boxes."""
 
@@ -41,7 +49,13 @@ class Mos:
         self.gates = []
 
 
+def check_kind(kind):
+    if not isinstance(kind, str) or kind not in LAYERS:
+        raise DeviceError(f"kind must be one of {', '.join(LAYERS)}, got {kind!r}")
+
+
 def check_size(kind, w, l, nf, gate):
+    check_kind(kind)
     device = f"sky130_fd_pr__{kind}"
     limits = tech.DEVICES[kind]
     tech.check_length(device, "w", w, limits["w_min"], limits["w_max"], DeviceError)
@@ -55,6 +69,18 @@ def check_size(kind, w, l, nf, gate):
     if gate == "both" and w < 0.8:
         raise DeviceError(f"{device}: w = {w} um is too narrow for gate contacts on both ends "
                           f"(the S/D buses need w >= 0.8 um)")
+
+
+def _implants(canvas, kind, diffusion):
+    """Draw the implant, the well and the threshold layer of kind over the diffusion."""
+    implant, well, threshold = LAYERS[kind]
+    canvas.box(implant, diffusion.grown(R["nsd.5a"]))
+    if well:
+        canvas.box(well, diffusion.grown(R["diff/tap.8"]))
+
+    # Grow lvtn by lvtn.4b past every gate, onto the nwell's outline
+    if threshold:
+        canvas.box(threshold, diffusion.grown(R["lvtn.4b"]))
 
 
 def _gate_row(canvas, x0, x1, y_diff_edge, sign):
@@ -108,7 +134,7 @@ def _contact_column(canvas, x, w):
 
 
 def mos(kind, w, l, nf=1, gate="top", source_first=True):
-    """Draw an nfet_01v8 or pfet_01v8 with nf fingers of width w and length l.
+    """Draw an nfet_01v8, pfet_01v8 or pfet_01v8_lvt with nf fingers of width w and length l.
 
     Columns of source and drain alternate, starting with the source. Each has
     a met1 strip; the strips of each terminal are tied by a met2 bus beyond
@@ -134,10 +160,7 @@ def mos(kind, w, l, nf=1, gate="top", source_first=True):
         sd_centres.append(dev.gates[finger].x1 + R["licon.11"] + R["licon.1"] / 2)
 
     # Add the implant and the well
-    implant = "nsdm" if kind == "nfet_01v8" else "psdm"
-    canvas.box(implant, dev.diffusion.grown(R["nsd.5a"]))
-    if kind == "pfet_01v8":
-        canvas.box("nwell", dev.diffusion.grown(R["diff/tap.8"]))
+    _implants(canvas, kind, dev.diffusion)
 
     # Contact every source and drain column
     strips = [(x, *_contact_column(canvas, x, w)) for x in sd_centres]
@@ -202,6 +225,10 @@ def nfet(w, l=0.15, nf=1, gate="top", source_first=True):
 
 def pfet(w, l=0.15, nf=1, gate="top", source_first=True):
     return mos("pfet_01v8", w, l, nf, gate, source_first)
+
+
+def pfet_lvt(w, l=0.35, nf=1, gate="top", source_first=True):
+    return mos("pfet_01v8_lvt", w, l, nf, gate, source_first)
 
 
 def standalone(dev, name):
@@ -281,13 +308,10 @@ def row(kind, w, l, columns, gates, x0=0.0):
     w = tech.snap(w)
     l = tech.snap(l)
 
-    # Draw the diffusion, its implant and well
+    # Draw the diffusion, its implants and well
     length = 2 * SD_OUTER + nf * l + (nf - 1) * SD_INNER
     out.diffusion = canvas.box("diff", Rect(x0, 0, x0 + length, w))
-    implant = "nsdm" if kind == "nfet_01v8" else "psdm"
-    canvas.box(implant, out.diffusion.grown(R["nsd.5a"]))
-    if kind == "pfet_01v8":
-        canvas.box("nwell", out.diffusion.grown(R["diff/tap.8"]))
+    _implants(canvas, kind, out.diffusion)
 
     # Place the fingers and their columns
     pitch = l + SD_INNER

@@ -40,10 +40,12 @@ LAYERS = {
     "met4.pin": (71, 16),
     "capm": (89, 44),
     "nwell.label": (64, 5),
+    "lvtn": (125, 44),
 }
 
 # Rules, in um, under their names in the kit's KLayout deck (sky130A_mr.drc)
-# or, where that deck lacks the rule, in Magic's deck (sky130A.tech)
+# or, where that deck lacks the rule, in the kit's other KLayout deck
+# (sky130A.lydrc) or Magic's deck (sky130A.tech)
 RULES = {
     # wells and implants
     "nwell.1": 0.84,       # nwell width
@@ -139,12 +141,21 @@ RULES = {
     "rpm.4": 0.11,         # psdm enclosure of the resistor poly
     "rpm.5": 0.095,        # npc enclosure of the resistor poly
     "poly.9": 0.48,        # resistor poly spacing to poly and diffusion (Magic's deck)
+    # low-threshold implant, sky130_fd_pr__pfet_01v8_lvt
+    "lvtn.1a": 0.38,       # lvtn width
+    "lvtn.2": 0.38,        # lvtn spacing
+    "lvtn.4b": 0.18,       # lvtn enclosure of the gate (sky130A.lydrc; Magic grows its own lvtn by as much)
+    "lvtn.3a": 0.18,       # lvtn spacing to a gate outside it (sky130A.lydrc; Magic 0.36 between the devices)
+    "lvtn.3b": 0.235,      # lvtn spacing to pfet source and drain outside it (sky130A.lydrc; Magic 0.415)
+    "poly.1b": 0.35,       # gate length of pfet_01v8_lvt (Magic's deck)
 }
 
-# Device limits: the width of diff/tap.2, the length of poly.1a and the range of the kit's model bins
+# Device limits: the width of diff/tap.2, the length of poly.1a and the range of the kit's model bins.
+# The lvt pfet's bins (sky130_fd_pr__pfet_01v8_lvt__*.pm3.spice) start at l = 0.35 um, as poly.1b does.
 DEVICES = {
     "nfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
     "pfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
+    "pfet_01v8_lvt": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.35, "l_max": 100.0},
 }
 
 # The range of Magic's generator for cap_mim_m3_1 (sky130A.tcl), in um

@@ -35,16 +35,24 @@ def labels(layout, cell, layer):
     return out
 
 
+def kind_at(box, nwell, lvtn):
+    """The kit device whose gate covers box: a pfet in the n-well, low-threshold under lvtn."""
+    spot = kdb.Region(box)
+    if (spot & nwell).is_empty():
+        return "nfet_01v8"
+    return "pfet_01v8" if (spot & lvtn).is_empty() else "pfet_01v8_lvt"
+
+
 def gates(layout, cell):
     """Drawn transistors as (kind, w, l) from poly over diffusion."""
     poly = region(layout, cell, "poly")
     diff = region(layout, cell, "diff")
     nwell = region(layout, cell, "nwell")
+    lvtn = region(layout, cell, "lvtn")
     out = []
     for polygon in (poly & diff).each():
         box = polygon.bbox()
-        kind = "pfet_01v8" if not (kdb.Region(box) & nwell).is_empty() else "nfet_01v8"
-        out.append((kind, round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3)))
+        out.append((kind_at(box, nwell, lvtn), round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3)))
     return sorted(out)
 
 
@@ -79,7 +87,8 @@ def mos_devices(layout, cell):
         l2n.connect(layer[metal], l2n.make_text_layer(layout.layer(*tech.LAYERS[metal + ".label"]), metal + "_label"))
     l2n.extract_netlist()
 
-    well = kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["nwell"])))
+    well = region(layout, cell, "nwell")
+    lvtn = region(layout, cell, "lvtn")
     circuit = l2n.netlist().circuit_by_name(cell.name)
     out = []
     for device in circuit.each_device():
@@ -90,8 +99,7 @@ def mos_devices(layout, cell):
         x, y = device.trans.disp.x, device.trans.disp.y
         spot = kdb.Box(round(x / layout.dbu), round(y / layout.dbu), round(x / layout.dbu) + 1,
                        round(y / layout.dbu) + 1)
-        kind = "pfet_01v8" if not (well & kdb.Region(spot)).is_empty() else "nfet_01v8"
-        out.append({"kind": kind, "w": round(device.parameter("W"), 3), "l": round(device.parameter("L"), 3),
+        out.append({"kind": kind_at(spot, well, lvtn), "w": round(device.parameter("W"), 3), "l": round(device.parameter("L"), 3),
                     "x": x, "y": y, **nets})
     return out
 
