@@ -8,6 +8,7 @@ R = tech.RULES
 SWAP = {"A": "B", "B": "A"}
 NETS = {"A": ("da", "ga"), "B": ("db", "gb")}
 SOURCE = "s"
+KINDS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 MARGIN = 0.3            # outline to the ring's inner edge
 
 # middle channel: gate tracks of the top row above y = 0, of the bottom row below
@@ -120,10 +121,11 @@ def ccpair(kind, w, l, pattern=("ABBA", "BAAB"), dummies=2):
     both rows. The bottom row is the top row turned about the centre with A
     and B exchanged, and so is all of the routing, so both drains and both
     gates see the same wiring. Ports: da db ga gb s, and body on the ring
-    (an n-tap ring for pfet_01v8, a p-tap ring for nfet_01v8).
+    (an n-tap ring for pfet_01v8 and pfet_01v8_lvt, a p-tap ring for
+    nfet_01v8). The lvtn of pfet_01v8_lvt covers each row whole.
     """
-    if kind not in ("nfet_01v8", "pfet_01v8"):
-        raise PairError(f"ccpair: kind must be 'nfet_01v8' or 'pfet_01v8', got {kind!r}")
+    if kind not in KINDS:
+        raise PairError(f"ccpair: kind must be one of {', '.join(KINDS)}, got {kind!r}")
     devices.check_size(kind, w, l, 1, "top")
     check_pattern(pattern)
     centroid.whole("ccpair", PairError, "dummies", dummies, 1)
@@ -139,7 +141,8 @@ def draw(kind, w, l, top, dummies):
 
     # Ring everything with the body tap
     inner = canvas.bbox().grown(MARGIN)
-    ring = guardring.draw(canvas, inner, "n" if kind == "pfet_01v8" else "p")
+    _, well, _ = devices.LAYERS[kind]
+    ring = guardring.draw(canvas, inner, "n" if well else "p")
 
     # Bring each gate out to the ring's outer edge and label the ports
     outer = inner.grown(guardring.TAP_WIDTH)

@@ -8,10 +8,16 @@ import pytest
 from salve import ccpair, devices, tech
 from salve.characterize.mimarray import wiring
 from salve.cells import CELLS
-from test_devices import labelled_terminals
+from test_devices import labelled_terminals, lvtn_faults
 from test_guardring import ring_faults
 
 P160 = ("pfet_01v8", 5.0, 0.5, "ABBA" * 4)
+
+# fingers of each side and dummy fingers of every signed-off pair, with its device
+SIGNED = {
+    "ccpair_p160": (32, 8, ("pfet_01v8", 5.0, 0.5)),
+    "ccpair_plvt8": (8, 8, ("pfet_01v8_lvt", 2.0, 0.5)),
+}
 METALS = ("li", "met1", "met2", "met3")
 
 
@@ -44,13 +50,15 @@ def centroid_gap(found):
     return math.hypot(xa - xb, ya - yb)
 
 
-def test_signed_off_pair(probe):
-    layout, cell = probe.layout_of(CELLS["ccpair_p160"](), "ccpair_p160")
+@pytest.mark.parametrize("name", SIGNED)
+def test_signed_off_pair(probe, name):
+    fingers, dummies, device = SIGNED[name]
+    layout, cell = probe.layout_of(CELLS[name](), name)
     found = pair_devices(probe, layout, cell)
-    print({name: len(fingers) for name, fingers in found.items()})
-    assert len(found["A"]) == len(found["B"]) == 32
-    assert len(found["dummy"]) == 8 and not found["other"]
-    assert {(f["kind"], f["w"], f["l"]) for f in found["A"] + found["B"]} == {("pfet_01v8", 5.0, 0.5)}
+    print(f"{name}: {({key: len(items) for key, items in found.items()})}")
+    assert len(found["A"]) == len(found["B"]) == fingers
+    assert len(found["dummy"]) == dummies and not found["other"]
+    assert {(f["kind"], f["w"], f["l"]) for f in found["A"] + found["B"] + found["dummy"]} == {device}
     assert centroid_gap(found) <= tech.GRID
     assert probe.off_grid_points(layout, cell) == []
     assert set(labelled_terminals(probe, layout, cell)) == {"da", "db", "ga", "gb", "s", "body"}
@@ -104,8 +112,9 @@ def centre_of(layout, cell):
     return ((box.left + box.right) / 2, (box.bottom + box.top) / 2)
 
 
-def test_drains_and_gates_are_wired_alike(probe):
-    layout, cell = probe.layout_of(CELLS["ccpair_p160"](), "ccpair_p160")
+@pytest.mark.parametrize("name", SIGNED)
+def test_drains_and_gates_are_wired_alike(probe, name):
+    layout, cell = probe.layout_of(CELLS[name](), name)
     centre = centre_of(layout, cell)
     shapes = net_shapes(layout, cell)
     for first, second in (("da", "db"), ("ga", "gb")):
@@ -127,8 +136,9 @@ def test_a_stub_on_one_drain_breaks_the_symmetry(probe):
     assert asymmetry(shapes, "da", "db", centre) > 0
 
 
-def test_ring_is_the_body(probe):
-    layout, cell = probe.layout_of(CELLS["ccpair_p160"](), "ccpair_p160")
+@pytest.mark.parametrize("name", SIGNED)
+def test_ring_is_the_body(probe, name):
+    layout, cell = probe.layout_of(CELLS[name](), name)
     assert ring_faults(layout, cell, "body") == []
     tap = kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["tap"])))
     well = kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["nwell"])))
@@ -136,6 +146,18 @@ def test_ring_is_the_body(probe):
     assert (tap - well).is_empty(), "an n-tap ring lies in the n-well"
     hole = tap.merged().holes()
     assert (diff - hole).is_empty(), "every finger lies inside the ring"
+
+
+@pytest.mark.parametrize("name", SIGNED)
+def test_lvtn_covers_exactly_the_lvt_rows(probe, name):
+    layout, cell = probe.layout_of(CELLS[name](), name)
+    lvtn = probe.region(layout, cell, "lvtn").merged()
+    print(f"{name}: {lvtn.count()} lvtn boxes, faults {lvtn_faults(probe, layout, cell)}")
+    if SIGNED[name][2][0] != "pfet_01v8_lvt":
+        assert lvtn.is_empty()
+        return
+    assert lvtn.count() == 2
+    assert lvtn_faults(probe, layout, cell) == []
 
 
 @pytest.mark.parametrize("pattern, word", [
@@ -161,6 +183,7 @@ def test_bad_patterns_are_refused(pattern, word):
 
 @pytest.mark.parametrize("kwargs, error, word", [
     ({"kind": "nokit"}, ccpair.PairError, "kind"),
+    ({"kind": "pfet_01v8_lvt", "l": 0.345}, devices.DeviceError, "l = 0.345"),
     ({"w": 0.415}, devices.DeviceError, "w ="),
     ({"l": 0.145}, devices.DeviceError, "l ="),
     ({"w": "5"}, devices.DeviceError, "number"),
@@ -184,8 +207,9 @@ def test_dummy_counts_and_short_fingers(probe, dummies, l):
     assert centroid_gap(found) <= tech.GRID
 
 
-def test_extracted_drains_and_gates_load_alike(extracted):
-    pairs = wiring(extracted("ccpair_p160") / "ccpair_p160.spice", "ccpair_p160")
+@pytest.mark.parametrize("name", SIGNED)
+def test_extracted_drains_and_gates_load_alike(extracted, name):
+    pairs = wiring(extracted(name) / f"{name}.spice", name)
     totals = {}
     for (first, second), value in pairs.items():
         for net in {first, second}:

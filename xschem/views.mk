@@ -9,7 +9,7 @@ SPICE_DIR := build/spice
 
 SPICE_CELLS = guardring_p guardring_n tgate_n2 tgate_n5 tgate_n25 tgate_np mimarray_c0 mimarray_small \
 	res_hpo_0p35 res_hpo_1p41 \
-	mirror_n2 mirror_pcas ccpair_p160 mirror_nb mirror_ns
+	mirror_n2 mirror_pcas ccpair_p160 ccpair_plvt8 mirror_nb mirror_ns
 SPICE_NETLISTS = $(SPICE_CELLS:%=$(SPICE_DIR)/%.spice)
 
 # Cells drawn only as schematics, so far without a layout
