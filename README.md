@@ -4,14 +4,14 @@ SALVE is a library of analog layout primitives for the SKY130 1.8 V devices, wri
 
 | Primitive | Module | Signed-off cells |
 |---|---|---|
-| nfet_01v8, pfet_01v8 | `salve/devices.py` | (used inside every cell) |
+| nfet_01v8, pfet_01v8, pfet_01v8_lvt | `salve/devices.py` | (used inside every cell) |
 | Guard ring | `salve/guardring.py` | `guardring_p`, `guardring_n` |
 | CMOS switch | `salve/tgate.py` | `tgate_n2`, `tgate_n5`, `tgate_n25`, `tgate_np` |
 | cap_mim_m3_1 | `salve/capacitor.py` | (used inside every array) |
 | Unit MIM-capacitor array | `salve/mimarray.py` | `mimarray_c0`, `mimarray_small` |
 | sky130_fd_pr__res_high_po | `salve/resistor.py` | `res_hpo_0p35`, `res_hpo_1p41` |
 | Current mirror | `salve/mirror.py` | `mirror_n2`, `mirror_pcas`, `mirror_nb`, `mirror_ns` |
-| Common-centroid pair | `salve/ccpair.py` | `ccpair_p160` |
+| Common-centroid pair | `salve/ccpair.py` | `ccpair_p160`, `ccpair_plvt8` |
 
 The mirror and the pair draw their fingers with the row generator `devices.row`. The LNTA, the transconductor of the block, exists as a transistor-level schematic (`xschem/lnta.sch`) built from `ccpair_p160`, `mirror_nb` and `mirror_ns`, and its bench `lnta` (`salve/benches/lnta.py`) holds it to its targets on that schematic at every sign-off corner, with `lnta_cm` running its common-mode figures and its fast CMFB loop over 40 mismatch samples at the two ss corners. Its CMFB has a fast loop on the sinks and a slow, integrating loop that moves the bleeders' and the sinks' own gates, and the LNTA meets every one of its targets on the schematic. The block `cs_filter`, the two-path charge-sampling filter, exists as a schematic (`xschem/cs_filter.sch`) built from `lnta`, the switches and `mimarray_c0`, and `signoff run` holds it to every row of the specification on that schematic with the benches `gain`, `rejection` and `match` (`salve/benches/`). Neither has a layout yet. `doc/lnta.md` and `doc/cs_filter.md` describe them and give their figures. The control waveform (`salve/waveform.py`) and the transfer function H(f) with its leak (`salve/transfer.py`) are shared by the benches, and the benches are also tested against an ideal netlist. `signoff/pending` lists everything that is still open.
 
@@ -57,9 +57,10 @@ from salve.mirror import mirror
 bias = mirror("nfet_01v8", 2.0, 1.0, 4, m=2, k=2)                       # mirror_n2
 load = mirror("pfet_01v8", 2.0, 1.0, 4, m=1, k=2, cascode=(2.0, 0.5))   # mirror_pcas, gate of the cascodes on cas
 pair = ccpair("pfet_01v8", 5.0, 0.5, ("ABBA" * 4, "BAAB" * 4))          # ccpair_p160
+sense = ccpair("pfet_01v8_lvt", 2.0, 0.5, ("ABBA", "BAAB"))             # ccpair_plvt8
 ```
 
-Sizes outside the kit's range (for example an nfet_01v8 narrower than 0.42 um or shorter than 0.15 um) or off the 5 nm grid are refused with an error that names the parameter.
+Sizes outside the kit's range (for example an nfet_01v8 narrower than 0.42 um or shorter than 0.15 um, or a pfet_01v8_lvt shorter than 0.35 um) or off the 5 nm grid are refused with an error that names the parameter. A pfet_01v8_lvt is drawn with the LVTN implant (125/44) over its whole diffusion, grown by 0.18 um onto the outline of its n-well.
 
 ## Sign-off
 
