@@ -26,7 +26,7 @@ CELLS = {
     "mirror_nb": lambda: mirror("nfet_01v8", 2.0, 2.0, 2, m=8, k=2),
     "mirror_ns": lambda: mirror("nfet_01v8", 2.0, 1.0, 4, m=3, k=2),
     "ccpair_p160": lambda: ccpair("pfet_01v8", 5.0, 0.5, ("ABBA" * 4, "BAAB" * 4)),
-    "ccpair_plvt8": lambda: ccpair("pfet_01v8_lvt", 2.0, 0.5, ("ABBA", "BAAB")),
+    "ccpair_plvt8": lambda: ccpair("pfet_01v8_lvt", 1.0, 0.5, ("ABBA", "BAAB")),
     "res_hpo_0p35": lambda: res_high_po_cell(*SIGNED["res_hpo_0p35"]),
     "res_hpo_1p41": lambda: res_high_po_cell(*SIGNED["res_hpo_1p41"]),
 }

@@ -16,7 +16,7 @@ P160 = ("pfet_01v8", 5.0, 0.5, "ABBA" * 4)
 # fingers of each side and dummy fingers of every signed-off pair, with its device
 SIGNED = {
     "ccpair_p160": (32, 8, ("pfet_01v8", 5.0, 0.5)),
-    "ccpair_plvt8": (8, 8, ("pfet_01v8_lvt", 2.0, 0.5)),
+    "ccpair_plvt8": (8, 8, ("pfet_01v8_lvt", 1.0, 0.5)),
 }
 METALS = ("li", "met1", "met2", "met3")
 

@@ -24,7 +24,7 @@ C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=gb}
 C {devices/iopin.sym} -360 0 0 0 {name=p5 lab=s}
 C {devices/iopin.sym} -360 40 0 0 {name=p6 lab=body}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M_a
-W=2
+W=1
 L=0.5
 nf=1
 mult=8
@@ -36,7 +36,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 1 {name=M_b
-W=2
+W=1
 L=0.5
 nf=1
 mult=8

@@ -31,4 +31,4 @@ T {s} 5 -55 0 0 0.2 0.2 {}
 T {body} 5 45 0 0 0.2 0.2 {}
 T {@name} 65 -80 0 0 0.2 0.2 {}
 T {@symname} 65 65 0 0 0.2 0.2 {}
-T {p lvt 16/0.5} 0 -40 0 0 0.2 0.2 {hcenter=true}
+T {p lvt 8/0.5} 0 -40 0 0 0.2 0.2 {hcenter=true}

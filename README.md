@@ -57,7 +57,7 @@ from salve.mirror import mirror
 bias = mirror("nfet_01v8", 2.0, 1.0, 4, m=2, k=2)                       # mirror_n2
 load = mirror("pfet_01v8", 2.0, 1.0, 4, m=1, k=2, cascode=(2.0, 0.5))   # mirror_pcas, gate of the cascodes on cas
 pair = ccpair("pfet_01v8", 5.0, 0.5, ("ABBA" * 4, "BAAB" * 4))          # ccpair_p160
-sense = ccpair("pfet_01v8_lvt", 2.0, 0.5, ("ABBA", "BAAB"))             # ccpair_plvt8
+sense = ccpair("pfet_01v8_lvt", 1.0, 0.5, ("ABBA", "BAAB"))             # ccpair_plvt8
 ```
 
 Sizes outside the kit's range (for example an nfet_01v8 narrower than 0.42 um or shorter than 0.15 um, or a pfet_01v8_lvt shorter than 0.35 um) or off the 5 nm grid are refused with an error that names the parameter. A pfet_01v8_lvt is drawn with the LVTN implant (125/44) over its whole diffusion, grown by 0.18 um onto the outline of its n-well.
