@@ -73,9 +73,9 @@ The generator refuses a pattern that is not two rows of A and B, rows of differe
 | `mirror_nb` | nfet_01v8 | 2 / 2 | reference 2 fingers, out1 and out2 16 fingers each (m = 8) | | 88.81 by 5.29 | 469.4 |
 | `mirror_ns` | nfet_01v8 | 2 / 1 | reference 4 fingers, out1 and out2 12 fingers each (m = 3) | | 43.13 by 5.29 | 227.9 |
 | `ccpair_p160` | pfet_01v8 | 5 / 0.5 | A and B 32 fingers each (160/0.5 µm), pattern ABBA×4 over BAAB×4 | | 33.09 by 18.05 | 597.3 |
-| `ccpair_plvt8` | pfet_01v8_lvt | 2 / 0.5 | A and B 8 fingers each (16/0.5 µm), pattern ABBA over BAAB | | 14.37 by 12.05 | 173.2 |
+| `ccpair_plvt8` | pfet_01v8_lvt | 1 / 0.5 | A and B 8 fingers each (8/0.5 µm), pattern ABBA over BAAB | | 14.37 by 10.05 | 144.4 |
 
-`ccpair_p160` is the input pair of the size that the LNTA plan names (160/0.5 µm per side). `mirror_nb` and `mirror_ns` are the LNTA's bleeder sinks and output sinks. `ccpair_plvt8` is drawn in the finger of the LNTA's CMFB sense pairs (2/0.5 µm of pfet_01v8_lvt). ABBA over BAAB is the smallest pattern that the pair generator accepts, so each side has 8 fingers, twice the 4 of one LNTA sense device. The LVTN implant covers each of its two rows, grown 0.18 µm past the diffusion (lvtn.4b). Its area is the `area_um2` figure of `signoff run signoff/salve.toml --only drc,lvs,pex -v` at commit 198c5a2, where it passes DRC, LVS and extraction with `parasitics = "rc"`. Its extracted wiring is 7.57 fF on `da` and on `db`, and 7.78 fF on `ga` and on `gb`. The areas of the first three cells are the `area_um2` figures of `signoff run signoff/salve.toml` at commit 82db360, where they pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction with `parasitics = "rc"`. The areas of `mirror_nb` and `mirror_ns` are the `area_um2` figures of `signoff run signoff/salve.toml --only drc,lvs -v` at commit abddf7a, where both pass DRC and LVS, and they equal the bounding box of their GDS. `signoff run signoff/salve.toml --only pex` extracts them with `parasitics = "rc"` at the same commit. The schematics are `xschem/<cell>.sch` for every cell of the table. They draw each reference, output, cascode and side of the pair as one transistor a finger, with W the finger width and `mult` the finger count (the side A of `ccpair_p160` is W = 5, mult = 32), as Magic extracts the layout. The kit's models take the width terms of the threshold shift at a process corner, and of the mismatch, from the W of each instance, so a row drawn as one device with nf fingers would not shift as its extracted fingers do. The fingers of a row share their diffusion, and each instance therefore sets ad, as, pd and ps to 1/f of the kit symbol's estimate for one device of f fingers. In a simulated schematic the drain of a row then totals int((f+1)/2)·W·0.29 µm², which is 23.2 µm² for `da` against 22.4 µm² from Magic's extraction, where the symbol's single-finger estimate on every finger would give 46.4 µm². `tests/test_junctions.py` holds the estimate within 10% of the extraction. Another size from either generator is checked by DRC and LVS only once you add it as a cell of `signoff/salve.toml` with its schematic.
+`ccpair_p160` is the input pair of the size that the LNTA plan names (160/0.5 µm per side). `mirror_nb` and `mirror_ns` are the LNTA's bleeder sinks and output sinks. `ccpair_plvt8` is the size of one of the LNTA's CMFB sense pairs, 8/0.5 µm of pfet_01v8_lvt per side. The LNTA schematic draws that side as 4 fingers of 2/0.5 µm, but ABBA over BAAB, the smallest pattern that the pair generator accepts, gives each side 8 units, so the cell uses fingers of 1/0.5 µm for the same width and length. The LVTN implant covers each of its two rows, grown 0.18 µm past the diffusion (lvtn.4b). Its area is the `area_um2` figure of `signoff run signoff/salve.toml --only drc,lvs,pex -v` at commit a4ec1c6, where it passes DRC, LVS and extraction with `parasitics = "rc"`. In its extracted netlist the capacitors on each net add up to 6.1 fF on `da` and on `db` and 7.2 fF on `ga` and on `gb`. The areas of the first three cells are the `area_um2` figures of `signoff run signoff/salve.toml` at commit 82db360, where they pass DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction with `parasitics = "rc"`. The areas of `mirror_nb` and `mirror_ns` are the `area_um2` figures of `signoff run signoff/salve.toml --only drc,lvs -v` at commit abddf7a, where both pass DRC and LVS, and they equal the bounding box of their GDS. `signoff run signoff/salve.toml --only pex` extracts them with `parasitics = "rc"` at the same commit. The schematics are `xschem/<cell>.sch` for every cell of the table. They draw each reference, output, cascode and side of the pair as one transistor a finger, with W the finger width and `mult` the finger count (the side A of `ccpair_p160` is W = 5, mult = 32), as Magic extracts the layout. The kit's models take the width terms of the threshold shift at a process corner, and of the mismatch, from the W of each instance, so a row drawn as one device with nf fingers would not shift as its extracted fingers do. The fingers of a row share their diffusion, and each instance therefore sets ad, as, pd and ps to 1/f of the kit symbol's estimate for one device of f fingers. In a simulated schematic the drain of a row then totals int((f+1)/2)·W·0.29 µm², which is 23.2 µm² for `da` against 22.4 µm² from Magic's extraction, where the symbol's single-finger estimate on every finger would give 46.4 µm². `tests/test_junctions.py` holds the estimate within 10% of the extraction. Another size from either generator is checked by DRC and LVS only once you add it as a cell of `signoff/salve.toml` with its schematic.
 
 ## Measured figures
 
