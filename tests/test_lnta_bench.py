@@ -348,24 +348,20 @@ def test_flatness_of_a_pole_at_400_mhz(runs):
     assert found["gm_ms"] == pytest.approx(hand_gm(values) * 1e3, rel=0.01)
 
 
-@pytest.mark.parametrize("case", ["base", "margin"])
-def test_cmfb_margin(runs, case):
-    found = runs[case]
-    margin, unity = hand_margin(parameters(CASES[case]))
-    show("cmfb_margin_deg", found["cmfb_margin_deg"], margin, "degrees")
-    show("cmfb_unity_mhz", found["cmfb_unity_mhz"], unity / 1e6, "MHz")
-    assert found["cmfb_margin_deg"] == pytest.approx(margin, abs=1.0)
-    assert found["cmfb_unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+# Figure names of each loop's margin and unity-gain frequency
+LOOP_FIGURES = {"fast": ("cmfb_margin_deg", "cmfb_unity_mhz"), "slow": ("cmfb_slow_margin_deg", "cmfb_slow_unity_mhz")}
 
 
+@pytest.mark.parametrize("loop", LOOP_FIGURES)
 @pytest.mark.parametrize("case", ["base", "margin"])
-def test_cmfb_slow_margin(runs, case):
+def test_cmfb_margin(runs, case, loop):
     found = runs[case]
-    margin, unity = hand_margin(parameters(CASES[case]), "slow")
-    show("cmfb_slow_margin_deg", found["cmfb_slow_margin_deg"], margin, "degrees")
-    show("cmfb_slow_unity_mhz", found["cmfb_slow_unity_mhz"], unity / 1e6, "MHz")
-    assert found["cmfb_slow_margin_deg"] == pytest.approx(margin, abs=1.0)
-    assert found["cmfb_slow_unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    margin_name, unity_name = LOOP_FIGURES[loop]
+    margin, unity = hand_margin(parameters(CASES[case]), loop)
+    show(margin_name, found[margin_name], margin, "degrees")
+    show(unity_name, found[unity_name], unity / 1e6, "MHz")
+    assert found[margin_name] == pytest.approx(margin, abs=1.0)
+    assert found[unity_name] == pytest.approx(unity / 1e6, rel=0.01)
 
 
 @pytest.mark.parametrize("case", ["base", "margin"])
