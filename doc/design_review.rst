@@ -473,7 +473,9 @@ The severity is judged from the failing case:
        repository. The block's gain error at schematic level, with junctions,
        is -0.51 dB to -0.62 dB (``signoff run`` at commit f9f3c66), and the
        extracted block is not built (``salve:spec:gain_error``,
-       ``cell:cs_filter``).
+       ``cell:cs_filter``). The flatness term of the budget already fails with
+       the extracted ``ccpair_p160`` and ``mirror_nb``, whose ``gm_flatness_db``
+       misses ±0.2 dB at every corner (``salve:spec:lnta_gm_flatness``).
    * - 24
      - The benches on the extracted block cost twice the CI budget
      - On the same proxy (180 transistors, 3,357 resistors and 1,165

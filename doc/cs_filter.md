@@ -86,7 +86,9 @@ The benches `gain`, `rejection` and `match` are registered in `signoff/salve.tom
 | sf_1v62_125c | 42.27 / 42.20 | 38.48 / 38.44 | 44.95 / 44.89 | 55.35 / 55.32 |
 | fs_1v62_m40c | 44.42 / 44.46 | 38.99 / 39.03 | 45.94 / 45.84 | 53.32 / 53.38 |
 
-Every row is met at the six corners. The gain error lies between -0.46 dB and -0.52 dB against ±1 dB, the rejection is at least 38.44 dB against 30 dB, the nominal path mismatch stays within ±0.023% against ±1%, and the supply current is at most 0.93 mA against 2 mA. The 150 MHz offset is the worst of the four at every corner, as the leak budget predicts. Against the run at commit f9f3c66, with the first transistor-level LNTA, the gain error is 0.06 dB to 0.11 dB smaller at every corner, as the reworked LNTA's Gm droops less. The rejection at 150 MHz is 0.2 dB and 0.7 dB higher at the two 125 °C corners, where the reworked output nodes leak less, and 0.2 dB to 0.5 dB lower at the other four, so the worst corner (sf, 1.62 V, 125 °C) gains 0.7 dB.
+Every row is met at the six corners on the schematic. The gain error lies between -0.46 dB and -0.52 dB against ±1 dB, the rejection is at least 38.44 dB against 30 dB, the nominal path mismatch stays within ±0.023% against ±1%, and the supply current is at most 0.93 mA against 2 mA. The 150 MHz offset is the worst of the four at every corner, as the leak budget predicts. Against the run at commit f9f3c66, with the first transistor-level LNTA, the gain error is 0.06 dB to 0.11 dB smaller at every corner, as the reworked LNTA's Gm droops less. The rejection at 150 MHz is 0.2 dB and 0.7 dB higher at the two 125 °C corners, where the reworked output nodes leak less, and 0.2 dB to 0.5 dB lower at the other four, so the worst corner (sf, 1.62 V, 125 °C) gains 0.7 dB.
+
+With the signed-off extracted switches, C0 array, input pair and mirrors in place of their schematics, the gain error fails the ±1 dB row at every corner, so the row is unmet after extraction, not only unbuilt.
 
 ## Mismatch
 
@@ -146,6 +148,6 @@ The whole `signoff run` at commit 3b9af7b took 6 min 4 s of wall time and 43.5 m
 
 ## Open items
 
-- The block has no layout, so the extracted items of every row and the row `area` are open in `signoff/pending`.
+- The gain error fails its row with the extracted sub-cells. The block has no layout, so the extracted items of every row and the row `area` are open in `signoff/pending`.
 - The block's 40 samples at ss, 1.62 V, -40 °C and fs, 1.62 V, -40 °C are characterised by `make characterize` and judged by no row, and the rest of the operating range is not characterised yet (`range:grid`).
 - No row judges the drivers bench, because its extracted item could not be listed as pending. `tests/test_cs_filter_drivers.py` holds the gaps instead.

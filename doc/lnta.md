@@ -157,4 +157,4 @@ The offset current is integrated on C0 through the commutator and leaves with th
 
 ## Status
 
-The LNTA has no layout yet. Its rows `lnta_*` in `signoff/salve.toml` are judged on the schematic (the items `lnta_*/schematic`), and every one of them is met there. Their extracted items stay open in `signoff/pending` under one row each until the cell is laid out and extracted. The schematic assumes shared diffusion at the folding nodes and at the outputs, so the layout must share those drains.
+The LNTA has no layout yet. Its rows `lnta_*` in `signoff/salve.toml` are judged on the schematic (the items `lnta_*/schematic`), and every one of them is met there. With the extracted `ccpair_p160` and `mirror_nb` in place of their schematics, `gm_flatness_db` fails its ±0.2 dB target at every corner, because the pair's wiring lowers its current and loads the folding node. The extracted items of the `lnta_*` rows stay open in `signoff/pending` under one row each until the cell is laid out and extracted. The schematic assumes shared diffusion at the folding nodes and at the outputs, so the layout must share those drains.
