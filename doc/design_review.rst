@@ -474,8 +474,9 @@ The severity is judged from the failing case:
        is -0.51 dB to -0.62 dB (``signoff run`` at commit f9f3c66), and the
        extracted block is not built (``salve:spec:gain_error``,
        ``cell:cs_filter``). The flatness term of the budget already fails with
-       the extracted ``ccpair_p160`` and ``mirror_nb``, whose ``gm_flatness_db``
-       misses ±0.2 dB at every corner (``salve:spec:lnta_gm_flatness``).
+       the extracted ``ccpair_p160`` and ``mirror_nb``, with which the LNTA's
+       ``gm_flatness_db`` misses ±0.2 dB at every corner
+       (``salve:spec:lnta_gm_flatness``).
    * - 24
      - The benches on the extracted block cost twice the CI budget
      - On the same proxy (180 transistors, 3,357 resistors and 1,165
@@ -599,9 +600,11 @@ The severity is judged from the failing case:
        real part. A sample that still stops fails its row.
      - Built. ``tests/test_lnta_bench.py::test_free_outputs_hold_a_differential_offset_current``
        keeps both outputs of an ideal LNTA with 20 µA of differential offset
-       current within 42.4 mV of ``vcm`` (41.8 mV by hand, 434 mV without
-       the reset path), and ``test_loop_with_real_part_below_one_is_read``
-       accepts a loop with \|T\| of 3 and a real part of 0.52 at 100 kHz. In
+       current within 50 mV of ``vcm`` and within 2 mV of the value from the
+       two node equations (39.0 mV against 38.4 mV, and 431 mV without the
+       reset path, in ``make test`` at commit b5ca7f2), and
+       ``test_loop_with_real_part_below_one_is_read``
+       accepts a loop with \|T\| of 2.99 and a real part of 0.22 at 100 kHz. In
        ``signoff run`` at commit 58b65f2 every one of the 80 samples of
        ``lnta_cm`` at the two ss corners ran to its figures.
    * - 29

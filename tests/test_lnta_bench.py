@@ -632,7 +632,7 @@ def test_margin_across_a_sharp_feature():
 
 
 def test_loop_with_real_part_below_one_is_read():
-    # |T| of 3 at 100 kHz with its phase at -80 degrees: the real part is 0.52
+    # |T| of 2.99 at 100 kHz with its phase at -85.7 degrees: the real part is 0.22
     frequencies = np.logspace(5, 10, 201)
     ratio = 3 * np.exp(-1j * np.radians(80)) / (1 + 1j * frequencies / 1e6)
     assert ratio[0].real < 1 < abs(ratio[0])
